@@ -177,8 +177,14 @@ proc mos_fingers {cell params {outdir build/cells}} {
 
     # Save the layout
     file mkdir $outdir
-    select top cell
-    save [file join $outdir $cell]
+    # Saving by path renames the cell after the path, so save from the folder
+    set here [pwd]
+    cd $outdir
+    set failed [catch {save $cell} message]
+    cd $here
+    if {$failed} {
+        error "$name: saving $cell failed: $message"
+    }
 
     # Write the subcircuit from the parameters
     set wu [format %g [expr {$w / 1000.0}]]

@@ -2,12 +2,13 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+set suite [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : $here}]
 set magic_command [list magic -dnull -noconsole -rcfile \
     [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]]
 
 # Read the listed misses
 set misses {}
-set misses_file [file join $here misses]
+set misses_file [file join $suite misses]
 if {[file exists $misses_file]} {
     set handle [open $misses_file]
     foreach line [split [read $handle] \n] {
@@ -23,16 +24,17 @@ set passed 0
 set failed 0
 set unlisted {}
 set broken {}
-foreach file [lsort [glob -directory $here *.test]] {
+foreach file [lsort [glob -nocomplain -directory $suite *.test]] {
     set name [file tail $file]
     puts "running $name"
     flush stdout
     if {[string match *.magic.test $name]} {
-        set command [concat $magic_command [list $file]]
+        set ::env(MAGIC_TEST_FILE) $file
+        set command [concat $magic_command [list [file join $here lib in_magic.tcl]]]
     } else {
         set command [list tclsh $file]
     }
-    set pipe [open |[concat $command [list -verbose pe 2>@1]] r]
+    set pipe [open |[concat $command [list 2>@1]] r]
     set total_seen 0
     set in_failure 0
     while {[gets $pipe line] >= 0} {
@@ -46,6 +48,7 @@ foreach file [lsort [glob -directory $here *.test]] {
         } elseif {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> test]} {
             puts "  pass $test"
         } elseif {[regexp {^==== (\S+) FAILED} $line -> test]} {
+            set in_failure 0
             if {[dict exists $misses $test]} {
                 puts "  FAIL $test (listed miss: [dict get $misses $test])"
             } else {
@@ -73,6 +76,9 @@ foreach file [lsort [glob -directory $here *.test]] {
 }
 
 # Summary
+if {$passed + $failed == 0} {
+    lappend broken "no test ran in $suite"
+}
 foreach item $broken {
     puts "broken: $item"
     incr failed
@@ -81,8 +87,9 @@ foreach test $unlisted {
     puts "unlisted failure: $test"
 }
 set summary "$passed passed, $failed failed"
-file mkdir [file join $root build tests]
-set handle [open [file join $root build tests summary] w]
+set summary_file [expr {$argc > 1 ? [lindex $argv 1] : [file join $root build tests summary]}]
+file mkdir [file dirname $summary_file]
+set handle [open $summary_file w]
 puts $handle $summary
 puts $handle [llength $unlisted]
 close $handle

@@ -1,0 +1,66 @@
+# bodkin-cells
+
+bodkin-cells is a set of layout primitives for the IHP SG13G2 process, drawn by Magic Tcl procedures, and a charge-sensitive preamplifier (CSA) built from them. The preamplifier reads the charge of a detector of about 5 pF that is bonded beside a clocked digital block on the same die, and it runs from one 1.2 V supply. Its input FET is a wide sg13_lv_pmos in a folded cascode, fed back through a 0.2 pF cap_cmim and a MOS DC feedback.
+
+Each primitive is one Tcl procedure in `cells/`. It takes a cell name and a dict of parameters, draws the cell with Magic paint commands on the kit's layer types, saves one `.mag` file, and writes the SPICE subcircuit that the layout must match. The netlist is built from the parameters and is never extracted from the layout.
+
+## Status
+
+Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` are judged for DRC and LVS by `signoff`. The preamplifier, the other primitives, the sizing script and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
+
+## Primitives
+
+| Procedure | Draws | Parameters |
+|---|---|---|
+| `mos_fingers` | multi-finger sg13_lv_nmos or sg13_lv_pmos with end dummies and ties | `type`, `w` (um, one finger), `l` (um), `fingers`, `dummies` (each end, default 1), `ties` (default 1) |
+
+The cell of `mos_fingers` has the ports D, G, S and B, labelled on metal in the top cell (D and S on Metal2, G and B on Metal1). Dummies have their gate and outer diffusion on B, so they are off for either type. The tie row (a substrate tap for nMOS, an n-well tap for pMOS) runs under the whole device and is joined to B, which keeps every diffusion within the latch-up distance of LU.a and LU.b. With `ties 0` the tie diffusion is left out and the level above must tie the bulk.
+
+A wrong parameter stops the procedure with a message before any file is written. The limits are listed below.
+
+| Parameter | Allowed |
+|---|---|
+| `type` | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `w` | 0.15 um to 15 um, on the 0.005 um grid |
+| `l` | 0.13 um to 20 um, on the 0.005 um grid |
+| `fingers` | 1 to 200 |
+| `dummies` | 0 to 4 |
+| `ties` | 0 or 1 |
+
+## Tools
+
+The flow needs the following tools on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | drawing the primitives, run as `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` |
+| ngspice 45 | benches, with the kit's OSDI models loaded by `build/spiceinit` |
+| KLayout 0.30 | the kit's DRC and LVS decks, run by `signoff` |
+| Tcl 8.6 with tcltest | the unit tests |
+| `signoff` | the project's sign-off (see `signoff help`) |
+
+`signoff` is installed on the machine and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
+
+The specification names OpenVAF for the Verilog-A view. The machine serves OpenVAF-reloaded (`openvaf`), a maintained fork, which will be used in its place. The kit's ngspice models are used as installed, and ngspice 45 comes with the machine because Debian serves only ngspice 44.
+
+## Use
+
+```
+make          # draw every primitive and run signoff on every configuration
+make test     # unit tests, then signoff run on every configuration, then the pending list
+```
+
+`make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml`. Everything generated goes under `build/`, which is never committed.
+
+`make test` ends with a line `N passed, N failed`, which counts the unit tests and the signoff configurations. It fails when a unit test fails that is not listed in `tests/misses`, or when a signoff run fails. `.ci/run` installs the packages that the flow needs and calls `make test`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one primitive procedure per file, `cells/lib/` shared drawing helpers, `cells/build.tcl` which draws every case |
+| `blocks/csa/` | the preamplifier (not built yet) |
+| `benches/primitives/` | characterisation benches of the primitives |
+| `signoff/` | signoff configurations, the locked limits and `pending` |
+| `tests/` | tcltest files, `cases/` (parameter sets), `fixtures/`, `faults/` |
+| `doc/` | design review status and reports |
