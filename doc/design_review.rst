@@ -67,7 +67,7 @@ Findings of the design review
      - serious
      - 30 minutes on 8 cores is 240 core-minutes, about 120 minutes on 2 cores against a limit of 60. The count of about 200 simulations grows to about 470 once rebuilds, primitive rows and DRC runs are included.
      - A budget of 90 core-minutes, short forms of every bench with fixed counts, and a measured figure.
-     - The time of ``make test`` pinned to two CPUs, first measured and recorded in ``doc/ci-time.md``.
+     - The time of ``make test`` pinned to two CPUs, first measured and recorded in the report "CI time of make test".
      - Measured for the skeleton. It is repeated in every closing note.
    * - DR7
      - The leakage bench cannot see the leakage's noise.

@@ -6,7 +6,7 @@ Each primitive is one Tcl procedure in `cells/`. It takes a cell name and a dict
 
 ## Status
 
-Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` are judged for DRC and LVS by `signoff`. The preamplifier, the other primitives, the sizing script and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
+Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The preamplifier, the other primitives, the sizing script and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
 ## Primitives
 
