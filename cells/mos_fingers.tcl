@@ -2,13 +2,9 @@
 
 source [file join [file dirname [info script]] lib draw.tcl]
 
-# Draw a multi-finger sg13_lv_nmos or sg13_lv_pmos and write its subcircuit.
-#
-# The fingers share one diffusion, with source and drain strips taken down
-# to Metal2 buses and the gates joined by a poly bar on top. End dummies have
-# gate and outer diffusion on B, so they stay off for either type. The tie
-# row runs under the whole device, which keeps every diffusion within the
-# 20 um of LU.a and LU.b up to the largest finger width.
+# Dummies have their gate and outer diffusion on B, so they stay off for
+# either type. The tie row runs under the whole device, which keeps the far
+# edge of the widest finger within the 20 um of LU.a and LU.b.
 proc mos_fingers {cell params {outdir build/cells}} {
     set name mos_fingers
 
