@@ -9,7 +9,7 @@ set root [file dirname $here]
 source [file join $here lib spice.tcl]
 
 set bench [file join $root benches primitives mos_fingers_input.sp]
-set kit [file join $here fixtures mos_fingers_input_kit.sp]
+set kit [file join $here cases mos_fingers_input_kit.sp]
 set netlist [file join $root build cells mos_fingers_input.spice]
 set folder [file join $root build tests mos_fingers_bench]
 
