@@ -9,7 +9,7 @@ TCLSH := tclsh
 
 CELL_SOURCES := $(wildcard cells/*.tcl cells/lib/*.tcl tests/cases/*.cases)
 
-.PHONY: all layout signoff test unit pending clean
+.PHONY: all layout signoff test unit clean
 
 all: layout signoff
 
@@ -43,9 +43,6 @@ unit: layout build/spiceinit
 # Unit tests, signoff, then the open items
 test: layout build/spiceinit
 	bash tests/run
-
-pending:
-	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
 
 clean:
 	rm -rf build

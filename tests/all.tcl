@@ -91,7 +91,6 @@ set summary_file [expr {$argc > 1 ? [lindex $argv 1] : [file join $root build te
 file mkdir [file dirname $summary_file]
 set handle [open $summary_file w]
 puts $handle $summary
-puts $handle [llength $unlisted]
 close $handle
 puts $summary
 exit [expr {[llength $unlisted] + [llength $broken] > 0}]
