@@ -8,10 +8,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-
 TCLSH := tclsh
 
 CELL_SOURCES := $(wildcard cells/*.tcl cells/lib/*.tcl tests/cases/*.cases)
+SWEEP_SOURCES := sizing/sweep_devices.tcl sizing/device_sweep.sp sizing/lib/corners.tcl sizing/lib/sweep.tcl
+SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/lib/*.tcl)
 
-.PHONY: all layout signoff test unit clean
+.PHONY: all layout signoff sizing sizing-doc test unit clean
 
-all: layout signoff
+all: layout signoff sizing
 
 # Draw every primitive case
 layout: build/cells/.done
@@ -32,16 +34,31 @@ build/spiceinit: Makefile
 	    echo "osdi '$(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/$$model.osdi'"; \
 	  done; } > $@
 
+# Sweep the devices at every corner into build/sizing/tables
+build/sizing/tables/.done: $(SWEEP_SOURCES) signoff/csa.limits.toml build/spiceinit
+	$(TCLSH) sizing/sweep_devices.tcl build/sizing
+	touch $@
+
+# Write the sizing report from the tables
+sizing: build/sizing/sizing.md
+
+build/sizing/sizing.md: build/sizing/tables/.done $(SIZING_SOURCES)
+	$(TCLSH) sizing/size.tcl $@ build/sizing
+
+# Refresh the committed copy of the sizing report
+sizing-doc: build/sizing/tables/.done
+	$(TCLSH) sizing/size.tcl doc/sizing.md build/sizing
+
 # Run signoff on every configuration
 signoff: layout build/spiceinit
 	signoff run signoff/primitives.toml
 
 # Unit tests only
-unit: layout build/spiceinit
+unit: layout build/spiceinit sizing
 	$(TCLSH) tests/all.tcl
 
 # Unit tests, signoff, then the open items
-test: layout build/spiceinit
+test: layout build/spiceinit sizing
 	bash tests/run
 
 clean:

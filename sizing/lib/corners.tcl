@@ -1,0 +1,66 @@
+# Corners of the locked limits
+
+namespace eval sizing::corners {}
+
+# Read the [[corner]] tables of a limits file
+proc sizing::corners::read {path} {
+    if {![file readable $path]} {
+        error "sizing: no limits file $path"
+    }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+
+    set corners {}
+    set current {}
+    foreach line [split $text \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> table]} {
+            if {[dict size $current] > 0} {
+                lappend corners [checked $current $path]
+            }
+            set current {}
+            if {$table eq "corner"} {
+                set current {table corner}
+            }
+            continue
+        }
+        if {[dict size $current] == 0 || $line eq ""} continue
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            error "sizing: unreadable line in a corner of $path: $line"
+        }
+        dict set current $key [string trim $value {"}]
+    }
+    if {[dict size $current] > 0} {
+        lappend corners [checked $current $path]
+    }
+    if {[llength $corners] == 0} {
+        error "sizing: no corner in $path"
+    }
+    return $corners
+}
+
+# Keep the fields that a sweep needs, and refuse a corner without them
+proc sizing::corners::checked {corner path} {
+    set result {}
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "sizing: a corner of $path has no $key"
+        }
+        dict set result $key [dict get $corner $key]
+    }
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $result $key]]} {
+            error "sizing: corner [dict get $result name] of $path has $key = [dict get $result $key]"
+        }
+    }
+    if {[dict get $result process] ni {tt ss ff sf fs}} {
+        error "sizing: corner [dict get $result name] of $path has process [dict get $result process]"
+    }
+    return $result
+}
+
+# Model section of the kit's cornerMOSlv.lib for a process
+proc sizing::corners::library {process} {
+    return mos_$process
+}

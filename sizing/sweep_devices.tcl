@@ -1,0 +1,51 @@
+# Device tables for sizing
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+foreach library {corners sweep} {
+    source [file join $here lib $library.tcl]
+}
+
+set folder [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build sizing]}]]
+set limits [file join $root signoff csa.limits.toml]
+set spiceinit [file join $root build spiceinit]
+
+# Run with one thread each and the kit's paths
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) ihp-sg13g2
+set env(OMP_NUM_THREADS) 1
+
+# Take one worker a core unless told otherwise. nproc answers 1 where
+# OMP_NUM_THREADS=1 is set, as it is here and in CI, so it runs without it.
+if {[info exists env(SIZING_WORKERS)]} {
+    set workers $env(SIZING_WORKERS)
+} elseif {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} workers]} {
+    puts stderr "sizing: nproc failed: $workers"
+    exit 1
+}
+
+# Stop with the message alone where the cause is known
+try {
+    set corners [sizing::corners::read $limits]
+    file delete -force [file join $folder tables] [file join $folder runs]
+    file mkdir [file join $folder tables] [file join $folder runs]
+    set jobs [sizing::sweep::jobs $corners $folder]
+    puts "sweeping [llength $jobs] devices at [llength $corners] corners with $workers workers into $folder"
+    set failures [sizing::sweep::run_all $jobs $workers $spiceinit]
+    if {[llength $failures] > 0} {
+        puts stderr "sizing: [llength $failures] of [llength $jobs] sweeps failed"
+        foreach failure $failures {
+            puts stderr "  $failure"
+        }
+        exit 1
+    }
+    puts "wrote [llength $jobs] tables in [file join $folder tables]"
+} on error {message options} {
+    puts stderr $message
+    if {![string match "sizing:*" $message]} {
+        puts stderr [dict get $options -errorinfo]
+    }
+    exit 1
+}

@@ -1,0 +1,2 @@
+# No corner
+kind = "analog"

@@ -6,7 +6,7 @@ Each primitive is one Tcl procedure in `cells/`. It takes a cell name and a dict
 
 ## Status
 
-Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The preamplifier, the other primitives, the sizing script and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
+Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The first part of the sizing script is written. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and evaluates the plan's starting sizes from them (`doc/sizing.md`). The sizing of the core and of the DC feedback, the preamplifier, the other primitives and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
 ## Primitives
 
@@ -34,9 +34,9 @@ The flow needs the following tools on the PATH, with the IHP SG13G2 kit under `$
 | Tool | Used for |
 |---|---|
 | Magic 8.3 | drawing the primitives, run as `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` |
-| ngspice 45 | benches, with the kit's OSDI models loaded by `build/spiceinit` |
+| ngspice 45 | benches and the sizing sweeps, with the kit's OSDI models loaded by `build/spiceinit` |
 | KLayout 0.30 | the kit's DRC and LVS decks, run by `signoff` |
-| Tcl 8.6 with tcltest | the unit tests |
+| Tcl 8.6 with tcltest | the sizing script and the unit tests |
 | `signoff` | the project's sign-off (see `signoff help`) |
 
 `signoff` is installed on the machine and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
@@ -46,11 +46,11 @@ The specification names OpenVAF for the Verilog-A view. The machine serves OpenV
 ## Use
 
 ```
-make          # draw every primitive and run signoff on every configuration
+make          # draw every primitive, run signoff on every configuration and write the sizing report
 make test     # unit tests, then signoff run on every configuration, then the pending list
 ```
 
-`make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml`. Everything generated goes under `build/`, which is never committed.
+`make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml`. `make sizing` sweeps the devices into `build/sizing/tables/` and writes `build/sizing/sizing.md`, and `make sizing-doc` writes the committed `doc/sizing.md` from the same tables. Everything else that is generated goes under `build/`, which is never committed.
 
 `make test` ends with a line `N passed, N failed`, which counts the unit tests and the signoff configurations. It fails when a unit test fails that is not listed in `tests/misses`, or when a signoff run fails. `.ci/run` installs the packages that the flow needs and calls `make test`.
 
@@ -60,6 +60,7 @@ make test     # unit tests, then signoff run on every configuration, then the pe
 |---|---|
 | `cells/` | one primitive procedure per file, `cells/lib/` shared drawing helpers, `cells/build.tcl` which draws every case |
 | `blocks/csa/` | the preamplifier (not built yet) |
+| `sizing/` | the sizing script, its libraries and the device sweep deck |
 | `benches/primitives/` | characterisation benches of the primitives |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `tests/` | tcltest files, `cases/` (parameter sets), `fixtures/`, `faults/` |
