@@ -8,8 +8,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-
 TCLSH := tclsh
 
 CELL_SOURCES := $(wildcard cells/*.tcl cells/lib/*.tcl tests/cases/*.cases)
-SWEEP_SOURCES := sizing/sweep_devices.tcl sizing/device_sweep.sp sizing/lib/corners.tcl sizing/lib/sweep.tcl
-SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/lib/*.tcl)
+SWEEP_SOURCES := sizing/sweep_devices.tcl sizing/device_sweep.sp sizing/lib/corners.tcl sizing/lib/runner.tcl sizing/lib/sweep.tcl
+SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/lib/*.tcl sizing/benches/*)
 
 .PHONY: all layout signoff sizing sizing-doc test unit clean
 
@@ -45,7 +45,7 @@ sizing: build/sizing/sizing.md
 build/sizing/sizing.md: build/sizing/tables/.done $(SIZING_SOURCES)
 	$(TCLSH) sizing/size.tcl $@ build/sizing
 
-# Refresh the committed copy of the sizing report
+# Refresh the committed sizing report and the sizes file of the netlist
 sizing-doc: build/sizing/tables/.done
 	$(TCLSH) sizing/size.tcl doc/sizing.md build/sizing
 

@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {corners sweep} {
+foreach library {corners runner sweep} {
     source [file join $here lib $library.tcl]
 }
 
@@ -17,12 +17,9 @@ if {![info exists env(PDK_ROOT)]} {
 set env(PDK) ihp-sg13g2
 set env(OMP_NUM_THREADS) 1
 
-# Take one worker a core unless told otherwise. nproc answers 1 where
-# OMP_NUM_THREADS=1 is set, as it is here and in CI, so it runs without it.
-if {[info exists env(SIZING_WORKERS)]} {
-    set workers $env(SIZING_WORKERS)
-} elseif {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} workers]} {
-    puts stderr "sizing: nproc failed: $workers"
+# One worker a core unless SIZING_WORKERS says otherwise
+if {[catch {sizing::runner::workers} workers]} {
+    puts stderr $workers
     exit 1
 }
 

@@ -6,7 +6,7 @@ configure -verbose pe
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners sweep tables} {
+foreach library {reference corners runner sweep tables} {
     source [file join $root sizing lib $library.tcl]
 }
 source [file join $here lib spice.tcl]
@@ -111,7 +111,7 @@ test sizing_sweep-2.3 {a sweep output with fewer rows than the sweep's points st
 } -returnCodes error -match glob -result {*sweep.txt has 2 rows, not 3}
 
 test sizing_sweep-3.1 {a sweep whose ngspice run fails is returned as a failure} -body {
-    set job [dict create name broken type sg13_lv_nmos meta {points 1} \
+    set job [dict create name broken type sg13_lv_nmos meta {points 1} finish sizing::sweep::finish \
         deck "* broken\nXdut d g 0 0 no_such_device\n.control\nop\n.endc\n.end" \
         folder [file join $folder broken] table [file join $folder broken.tbl]]
     set failures [sizing::sweep::run_all [list $job] 1 $spiceinit]
@@ -120,11 +120,11 @@ test sizing_sweep-3.1 {a sweep whose ngspice run fails is returned as a failure}
 
 test sizing_sweep-3.2 {a missing simulator, start-up file or worker count stops} -body {
     set messages {}
-    set saved $sizing::sweep::ngspice
-    set sizing::sweep::ngspice no_such_ngspice
+    set saved $sizing::runner::ngspice
+    set sizing::runner::ngspice no_such_ngspice
     catch {sizing::sweep::run_all {} 1 $spiceinit} message
     lappend messages $message
-    set sizing::sweep::ngspice $saved
+    set sizing::runner::ngspice $saved
     catch {sizing::sweep::run_all {} 1 /no/spiceinit} message
     lappend messages $message
     catch {sizing::sweep::run_all {} 0 $spiceinit} message

@@ -6,7 +6,7 @@ configure -verbose pe
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {corners sweep tables report folded} {
+foreach library {corners runner sweep tables report folded} {
     source [file join $root sizing lib $library.tcl]
 }
 set cases [file join $here cases sizing]

@@ -64,3 +64,34 @@ proc sizing::corners::checked {corner path} {
 proc sizing::corners::library {process} {
     return mos_$process
 }
+
+# Crossings of the specification's ranges: the supply limits at the two
+# extreme corners, and the passives set against the transistors
+proc sizing::corners::crossings {} {
+    return {
+        {name ss_cold_low process ss vdd 1.08 temp -20}
+        {name ss_cold_high process ss vdd 1.32 temp -20}
+        {name ff_hot_low process ff vdd 1.08 temp 85}
+        {name ff_hot_high process ff vdd 1.32 temp 85}
+        {name ff_hot_slow_passives process ff vdd 1.2 temp 85 res wcs cap wcs}
+        {name ss_cold_fast_passives process ss vdd 1.2 temp -20 res bcs cap bcs}
+    }
+}
+
+# Model sections and settings of a corner, as the first lines of a deck
+proc sizing::corners::header {corner} {
+    set models {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models}
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    foreach value [list $res $cap] {
+        if {$value ni {typ bcs wcs}} {
+            error "sizing: corner [dict get $corner name] has a passive corner $value"
+        }
+    }
+    return [join [list \
+        ".lib $models/cornerMOSlv.lib [library [dict get $corner process]]" \
+        ".lib $models/cornerRES.lib res_$res" \
+        ".lib $models/cornerCAP.lib cap_$cap" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]"] \n]
+}

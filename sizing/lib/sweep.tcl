@@ -2,7 +2,6 @@
 
 namespace eval sizing::sweep {
     variable here [file dirname [file normalize [info script]]]
-    variable ngspice ngspice
     variable types {sg13_lv_nmos sg13_lv_pmos}
     variable lengths {0.13 0.2 0.3 0.5 0.75 1 1.5 2 3 5}
     variable width 10
@@ -17,8 +16,6 @@ namespace eval sizing::sweep {
         cgg cgg  cgs cgs  cgd cgd  cgsol cgsol  cgdol cgdol  cdd cdd  css css
         cjd cjd  cjs cjs  sid sid  sfl sfl
     }
-    variable pending {}
-    variable finished {}
 }
 
 # Short name of a device type
@@ -144,107 +141,19 @@ proc sizing::sweep::convert {raw type meta table} {
     return $table
 }
 
-# Start one sweep in its own folder
-proc sizing::sweep::start {job spiceinit} {
-    variable ngspice
-    set folder [dict get $job folder]
-    file delete -force $folder
-    file mkdir $folder
-    file copy $spiceinit [file join $folder .spiceinit]
-    set handle [open [file join $folder sweep.sp] w]
-    puts $handle [dict get $job deck]
-    close $handle
-
-    set here [pwd]
-    cd $folder
-    set status [catch {open |[list {*}[auto_execok $ngspice] -b sweep.sp 2>@1] r} channel]
-    cd $here
-    if {$status} {
-        error "sizing: could not start $ngspice in $folder: $channel"
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list sizing::sweep::collect $channel $job]
-    return $channel
-}
-
-# Read a running sweep, and record it when it ends
-proc sizing::sweep::collect {channel job} {
-    variable pending
-    variable finished
-    dict append pending $channel [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel} message]
-    set output [dict get $pending $channel]
-    dict unset pending $channel
-    lappend finished [list $job $failed $output]
-}
-
 # Check one finished sweep and write its table
-proc sizing::sweep::finish {job failed output} {
+proc sizing::sweep::finish {job output} {
     set folder [dict get $job folder]
-    set handle [open [file join $folder sweep.log] w]
-    puts $handle $output
-    close $handle
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "sizing: ngspice reported an error in $folder: [string trim $line]"
-        }
-    }
-    if {$failed} {
-        error "sizing: ngspice failed in $folder: [lindex [split [string trim $output] \n] end]"
-    }
     convert [file join $folder sweep.txt] [dict get $job type] [dict get $job meta] [dict get $job table]
 
     # Keep the deck and log, but not the raw data that the table repeats
     file delete [file join $folder sweep.txt]
+    return [dict get $job table]
 }
 
 # Run every sweep, a given number at a time, and return the failures
 proc sizing::sweep::run_all {jobs workers spiceinit} {
-    variable ngspice
-    variable pending
-    variable finished
-    if {[auto_execok $ngspice] eq ""} {
-        error "sizing: $ngspice is not on the PATH"
-    }
-    if {![file exists $spiceinit]} {
-        error "sizing: $spiceinit is missing: run make build/spiceinit"
-    }
-    if {![string is integer -strict $workers] || $workers < 1} {
-        error "sizing: the number of workers must be a positive integer, not '$workers'"
-    }
-    set pending {}
-    set finished {}
-    set queue $jobs
-    set running 0
-    set failures {}
-    set done 0
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $workers && [llength $queue] > 0} {
-            set job [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            if {[catch {start $job $spiceinit} message]} {
-                lappend failures $message
-                continue
-            }
-            incr running
-        }
-        if {$running == 0} break
-        vwait sizing::sweep::finished
-        foreach item $finished {
-            lassign $item job failed output
-            incr running -1
-            incr done
-            if {[catch {finish $job $failed $output} message]} {
-                lappend failures $message
-                puts "  failed [dict get $job name]: $message"
-            } else {
-                puts "  swept [dict get $job name] ($done of [llength $jobs])"
-            }
-        }
-        set finished {}
-    }
+    lassign [sizing::runner::run_all $jobs $workers $spiceinit] failures
     return $failures
 }
 
@@ -263,7 +172,7 @@ proc sizing::sweep::jobs {corners folder} {
                     library [sizing::corners::library [dict get $corner process]] \
                     temp [dict get $corner temp] points [points]]
                 lappend jobs [dict create name $name type $type meta $meta \
-                    deck [deck $type $l $corner] \
+                    deck [deck $type $l $corner] finish sizing::sweep::finish \
                     folder [file join $folder runs $name] \
                     table [file join $folder tables [table_name $type $l [dict get $corner name]]]]
             }

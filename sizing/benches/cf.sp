@@ -1,0 +1,22 @@
+* Sizing bench: Cf with AOUT driven and AIN held at its operating point
+@HEADER@
+@CORE@
+.param rest=@REST@ ibias=@IBIAS@
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Ibias vdd ibias {ibias}
+Xcore ain aout vdd vref 0 ibias ain csa_core
+Vain ain 0 @AIN@
+Vaout aout 0 dc {rest} ac 1
+.control
+op
+let aout_dc = v(aout)
+let n2_state = v(xcore.n2)
+let n1_state = v(xcore.n1)
+print aout_dc n2_state n1_state
+@MARGINS@
+ac lin 1 1meg 1meg
+let cf = imag(i(vain)) / (2 * pi * 1e6)
+print cf
+.endc
+.end

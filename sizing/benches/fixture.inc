@@ -1,0 +1,19 @@
+* Supplies, bias, the detector and load, and 30 fF at N2
+Vdd vdd 0 dc {vdd} ac 0
+Vref @VREF_SOURCE@ 0 dc {vdd} ac 0
+Ibias vdd ibias {ibias}
+Cd ain @DETECTOR_RETURN@ {cd}
+Cl aout 0 {cl}
+Cw xcore.n2 0 30f
+* Analysis-only rest point: a DC servo from AOUT into AIN, frozen above
+* 1e-6 Hz. AIN is also pinned through 100 MOhm to the value that the op
+* bench found, so that Newton starts from a well-posed circuit; both paths
+* are open at every frequency of the benches. A sense capacitor of 1 F
+* spoilt the AC solution at some corners, so it is 0.1 mF.
+Rsense aout sense 1e10 noisy=0
+Csense sense 0 1e-4
+Gservo 0 ain sense rest 0.1u
+Vrest rest 0 {rest}
+Vpin pin 0 @AIN@
+Rpin pin pinned 100meg noisy=0
+Lpin pinned ain 1e9

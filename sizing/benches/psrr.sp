@@ -1,0 +1,28 @@
+* Sizing bench: supply rejection, 10 kHz to 1 MHz
+@HEADER@
+@CORE@
+.param cd=5p cl=0.5p rest=@REST@ ibias=@IBIAS@
+Xcore ain aout vdd vref 0 ibias ain csa_core
+@FIXTURE@
+Ctest tp ain 0.1p
+Vtp tp 0 dc 0 ac 0
+@NODESET@
+.control
+op
+let aout_dc = v(aout)
+let n2_state = v(xcore.n2)
+let n1_state = v(xcore.n1)
+print n2_state n1_state
+@MARGINS@
+print aout_dc
+alter vtp acmag=1
+ac dec 10 10k 1meg
+let signal = mag(v(aout))
+alter vtp acmag=0
+alter vdd acmag=1
+ac dec 10 10k 1meg
+let ratio = db(ac1.signal / mag(v(aout)))
+meas ac rejection min ratio
+print rejection
+.endc
+.end

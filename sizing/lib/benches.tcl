@@ -1,0 +1,109 @@
+# Benches of the sizing schematic
+
+namespace eval sizing::benches {
+    variable here [file join [file dirname [file dirname [file normalize [info script]]]] benches]
+    variable kinds {op loop cf pulse noise psrr vref}
+    variable loads {{0 0} {0 0.5p} {5p 0} {5p 0.5p}}
+}
+
+# Text of a file of the benches folder
+proc sizing::benches::template {name} {
+    variable here
+    set path [file join $here $name]
+    if {![file readable $path]} {
+        error "sizing: no bench template $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [string trimright $text \n]
+}
+
+# Lines that print each transistor's saturation margin in mV
+proc sizing::benches::margins {design} {
+    set lines {}
+    dict for {name type} [sizing::core::transistors $design] {
+        if {![sizing::core::amplifying $design $name]} continue
+        set device "@n.xcore.x[string tolower $name].n$type"
+        set vector margin_[string tolower $name]
+        lappend lines "let $vector = (${device}\[vds\] - ${device}\[vdss\]) * 1e3"
+        lappend lines "print $vector"
+    }
+    return [join $lines \n]
+}
+
+# .nodeset lines from the node voltages that an operating point printed
+proc sizing::benches::nodeset {output} {
+    set values {}
+    foreach line [split $output \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {[string match *#* $name] || [string match i(* $name]
+                || [string match @* $name] || [string match margin_* $name]
+                || [string match *_dc $name] || $name eq "supply_current"
+                || $name in {coarse fine low high}} continue
+        if {![string is double -strict $value]} continue
+        if {![regexp {^v\((.*)\)$} $name -> node]} {
+            set node $name
+        }
+        lappend values "v($node)=$value"
+    }
+    if {[llength $values] == 0} {
+        error "sizing: the operating point printed no node voltage"
+    }
+    set lines {}
+    foreach value $values {
+        lappend lines "+ $value"
+    }
+    return ".nodeset\n[join $lines \n]"
+}
+
+# A deck of one bench for a design at a corner
+proc sizing::benches::deck {kind design corner {settings {}}} {
+    set return vref
+    set source vref
+    if {$kind eq "vref"} {
+        set return [dict get $settings return]
+        set source vref_source
+    }
+    set fixture [string map [list @DETECTOR_RETURN@ $return @VREF_SOURCE@ $source] [template fixture.inc]]
+    set replacements [list \
+        @HEADER@ [sizing::corners::header $corner] \
+        @CORE@ [expr {[dict exists $design subckt] ? [dict get $design subckt] : [sizing::core::subckt $design]}] \
+        @FIXTURE@ $fixture \
+        @TEMP@ [dict get $corner temp] \
+        @REST@ [dict get $design rest] \
+        @IBIAS@ $sizing::core::reference_current \
+        @NODESET@ [expr {[dict exists $settings nodeset] ? [dict get $settings nodeset] : ""}] \
+        @MARGINS@ [margins $design]]
+    foreach key {cd cl ain} {
+        if {[dict exists $settings $key]} {
+            lappend replacements @[string toupper $key]@ [dict get $settings $key]
+        }
+    }
+    set text [string map [list @FIXTURE@ $fixture] [template $kind.sp]]
+    set text [string map $replacements $text]
+    if {[regexp {@[A-Z]+@} $text placeholder]} {
+        error "sizing: the $kind bench has no value for $placeholder"
+    }
+    return $text
+}
+
+# Figures printed as "name = number", each once or more, the last one kept
+proc sizing::benches::figures {output names} {
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $names} {
+            dict set result $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            error "sizing: ngspice printed no $name"
+        }
+        set value [dict get $result $name]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "sizing: ngspice printed $name = $value"
+        }
+    }
+    return $result
+}
