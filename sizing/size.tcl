@@ -349,7 +349,10 @@ try {
     set commit unknown
     if {![catch {exec git -C $root rev-parse --short HEAD} hash]} {
         set commit $hash
-        if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+        # The report and the sizes file are this command's own output
+        set generated [list ":!$output" ":!$sizes_path"]
+        if {![catch {exec git -C $root status --porcelain --untracked-files=no -- . {*}$generated} changes]
+                && $changes ne ""} {
             append commit " with uncommitted changes"
         }
     }
