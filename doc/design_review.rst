@@ -5,20 +5,36 @@ Design review
 The preamplifier and its primitives follow the plan in bodkin-cells
 architecture. That plan went through a design review, whose thirteen findings
 (DR1 to DR13) each changed the plan and named a test or run that must cover
-the change. A second review of the plan then worked five further cases. This
-page gives every finding and case with the state of its test in the project.
+the change. A second review of the plan then worked five further cases, which
+are DR14 to DR18. The plan with those five then had a review of its own, and
+that review of the revision gave DR19 to DR23. This page gives every finding
+with the state of its test in the project.
 
-The numbers in the first table are the design review's own, taken from small
-ngspice decks of the planned sizes on the schematic, before any layout. The
-project at present holds its skeleton, CI and the mos_fingers primitive, so
-most covering tests are still to come with later parts of the plan.
+The failing cases of DR1 to DR13 come from the design review's small ngspice
+decks of the planned sizes on the schematic, before any layout. Those of DR14
+to DR18 were computed from the plan's own numbers. Those of DR19 to DR23 come from
+small schematic decks of the starting sizes where they are marked as
+simulated, and from hand calculations otherwise.
 
-Findings of the design review
------------------------------
+The project at present holds its skeleton, CI, the mos_fingers primitive and
+the sizing script's sizing of the core. Figures in the Status column come
+from the sizing script's schematic runs in the sizing report, written at
+commit f30f4d4. These runs size the core at the seven corners and at six
+crossings, with an analysis-only DC servo in place of the DC feedback. The
+crossings are mos_ss at -20 C and mos_ff at 85 C, each at 1.08 V and 1.32 V,
+mos_ff at 85 C with cap_wcs and res_wcs, and mos_ss at -20 C with cap_bcs and
+res_bcs. Two alternatives were sized. One is a short M3 with a regulated
+cascode (booster M6 and M7), and the other a long M3 on its own VCN bias with
+more current and a compensation capacitor at AOUT. The regulated cascode was
+chosen, because it meets 6 of the 8 sizing targets against 2 for the long M3.
+Most covering tests are still to come with later parts of the plan.
+
+Findings of the reviews
+-----------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 14 7 24 20 20 10
+   :widths: 5 13 7 21 19 17 18
 
    * - ID
      - Finding
@@ -33,28 +49,28 @@ Findings of the design review
      - AOUT rested at VREF - VSG1, and VSG1 is 0.37 V at tt 27 C (0.27 V at ff 85 C, 0.45 V at ss -20 C). M4 and M5 need 0.61 to 0.85 V, so both sat in triode, with a gain of 30 to 480 and an efficiency of 54 % to 95 %.
      - The DC feedback holds AOUT near 0.6 V whatever VSG1 is. M4 and M5 run in weak or moderate inversion, and the sizing script asserts VDS of at least VDSsat + 50 mV.
      - A sizing script test of the headroom assertion at ss_cold and ff_hot, and the post-layout efficiency row. These come with the sizing script and the preamplifier layout.
-     - Not written yet.
+     - In the sizing report's schematic runs, every amplifying or bias transistor keeps VDS of at least VDSsat + 50 mV at every corner and crossing. The least margin is 50.99 mV at ss_cold_high, with AOUT's rest point at 0.62 V set by the analysis-only servo. The post-layout efficiency row is not run yet.
    * - DR2
      - The open-loop gain is near 1000 rather than 7000.
      - serious
      - The folded side reaches only 0.85 to 1.0 MOhm, so A is 905 to 1100. The efficiency is 97.3 % at ss 85 C, and a 10 us reset decay takes it to 96.3 %.
      - A of at least 5000 at the worst corner, with M1 at L 0.5 um, M3 at L 2 um or more and more VDS for M2 (or a boosted cascode). The ballistic deficit is held to 0.3 %.
      - The sizing script's gain and efficiency budget at every corner, and the efficiency row over corners and mismatch. These come with the sizing script and the preamplifier benches.
-     - Not written yet.
+     - In the sizing report's schematic runs, the least open-loop gain is 1.093e4 at ss_cold_low, against the target of 5000. The efficiency from the gain, less 0.3 % of ballistic deficit, is at least 99.4 % against 98.5 %. The long cascode reaches a gain of only 983.5. The efficiency row is not written yet.
    * - DR3
      - M3 and M4 cannot share one cascode bias.
      - serious
      - M3 needs a gate bias of 0.64 V or more, while M4 needs 0.19 V or less.
      - Separate VCN and VCP legs are taken from IBIAS and counted in the current budget.
      - The sizing script's headroom assertion and the supply current row. These come with the sizing script and the pulse bench.
-     - Not written yet.
+     - M3's gate is driven by the booster and M4 has its own VCP leg, so no cascode bias is shared. In the sizing report's schematic runs, the supply current with the bias legs is at most 114.9 uA, against the target of 120 uA. The supply current row is not written yet.
    * - DR4
      - Supply rejection falls short of 30 dB.
      - serious
      - With M4's gate on VSS, gds5 (1.06 uS at tt, 1.25 uS at ff 85 C) couples VDD into AOUT, whose impedance at CD 5 pF is about 21 kOhm. The rejection is 26.9 dB at tt and 23.9 dB at ff 85 C.
      - VH and VCP are derived from VDD. The sizing script checks the mid-band VDD gain against 36 dB.
      - The sizing script's supply gain at every corner, and the supply rejection row. These come with the sizing script and the psrr bench.
-     - Not written yet.
+     - VH, VCP and the booster load are derived from VDD. In the sizing report's schematic runs, the least rejection is 34.09 dB at ff_hot_low. This is above the locked 30 dB but below the sizing target of 36 dB, and the report records the target as unmet. VCP follows VDD only in part, and N2 moves a little with VDD through the booster load. The supply rejection row is not written yet.
    * - DR5
      - Device primitives without ties fail the latch-up rules.
      - serious
@@ -82,7 +98,7 @@ Findings of the design review
      - M1's 1/f noise (corner near 0.8 MHz) gives 220 to 255 e-, M2 about 90 e- and M5 about 60 e-. The total of 293 to 338 e- fits 400 e- with little room.
      - M1's gate grows to about 150 um2. The sizing script budgets ENC from ``.noise`` with every device, against 300 e- at the worst corner.
      - The ENC rows over corners and mismatch, and the ENC cross-check against a resistor of known value. These come with the noise bench.
-     - Not written yet.
+     - The sizing script takes the ENC from ``.noise`` with every device and adds 100 e- in quadrature for the DC feedback. In the sizing report's schematic runs, the ENC is at most 320.2 e- at ff_hot_slow_passives. This is within the locked 400 e- but above the 300 e- target, and the report records the target as unmet with its reason. The bias lines VL and VH are RC-filtered. The ENC rows and the cross-check are not written yet.
    * - DR9
      - The DC reset cannot carry the input's DC current.
      - serious
@@ -96,7 +112,7 @@ Findings of the design review
      - With M2 cut to 5 fingers, M1 keeps about a quarter of its current. ENC estimates range from 320 to 518 e-, so the ENC row may miss the fault.
      - The sizing script computes each spec fault's figures before layout. An uncaught fault stays listed with its figure, and no release is cut while it stands. The design is never weakened to catch it.
      - The sizing script's fault table and the faults check. These come with the sizing script and the faults.
-     - Not written yet.
+     - The sizing script predicts the spec faults on the schematic at the seven corners, in the sizing report. With M2 cut to 5 fingers, the ENC is 359 to 494.1 e- and the rise time 79.52 to 118.3 ns over the seven corners, and both rows catch it at ss_hot. With M3 at L 0.13 um, the chosen regulated cascode keeps an efficiency of 99.63 % to 99.74 %, because the booster holds the gain, so the fault is not caught. For the long cascode it would be 93.19 % to 94.11 %, which is caught. The uncaught fault stays listed, and the design is not weakened to catch it. The faults check is not written yet.
    * - DR11
      - The supply current counts IBIAS twice.
      - minor
@@ -118,15 +134,87 @@ Findings of the design review
      - One layout-only patch serves both Cf via entries, and the inner nets that benches probe are labelled in the top cell.
      - The faults check. It comes with the faults.
      - Not written yet.
+   * - DR14
+     - The phase margin is checked only at the heaviest load.
+     - serious
+     - CL sets the dominant pole, so a lighter load raises the crossover. At CD 0 pF, with mu0 about 0.5 and s_m at 1.7 w_c, CL + mu0 C_in falls from 0.6 pF at CL 0.5 pF to 0.2 pF at CL 0.1 pF. The crossover moves to about 2.15 w_c and the margin falls from 60 deg to about 38 deg while every row passes. The review of the revision simulated 53 to 56 deg at CL 0 instead (DR19).
+     - The phase margin rows and the sizing target hold at CL 0 (wiring only) as well as at CL 0.5 pF, at CD 0 and 5 pF.
+     - The locked phase margin rows and the sizing script's stability target. The rows come with the loop bench.
+     - In the sizing report's schematic runs, double injection at M1's gate gives at least 60 deg at CD 0 and 5 pF, each at CL 0 and 0.5 pF. The least is 61.67 deg at ss_cold_high (CD 0, CL 0). The locked phase margin rows are not written yet.
+   * - DR15
+     - The DC feedback carries leakage of one sign only.
+     - serious
+     - A Krummenacher feedback built for current into AIN can supply only about half its tail current the other way, about 0.3 nA for 4 nS. A detector that draws 1 nA out of AIN then drives AOUT to a rail.
+     - The DC feedback carries 1 nA in either direction. The leakage and pulse benches run with both signs and report the worse figure.
+     - The sizing study's record of the DC feedback, the locked leakage row at both signs, and the project's own pulse rows at both signs. These come with the DC feedback study, the leakage bench and the pulse bench.
+     - Not built yet. The DC feedback is the third part of the sizing script, and the benches come with the preamplifier netlist.
+   * - DR16
+     - Noise on VREF reaches the output 26 times.
+     - serious
+     - M1 holds its gate-source voltage, so AIN follows VREF. With CD returned to VSS the output moves by 1 + CD/Cf, about 26 times. 13 uV of in-band noise across 5 pF is worth 400 e-. The benches held VREF ideal, so nothing showed it.
+     - VREF has its own filtered feed and is never joined to VDD, and the detector returns to VREF for AC. A vref bench measures both hookups and gives the allowed noise density for the datasheet, for CD returned to VREF as well. The north shield is tied to VREF, because a shield on VSS is an AC path from VSS into AIN.
+     - The vref bench, the datasheet's port table and the isolation check's net of the shield. These come with the preamplifier netlist, the datasheet and the isolation check.
+     - The sizing report gives the allowed white noise density on VREF for 100 e- at every corner and crossing. It is about 49 to 54 nV/rtHz with CD returned to VREF, and about 3.16 to 3.19 nV/rtHz with CD returned to VSS. The vref bench, the datasheet and the isolation check are not built yet.
+   * - DR17
+     - The DC feedback's slow loop can ring after each pulse.
+     - serious
+     - A Krummenacher feedback adds a slow integrating loop, s^2 + s gf/Cf + gf gmL/(Cf C) = 0. With gf 4 nS, Cf 0.2 pF, gmL about 28 nS at 1 nA and C of 1 pF, the damping is 0.42. AOUT undershoots by tens of percent about 100 us after the pulse, while the efficiency and rise time benches see only the first peak.
+     - A fifth demand on the DC feedback bounds the undershoot at zero and full leakage, now to 5 % of the step (DR20). The settle bench measures it over several hundred us at every corner.
+     - The settle bench and the project's own undershoot row. These come with the DC feedback study and the settle bench.
+     - Not built yet. The DC feedback is the third part of the sizing script, and the settle bench comes with the preamplifier netlist.
+   * - DR18
+     - The supply limits are never simulated.
+     - serious
+     - Both listed supply crossings were at 1.08 V, and only the pulse bench ran there. At 1.32 V AIN rises 0.12 V with VREF while AOUT must stay near 0.6 V, worst at ff 85 C.
+     - mos_ss at -20 C and mos_ff at 85 C, each at 1.08 V and 1.32 V, are crossings. The pulse, noise, loop and psrr benches run at every crossing.
+     - The crossing study outside CI, recorded with its command.
+     - The sizing script runs the crossings at 1.08 V and 1.32 V and evaluates all eight of its targets at each, in the sizing report. The crossing study with the preamplifier benches is not done yet.
+   * - DR19
+     - The phase margin at CD 0 pF and CL 0 misses 60 deg, and a long M3 sets it.
+     - serious
+     - At CD 0 pF the margin was 79 deg at CL 0.5 pF but 53 to 56 deg at CL 0 with 10 to 30 fF at AOUT, at all five corners simulated. M3's source at L 2 um is half of C_N2, so a wider M3 does not help. 80 fF added at AOUT gave 64 deg but a rise time of 57 ns at ss 85 C, and M3 at L 1 um or 0.5 um gave 64 to 71 deg. The rise time of the starting sizes was 43 ns at tt 27 C and 51 ns at ss 85 C, above the 45 ns target.
+     - The Stability section of the plan uses the simulated figures. The sizing script budgets the margin at CL 0 with only the device drains at AOUT and compares two ways on every target. One is a shorter M3 with a regulated cascode, and the other the long M3 with more current in M3 and M1 and a compensation capacitance at AOUT. The cascode-length fault's figure is computed for both.
+     - The sizing script's stability target at CL 0 and the locked phase margin rows. The rows come with the loop bench.
+     - The sizing script chose the regulated cascode. Cc at AOUT is 50 fF, the least from a list that reaches 60 deg, and four load units keep the pole at N2 above the crossover. In the sizing report's schematic runs, the least margin is 61.67 deg at ss_cold_high (CD 0, CL 0), and the rise time is at most 43.02 ns at ff_hot_low against 45 ns. The locked phase margin rows are not written yet.
+   * - DR20
+     - The settle bench ends before the undershoot it judges.
+     - serious
+     - With two real poles a and b = r a, the undershoot is r^-((r+1)/(r-1)) and its lowest point comes at 2 ln(r)/(b - a). At Rf Cf of 100 us and r of 20 the true undershoot is 3.65 %. A 300 us span reads 0 %, because the output has not yet crossed the rest level.
+     - The settle bench runs for at least 20 Rf Cf and fails when the lowest point lies in the last tenth of its span. The undershoot bound is 5 % with real poles, because 1 % would take r of about 90.
+     - A cross-check of the settle measurement on a second-order circuit of known poles, and the project's own undershoot rows. These come with the settle bench.
+     - Not built yet. The settle bench comes with the preamplifier netlist.
+   * - DR21
+     - Leakage of either sign reaches no gating row.
+     - serious
+     - The leakage row is stretch, and the settle figure is a percentage of the step. A one-way feedback at -1 nA rails AOUT high and leaves a step of under a millivolt with no undershoot, so it passes. M1's gate current also flows out of AIN at ff 85 C (0.19 nA simulated). A linear 4 nS feedback at +1 nA moves AOUT to 0.35 V, below the headroom of M3.
+     - The project's own rows hold the efficiency, rise time and AOUT's rest point at 1 nA of either sign at the seven corners, and the rest point also over 30 samples. The settle bench prints its step's efficiency, with a row on it.
+     - The project's own rows of the fix. These come with the pulse, leakage and settle benches.
+     - Not built yet. The DC feedback is the third part of the sizing script, and the benches come with the preamplifier netlist.
+   * - DR22
+     - The crossings leave out the benches that load the DC feedback.
+     - minor
+     - At ff 85 C and 1.32 V, AIN sits at 1.053 V and M1's gate current out of AIN is 0.33 nA (simulated). At -1 nA the feedback then carries 1.33 nA, and a weak-inversion servo's loop gain rises by about 12 %. None of the crossing benches carried leakage.
+     - The settle and leakage benches also run at the crossings with both signs.
+     - The crossing study. It comes with the settle and leakage benches.
+     - Not built yet. The DC feedback is the third part of the sizing script, and the settle and leakage benches come with the preamplifier netlist.
+   * - DR23
+     - The area budget leaves out the slow loop's integrator.
+     - minor
+     - A 1 % undershoot needs a servo gain gm_a gm_b / C_s of at most about 8.7e-7 S/s at gf of 4 nS. With gm_b of 33 nS and gm_a of 0.1 to 1 nS, C_s is 3.8 to 38 pF, which is 2,500 to 25,000 um2 of cap_cmim.
+     - The undershoot bound is 5 % (DR20), which needs about a seventh of that capacitance. The sizing study reports each candidate's integrator area and its pA-level bias currents at 85 C, and these enter the area budget.
+     - The sizing study's table and the area stretch row. These come with the DC feedback study and the preamplifier layout.
+     - Not built yet. The DC feedback, with its integrator, is the third part of the sizing script.
 
 Second review of the plan
 -------------------------
 
-The second review worked five cases against the plan. All five hold against
-the plan as written, because their numbers agree with the plan's own figures.
-None of the parts they concern is built yet. Each case therefore adds a rule
-that the part must meet when it is built, and each is listed in
-``signoff/pending`` until then.
+The second review worked five cases against the plan, and cases 1 to 5 are
+DR14 to DR18 in the findings table. All five hold against the plan as written,
+because their numbers agree with the plan's own figures. When the cases were
+filed, none of the parts they concern was built. Each case therefore adds a
+rule that the part must meet when it is built, and each is listed in
+``signoff/pending`` until then. The sizing script now sizes the core, and
+the sizing report gives figures for cases 1, 3 and 5.
 
 Case 1, phase margin at a light load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -217,21 +305,30 @@ Status of the cases
      - Status
    * - 1, phase margin at a light load
      - Holds
-     - Not built yet, listed in ``signoff/pending`` under
-       ``unbuilt:sizing:script`` and ``unbuilt:csa:schematic``.
+     - The sizing script holds at least 60 deg at CD 0 and 5 pF, each at
+       CL 0 and 0.5 pF (least 61.67 deg, see DR14). The loop runs are not
+       built yet, listed in ``signoff/pending`` under
+       ``unbuilt:csa:schematic``.
    * - 2, polarity of the leakage
      - Holds
-     - Not built yet, listed in ``signoff/pending`` under
+     - Not built yet. The DC feedback is the third part of the sizing
+       script, and the leakage and pulse benches come with the preamplifier
+       netlist. Listed in ``signoff/pending`` under
        ``unbuilt:sizing:script`` and ``unbuilt:csa:schematic``.
    * - 3, noise on VREF
      - Holds
-     - Not built yet, listed in ``signoff/pending`` under
-       ``unbuilt:csa:schematic`` and ``unbuilt:view:datasheet``.
+     - The sizing report gives the allowed VREF noise for both hookups
+       (see DR16). The bench and the datasheet are not built yet, listed in
+       ``signoff/pending`` under ``unbuilt:csa:schematic`` and
+       ``unbuilt:view:datasheet``.
    * - 4, ringing of the slow loop
      - Holds
-     - Not built yet, listed in ``signoff/pending`` under
-       ``unbuilt:sizing:script`` and ``unbuilt:csa:schematic``.
+     - Not built yet. The DC feedback is the third part of the sizing
+       script, and the settle bench comes with the preamplifier netlist.
+       Listed in ``signoff/pending`` under ``unbuilt:sizing:script`` and
+       ``unbuilt:csa:schematic``.
    * - 5, the supply limits
      - Holds
-     - Not built yet, listed in ``signoff/pending`` under
-       ``unbuilt:study:crossings``.
+     - The sizing script runs the crossings at 1.08 V and 1.32 V (see
+       DR18). The crossing study with the preamplifier benches is not done
+       yet, listed in ``signoff/pending`` under ``unbuilt:study:crossings``.

@@ -1,8 +1,9 @@
 * mos_fingers_bias characterisation
 
 .param vgs=0.6
-* Bias the diode at the 70 uA of M2, whose 33 um of width is this whole slice.
-.param idiode=70u
+* Bias the diode at M2's design current (i_m2 of blocks/csa/sizes.spice), as
+* this slice is the whole of M2.
+.param idiode=84.23u
 
 Vdd vdd 0 {vdd}
 
@@ -11,7 +12,7 @@ Vgate gate 0 {vgs}
 Vdrain drain 0 {vgs}
 Vdrain_ref drain_ref 0 {vgs}
 Xcell drain gate 0 0 mos_fingers_bias
-Xref drain_ref gate 0 0 sg13_lv_nmos w=3u l=3u ng=1
+Xref drain_ref gate 0 0 sg13_lv_nmos w=6.385u l=2u ng=1
 
 * Diode fed a fixed current from the supply, with a unit AC current on top
 Xdiode diode diode 0 0 mos_fingers_bias

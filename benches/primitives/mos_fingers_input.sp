@@ -1,8 +1,9 @@
 * mos_fingers_input characterisation
 
 .param vgs=0.6
-* Bias the diode at the current density of M1, 51 uA over 300 um.
-.param idiode={51u / 300u * 80u}
+* Bias the diode at the current density of M1, its design current (i_m1 of
+* blocks/csa/sizes.spice) over 300 um.
+.param idiode={58.63u / 300u * 80u}
 
 Vdd vdd 0 {vdd}
 

@@ -6,7 +6,7 @@ Each primitive is one Tcl procedure in `cells/`. It takes a cell name and a dict
 
 ## Status
 
-Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The first part of the sizing script is written. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and evaluates the plan's starting sizes from them (`doc/sizing.md`). The sizing of the core and of the DC feedback, the preamplifier, the other primitives and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
+Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The sizing script reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core of the preamplifier from them. It compares two alternatives on the schematic at the seven corners and six crossings, chooses the regulated cascode, and writes its sizes to `blocks/csa/sizes.spice` and its figures to `doc/sizing.md`. The DC feedback is not sized yet, and an analysis-only servo holds AOUT's rest point in its place. The preamplifier's netlist and layout, the other primitives and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
 ## Primitives
 
@@ -59,8 +59,8 @@ make test     # unit tests, then signoff run on every configuration, then the pe
 | Path | Contents |
 |---|---|
 | `cells/` | one primitive procedure per file, `cells/lib/` shared drawing helpers, `cells/build.tcl` which draws every case |
-| `blocks/csa/` | the preamplifier (not built yet) |
-| `sizing/` | the sizing script, its libraries and the device sweep deck |
+| `blocks/csa/` | the preamplifier: so far only `sizes.spice`, the sizes that the sizing script writes |
+| `sizing/` | the sizing script, its libraries, the device sweep deck and the core's benches |
 | `benches/primitives/` | characterisation benches of the primitives |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `tests/` | tcltest files, `cases/` (parameter sets), `fixtures/`, `faults/` |
