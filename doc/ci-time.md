@@ -9,4 +9,4 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
-At bd208ea the suite also sweeps the devices for the sizing tables (140 ngspice runs) and runs the sizing script, whose study of the core takes about 2,000 ngspice runs of two alternatives at thirteen corners and crossings, and 144 unit tests. That row times the whole of `.ci/run`, with its `apt-get` steps.
+At bd208ea the suite also sweeps the devices for the sizing tables (140 ngspice runs) and runs the sizing script, whose study of the core takes 850 ngspice runs of two alternatives at thirteen corners and crossings, and 144 unit tests. That row times the whole of `.ci/run`, with its `apt-get` steps.
