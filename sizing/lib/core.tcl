@@ -174,6 +174,19 @@ proc sizing::core::densest {folder type l drains margin candidates} {
     error "sizing: no density of $type at L $l fits under $drains with $margin V to spare"
 }
 
+# Widths of M2 (11 fingers), its reference diode, M5 (in units) and M4 for
+# the sink and load currents: the load at gm/ID 14 and its cascode at 20, at tt
+proc sizing::core::load_widths {folder sink m2_density cascode_current units} {
+    variable reference_current
+    set w2 [expr {[width $sink $m2_density] / 11.0}]
+    set load_density [expr {[dict get [sizing::table::at_gm_id [sizing::table::get $folder sg13_lv_pmos 2 tt] 0.3 14] id] / 10e-6}]
+    set cascode_density [expr {[dict get [sizing::table::at_gm_id [sizing::table::get $folder sg13_lv_pmos 0.5 tt] 0.3 20] id] / 10e-6}]
+    return [dict create w2 $w2 reference [expr {11.0 * $w2 * $reference_current / $sink}] \
+        w5 [expr {[width $cascode_current $load_density] / double($units)}] \
+        w4 [width $cascode_current $cascode_density] \
+        load_density $load_density cascode_density $cascode_density]
+}
+
 # The regulated cascode: a short M3 whose gate a one-transistor booster
 # drives from N2, so the gain no longer rests on M3's length
 proc sizing::core::regulated {folder corners choices} {
@@ -206,17 +219,11 @@ proc sizing::core::regulated {folder corners choices} {
     set cascode_current [expr {$load_units * $unit}]
     set input [input_current $folder ss_hot 45e-9 0.5e-12 [dict get $choices compensation] 0.9e-12]
     set sink [expr {$input + $cascode_current}]
-    set ratio [expr {$sink / $unit}]
 
-    # Widths from the densities, M2 in 11 fingers, the load at gm/ID 14 and
-    # its cascode at 20
-    set w2 [expr {[width $sink $m2_density] / 11.0}]
-    set reference_width [expr {11.0 * $w2 / $ratio}]
+    # Widths from the densities
+    set widths [load_widths $folder $sink $m2_density $cascode_current $load_units]
+    dict with widths {}
     set w3 [width $cascode_current $m3_density]
-    set load_density [expr {[dict get [sizing::table::at_gm_id [sizing::table::get $folder sg13_lv_pmos 2 tt] 0.3 14] id] / 10e-6}]
-    set w5 [expr {[width $cascode_current $load_density] / double($load_units)}]
-    set cascode_density [expr {[dict get [sizing::table::at_gm_id [sizing::table::get $folder sg13_lv_pmos 0.5 tt] 0.3 20] id] / 10e-6}]
-    set w4 [width $cascode_current $cascode_density]
     set w6 [width $booster_current $booster_density]
 
     # M7 mirrors the booster current from VH at L 4 um, so that N2, and with
@@ -233,7 +240,7 @@ proc sizing::core::regulated {folder corners choices} {
         [mos M7 sg13_lv_pmos g3 vhf VDD VDD $w7 4 1 "booster load"] \
         [mim CF AIN AOUT $feedback "feedback capacitor"] \
         [mim CC AOUT VSS [dict get $choices compensation] "compensation capacitor"]]
-    lappend devices {*}[bias [dict create w $reference_width l 2] [dict create w $w5 l 2] \
+    lappend devices {*}[bias [dict create w $reference l 2] [dict create w $w5 l 2] \
         [dict get $choices vcp_width] 6 20 10e-12 10]
     return [dict create name regulated rest $rest devices $devices \
         currents [dict create input $input cascode $cascode_current sink $sink booster $booster_current] \
@@ -264,14 +271,9 @@ proc sizing::core::long_cascode {folder corners choices} {
 
     set input [input_current $folder ss_hot 45e-9 0.5e-12 [dict get $choices compensation] 0.9e-12]
     set sink [expr {$input + $cascode_current}]
-    set ratio [expr {$sink / $unit}]
-    set w2 [expr {[width $sink $m2_density] / 11.0}]
-    set reference_width [expr {11.0 * $w2 / $ratio}]
+    set widths [load_widths $folder $sink $m2_density $cascode_current 5]
+    dict with widths {}
     set w3 [width $cascode_current $m3_density]
-    set load_density [expr {[dict get [sizing::table::at_gm_id [sizing::table::get $folder sg13_lv_pmos 2 tt] 0.3 14] id] / 10e-6}]
-    set w5 [expr {[width $cascode_current $load_density] / 5.0}]
-    set cascode_density [expr {[dict get [sizing::table::at_gm_id [sizing::table::get $folder sg13_lv_pmos 0.5 tt] 0.3 20] id] / 10e-6}]
-    set w4 [width $cascode_current $cascode_density]
 
     set devices [list \
         [mos M1 sg13_lv_pmos n2 G1 VREF VREF 300 0.5 30 "input FET"] \
@@ -283,7 +285,7 @@ proc sizing::core::long_cascode {folder corners choices} {
         [mos MN2 sg13_lv_nmos vcn vcn VSS VSS [width $unit $diode_density] 5 1 "VCN diode"] \
         [mim CF AIN AOUT $feedback "feedback capacitor"] \
         [mim CC AOUT VSS [dict get $choices compensation] "compensation capacitor"]]
-    lappend devices {*}[bias [dict create w $reference_width l 2] [dict create w $w5 l 2] \
+    lappend devices {*}[bias [dict create w $reference l 2] [dict create w $w5 l 2] \
         [dict get $choices vcp_width] 6 20 10e-12 10]
     return [dict create name long_cascode rest $rest devices $devices \
         currents [dict create input $input cascode $cascode_current sink $sink] \

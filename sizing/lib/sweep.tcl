@@ -81,6 +81,21 @@ proc sizing::sweep::deck {type l corner} {
         @VMAX@ $vmax @VSTEP@ $vstep @DSTART@ $dstart @DSTEP@ $dstep] $template]
 }
 
+# The fields of a line of numbers, or stop where there are more or fewer
+# than a count or one is not a finite number
+proc sizing::sweep::numbers {line count where} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != $count} {
+        error "sizing: $where has [llength $fields] fields, not $count"
+    }
+    foreach field $fields {
+        if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+            error "sizing: $where has the value '$field'"
+        }
+    }
+    return $fields
+}
+
 # Turn what a sweep wrote into a table, or stop on anything unexpected
 proc sizing::sweep::convert {raw type meta table} {
     variable outputs
@@ -112,15 +127,7 @@ proc sizing::sweep::convert {raw type meta table} {
     set number 1
     foreach line $rows {
         incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $per_line} {
-            error "sizing: line $number of $raw has [llength $fields] fields, not $per_line"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
-                error "sizing: line $number of $raw has the value '$field'"
-            }
-        }
+        set fields [numbers $line $per_line "line $number of $raw"]
 
         # The device's own VGS must be the swept gate voltage
         set sweep [lindex $fields 0]

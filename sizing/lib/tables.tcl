@@ -49,14 +49,7 @@ proc sizing::table::load {path} {
     set number 2
     foreach line $rows {
         incr number
-        if {[llength $line] != [llength $columns]} {
-            error "sizing: line $number of $path has [llength $line] fields, not [llength $columns]"
-        }
-        foreach field $line {
-            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
-                error "sizing: line $number of $path has the value '$field'"
-            }
-        }
+        set line [sizing::sweep::numbers $line [llength $columns] "line $number of $path"]
         dict lappend slices [format %.4f [lindex $line $vds_index]] $line
     }
     set ordered {}

@@ -26,6 +26,15 @@ proc sizing::targets::names {} {
     return $names
 }
 
+# Least of a loop bench's figure over its loads
+proc sizing::targets::least_of_loads {figures name} {
+    set values {}
+    dict for {load loop} [dict get $figures loop] {
+        lappend values [dict get $loop $name]
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
 # Value of one target from the figures of one corner
 proc sizing::targets::value {name figures} {
     variable feedback_noise
@@ -35,21 +44,13 @@ proc sizing::targets::value {name figures} {
             return [tcl::mathfunc::min {*}[dict values [dict get $figures margins]]]
         }
         gain {
-            set values {}
-            dict for {load loop} [dict get $figures loop] {
-                lappend values [dict get $loop gain]
-            }
-            return [tcl::mathfunc::min {*}$values]
+            return [least_of_loads $figures gain]
         }
         efficiency {
             return [expr {[dict get $figures pulse efficiency] - $ballistic_deficit}]
         }
         phase_margin {
-            set values {}
-            dict for {load loop} [dict get $figures loop] {
-                lappend values [dict get $loop phase_margin]
-            }
-            return [tcl::mathfunc::min {*}$values]
+            return [least_of_loads $figures phase_margin]
         }
         enc {
             return [expr {hypot([dict get $figures enc], $feedback_noise)}]
