@@ -17,13 +17,14 @@ proc sizing::evaluate::job_name {design corner kind {load {}}} {
     return $name
 }
 
-# Read the figures of one finished bench
+# Read the operating point: AOUT, AIN, N2, N1 and the node set for the benches
 proc sizing::evaluate::read_op {job output} {
     set figures [sizing::benches::figures $output {aout_dc ain_dc xcore.n2 xcore.n1}]
     dict set figures nodeset [sizing::benches::nodeset $output]
     return $figures
 }
 
+# Read a bench's figures, with AOUT, N2 and N1 for the check of its operating point
 proc sizing::evaluate::read_bench {names job output} {
     return [sizing::benches::figures $output [concat aout_dc n2_state n1_state $names]]
 }
