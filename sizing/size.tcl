@@ -51,8 +51,7 @@ proc ohms {value} {
     return "[number [expr {$value / 1e3}]] kOhm"
 }
 
-# Stop with the message alone where the cause is known
-try {
+sizing::runner::script {
     file delete $output
 
     # Reference's numbers from its own parameters
@@ -157,11 +156,6 @@ try {
     puts "worst corners: gm1 $worst_gm1, gain $worst_gain, s_m over its bound $worst_margin"
 
     # The core: two alternatives, each with its choices searched, then every bench at every corner
-    if {![info exists env(PDK_ROOT)]} {
-        set env(PDK_ROOT) /opt/pdk
-    }
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
     set workers [sizing::runner::workers]
     set spiceinit [file join $root build spiceinit]
     set runs [file join $folder core]
@@ -339,8 +333,10 @@ try {
             "M2's gm/ID at its density in the tables at $bias_corner, the highest of the seven corners, with 20 % more for the noise that M2 may add"]]]
 
     # The sizes file that the netlist and the layout read
+    # The committed report goes with the committed sizes file
+    set committed [expr {[file normalize $output] eq [file join $root doc sizing.md]}]
     set sizes_path [file join [file dirname $output] sizes.spice]
-    if {[file normalize $output] eq [file join $root doc sizing.md]} {
+    if {$committed} {
         set sizes_path [file join $root blocks csa sizes.spice]
     }
     sizing::core::write_sizes $design $sizes_path "tclsh sizing/size.tcl"
@@ -357,7 +353,7 @@ try {
         }
     }
     set command [list tclsh sizing/size.tcl [relative $output] [relative $folder]]
-    if {[file normalize $output] eq [file join $root doc sizing.md]} {
+    if {$committed} {
         set command "make sizing-doc"
     }
 
@@ -447,10 +443,4 @@ $fault_table
     puts -nonewline $handle $text
     close $handle
     puts "wrote $output"
-} on error {message options} {
-    puts stderr $message
-    if {![string match "sizing:*" $message]} {
-        puts stderr [dict get $options -errorinfo]
-    }
-    exit 1
 }

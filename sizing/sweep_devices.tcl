@@ -10,21 +10,9 @@ set folder [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $roo
 set limits [file join $root signoff csa.limits.toml]
 set spiceinit [file join $root build spiceinit]
 
-# Run with one thread each and the kit's paths
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-set env(PDK) ihp-sg13g2
-set env(OMP_NUM_THREADS) 1
-
-# One worker a core unless SIZING_WORKERS says otherwise
-if {[catch {sizing::runner::workers} workers]} {
-    puts stderr $workers
-    exit 1
-}
-
-# Stop with the message alone where the cause is known
-try {
+sizing::runner::script {
+    # One worker a core unless SIZING_WORKERS says otherwise
+    set workers [sizing::runner::workers]
     set corners [sizing::corners::read $limits]
     file delete -force [file join $folder tables] [file join $folder runs]
     file mkdir [file join $folder tables] [file join $folder runs]
@@ -39,10 +27,4 @@ try {
         exit 1
     }
     puts "wrote [llength $jobs] tables in [file join $folder tables]"
-} on error {message options} {
-    puts stderr $message
-    if {![string match "sizing:*" $message]} {
-        puts stderr [dict get $options -errorinfo]
-    }
-    exit 1
 }

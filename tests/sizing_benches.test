@@ -13,11 +13,6 @@ source [file join $here lib spice.tcl]
 set folder [file join $root build tests sizing_benches]
 set spiceinit [file join $root build spiceinit]
 set tt {name tt process tt vdd 1.2 temp 27}
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-set env(PDK) ihp-sg13g2
-set env(OMP_NUM_THREADS) 1
 puts "running sizing bench cross-checks in $folder"
 
 # The ideal core with its second pole in rad/s

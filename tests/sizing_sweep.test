@@ -14,11 +14,6 @@ set cases [file join $here cases sizing]
 set folder [file join $root build tests sizing_sweep]
 set spiceinit [file join $root build spiceinit]
 set tt {name tt process tt vdd 1.2 temp 27}
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-set env(PDK) ihp-sg13g2
-set env(OMP_NUM_THREADS) 1
 puts "running sizing sweep tests in $folder"
 
 # Sweep one nMOS and one pMOS of L 2 um at tt, two at a time, once

@@ -6,6 +6,31 @@ namespace eval sizing::runner {
     variable finished {}
 }
 
+# Run the body of a sizing script at the global level. A failure whose
+# message starts with "sizing:" has a known cause and prints alone, any
+# other with its trace; either exits with 1.
+proc sizing::runner::script {body} {
+    try {
+        uplevel #0 $body
+    } on error {message options} {
+        puts stderr $message
+        if {![string match "sizing:*" $message]} {
+            puts stderr [dict get $options -errorinfo]
+        }
+        exit 1
+    }
+}
+
+# Run ngspice with one thread and the kit's paths
+proc sizing::runner::environment {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        set env(PDK_ROOT) /opt/pdk
+    }
+    set env(PDK) ihp-sg13g2
+    set env(OMP_NUM_THREADS) 1
+}
+
 # Start one run in its own folder
 proc sizing::runner::start {job spiceinit} {
     variable ngspice
@@ -74,6 +99,7 @@ proc sizing::runner::run_all {jobs workers spiceinit} {
     if {![string is integer -strict $workers] || $workers < 1} {
         error "sizing: the number of workers must be a positive integer, not '$workers'"
     }
+    environment
     set pending {}
     set finished {}
     set queue $jobs

@@ -81,6 +81,18 @@ proc sizing::sweep::deck {type l corner} {
         @VMAX@ $vmax @VSTEP@ $vstep @DSTART@ $dstart @DSTEP@ $dstep] $template]
 }
 
+# The lines of a file without its leading and trailing blank space, or stop
+# with a message where the file is missing
+proc sizing::sweep::lines {path missing} {
+    if {![file exists $path]} {
+        error "sizing: $missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [split [string trim $text] \n]
+}
+
 # The fields of a line of numbers, or stop where there are more or fewer
 # than a count or one is not a finite number
 proc sizing::sweep::numbers {line count where} {
@@ -99,12 +111,7 @@ proc sizing::sweep::numbers {line count where} {
 # Turn what a sweep wrote into a table, or stop on anything unexpected
 proc sizing::sweep::convert {raw type meta table} {
     variable outputs
-    if {![file exists $raw]} {
-        error "sizing: the sweep wrote no $raw"
-    }
-    set handle [open $raw]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [lines $raw "the sweep wrote no $raw"]
     if {[llength $lines] < 2} {
         error "sizing: $raw holds no data"
     }

@@ -14,12 +14,7 @@ namespace eval sizing::table {
 # Read a table, or stop with a message on anything missing or garbled
 proc sizing::table::load {path} {
     variable required
-    if {![file exists $path]} {
-        error "sizing: missing table $path (run make sizing)"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [sizing::sweep::lines $path "missing table $path (run make sizing)"]
 
     # Header: the sweep's settings, then the column names
     if {![regexp {^# sizing table: (.*)$} [lindex $lines 0] -> meta]

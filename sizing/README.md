@@ -13,7 +13,7 @@ The sizing script sizes the preamplifier from tables of the kit's devices. You r
 | `lib/core.tcl` | the two designs of the core, drawn from the tables, their subcircuit and the sizes file |
 | `lib/evaluate.tcl` | runs every bench of a design at every corner and checks that each found the same operating point |
 | `lib/targets.tcl`, `lib/study.tcl` | the targets of the plan's sizing table, and the searches, faults and reasons of the study |
-| `lib/corners.tcl`, `lib/runner.tcl`, `lib/sweep.tcl`, `lib/benches.tcl`, `lib/report.tcl` | corners and crossings, the parallel runner, the sweeps, the bench decks and the report's tables |
+| `lib/corners.tcl`, `lib/runner.tcl`, `lib/sweep.tcl`, `lib/benches.tcl`, `lib/report.tcl` | corners and crossings, the parallel runner and the scripts' error handling, the sweeps, the bench decks and the report's tables |
 
 Set `SIZING_WORKERS` to run on fewer workers than the machine has cores. A missing or garbled table or simulation output stops the script with a message that names the file.
 
