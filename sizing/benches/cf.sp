@@ -10,11 +10,7 @@ Vain ain 0 @AIN@
 Vaout aout 0 dc {rest} ac 1
 .control
 op
-let aout_dc = v(aout)
-let n2_state = v(xcore.n2)
-let n1_state = v(xcore.n1)
-print aout_dc n2_state n1_state
-@MARGINS@
+@STATE@
 ac lin 1 1meg 1meg
 let cf = imag(i(vain)) / (2 * pi * 1e6)
 print cf

@@ -9,12 +9,7 @@ Iprobe 0 ain dc 0 ac 0
 @NODESET@
 .control
 op
-let aout_dc = v(aout)
-let n2_state = v(xcore.n2)
-let n1_state = v(xcore.n1)
-print n2_state n1_state
-@MARGINS@
-print aout_dc
+@STATE@
 alter vprobe acmag=1
 ac dec 20 100 10g
 let tv = -v(ain) / v(gate)

@@ -1,4 +1,4 @@
-* Sizing bench: operating point, saturation margins and ENC through an ideal CR-RC of 1 us
+* Sizing bench: operating point, supply current, saturation margins and ENC through an ideal CR-RC of 1 us
 @HEADER@
 @CORE@
 .param cd=5p cl=0.5p rest=@REST@ ibias=@IBIAS@
@@ -8,14 +8,9 @@ Iin 0 ain dc 0 ac 1
 @NODESET@
 .control
 op
-let aout_dc = v(aout)
-let n2_state = v(xcore.n2)
-let n1_state = v(xcore.n1)
-print n2_state n1_state
+@STATE@
 let supply_current = -(i(vdd) + i(vref)) * 1e6
-let n2_dc = v(xcore.n2)
-print aout_dc supply_current n2_dc
-@MARGINS@
+print supply_current
 * Charge gain at the shaper's centre, 1 / (2 pi tau)
 ac lin 1 159.155k 159.155k
 let charge_gain = mag(v(aout)) * 2 * pi * 159.155e3

@@ -9,12 +9,7 @@ Vtp tp 0 dc 0 ac 0
 @NODESET@
 .control
 op
-let aout_dc = v(aout)
-let n2_state = v(xcore.n2)
-let n1_state = v(xcore.n1)
-print n2_state n1_state
-@MARGINS@
-print aout_dc
+@STATE@
 alter vtp acmag=1
 ac dec 10 10k 1meg
 let signal = mag(v(aout))

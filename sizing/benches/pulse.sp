@@ -1,4 +1,4 @@
-* Sizing bench: 4 fC pulse, rise time, output step and supply current
+* Sizing bench: 4 fC pulse, rise time and output step
 @HEADER@
 @CORE@
 .param cd=5p cl=0.5p rest=@REST@ ibias=@IBIAS@ charge=4f
@@ -8,13 +8,7 @@ Iq 0 ain dc 0 pulse(0 {charge / 1n} 100n 0.1n 0.1n 0.9n 1)
 @NODESET@
 .control
 op
-let aout_dc = v(aout)
-let n2_state = v(xcore.n2)
-let n1_state = v(xcore.n1)
-print n2_state n1_state
-@MARGINS@
-let supply_current = -(i(vdd) + i(vref)) * 1e6
-print aout_dc supply_current
+@STATE@
 tran 0.1n 1.1u 0 0.5n
 meas tran base find v(aout) at=99n
 meas tran lowest min v(aout) from=100n to=1.1u

@@ -10,12 +10,7 @@ Iin 0 ain dc 0 ac 1
 @NODESET@
 .control
 op
-let aout_dc = v(aout)
-let n2_state = v(xcore.n2)
-let n1_state = v(xcore.n1)
-print n2_state n1_state
-@MARGINS@
-print aout_dc
+@STATE@
 ac lin 1 159.155k 159.155k
 let charge_gain = mag(v(aout)) * 2 * pi * 159.155e3
 noise v(aout) iin dec 20 1 1g 1

@@ -19,9 +19,16 @@ proc sizing::benches::template {name} {
     return [string trimright $text \n]
 }
 
-# Lines that print each transistor's saturation margin in mV
-proc sizing::benches::margins {design} {
-    set lines {}
+# Lines that print AOUT, N2 and N1 after an operating point, for the check
+# that every bench found the same one, and each transistor's saturation
+# margin in mV
+proc sizing::benches::state {design} {
+    set lines {
+        {let aout_dc = v(aout)}
+        {let n2_state = v(xcore.n2)}
+        {let n1_state = v(xcore.n1)}
+        {print aout_dc n2_state n1_state}
+    }
     dict for {name type} [sizing::core::transistors $design] {
         if {![sizing::core::amplifying $design $name]} continue
         set device "@n.xcore.x[string tolower $name].n$type"
@@ -69,17 +76,17 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
     set replacements [list \
         @HEADER@ [sizing::corners::header $corner] \
         @CORE@ [expr {[dict exists $design subckt] ? [dict get $design subckt] : [sizing::core::subckt $design]}] \
-        @FIXTURE@ $fixture \
         @TEMP@ [dict get $corner temp] \
         @REST@ [dict get $design rest] \
         @IBIAS@ $sizing::core::reference_current \
         @NODESET@ [expr {[dict exists $settings nodeset] ? [dict get $settings nodeset] : ""}] \
-        @MARGINS@ [margins $design]]
+        @STATE@ [state $design]]
     foreach key {cd cl ain} {
         if {[dict exists $settings $key]} {
             lappend replacements @[string toupper $key]@ [dict get $settings $key]
         }
     }
+    # The fixture goes in first, so that its own placeholders are filled too
     set text [string map [list @FIXTURE@ $fixture] [template $kind.sp]]
     set text [string map $replacements $text]
     if {[regexp {@[A-Z]+@} $text placeholder]} {

@@ -34,8 +34,8 @@ proc sizing::evaluate::printed {kind} {
     return [dict get {
         loop {phase_margin crossover gain}
         cf {cf}
-        pulse {supply_current amplitude rise_time}
-        noise {supply_current n2_dc charge_gain enc}
+        pulse {amplitude rise_time}
+        noise {supply_current charge_gain enc}
         psrr {rejection}
         vref {allowed}
     } $kind]
@@ -138,7 +138,6 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
             foreach name {supply_current charge_gain enc} {
                 dict set results $corner $name [dict get $bench $name]
             }
-            dict set results $corner n2 [dict get $bench n2_dc]
             foreach margin $margins {
                 dict set results $corner margins [string toupper [string range $margin 7 end]] \
                     [dict get $bench_margins [dict get $job name] $margin]
