@@ -393,7 +393,7 @@ The starting sizes miss the gain, so the script sizes two alternatives from the 
 
 The regulated cascode drives M3's gate from a one-transistor booster (M6, loaded by M7) that senses N2, so M3 can be short. The long cascode keeps M3 at 2 um on its own VCN bias, with five load units against four. In both, M1's current comes from the reference's t_r = 2.2 (CL + Cf + Cc + drains) / (mu0 gm1) for 45 ns at ss_hot, and M2 and M3 are as dense as their VDSsat allows with 80 mV to spare. The compensation capacitor Cc at AOUT is the least from a list that gives 60 deg at CD 0 and CL 0 at every corner, and the VCP diode's width is the one that gives M4 and M5 the largest least margin.
 
-AOUT's rest point is set at [dict get $design rest] V by an analysis-only servo from AOUT into AIN, frozen above 1e-12 Hz, that never enters the block's netlist. The pulse therefore shows no discharge of Cf, and 0.3 % of ballistic deficit is set aside for the DC feedback. The ENC adds 100 e- in quadrature for the DC feedback.
+AOUT's rest point is set at [dict get $design rest] V by an analysis-only servo from AOUT into AIN that never enters the block's netlist. The servo and a pin of AIN act only below about 10 Hz, under the frequencies that the benches weigh (see `sizing/benches/fixture.inc`). The pulse therefore shows no discharge of Cf, and 0.3 % of ballistic deficit is set aside for the DC feedback. The ENC adds 100 e- in quadrature for the DC feedback.
 
 [sizing::report::table {Alternative Searched} [list [list regulated [dict get $sizing::study::alternatives regulated title]] [list long_cascode [dict get $sizing::study::alternatives long_cascode title]]]]
 
