@@ -19,7 +19,7 @@ simulated, and from hand calculations otherwise.
 The project at present holds its skeleton, CI, the mos_fingers primitive and
 the sizing script's sizing of the core. Figures in the Status column come
 from the sizing script's schematic runs in the sizing report, written at
-commit 58b6378. These runs size the core at the seven corners and at six
+commit 4d44d4b with the same figures as at 58b6378. These runs size the core at the seven corners and at six
 crossings, with an analysis-only DC servo in place of the DC feedback. The
 crossings are mos_ss at -20 C and mos_ff at 85 C, each at 1.08 V and 1.32 V,
 mos_ff at 85 C with cap_wcs and res_wcs, and mos_ss at -20 C with cap_bcs and
