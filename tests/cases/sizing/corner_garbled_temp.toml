@@ -1,4 +1,4 @@
-# Two corners and a row between them
+# Two corners and a row between them; the second has the garbled temp "hot"
 kind = "analog"
 
 [[corner]]
