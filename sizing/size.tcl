@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners runner sweep tables folded report core benches evaluate targets study} {
+foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle} {
     source [file join $here lib $library.tcl]
 }
 namespace import sizing::report::number
@@ -203,6 +203,58 @@ sizing::runner::script {
         }
     }
 
+    # The DC feedback: each candidate with the chosen core at four corners
+    # and three leakages, then the best at every corner and crossing
+    set study_names {tt ss_cold ff_hot ff_hot_high}
+    set study_corners {}
+    foreach corner $all_corners {
+        if {[dict get $corner name] in $study_names} {
+            lappend study_corners $corner
+        }
+    }
+    set leaks {0 1e-9 -1e-9}
+    set core_figures {}
+    set core_seeds {}
+    dict for {corner figures} $results {
+        dict set core_figures $corner [dict create enc [dict get $figures enc] \
+            efficiency [dict get $figures pulse efficiency]]
+        dict set core_seeds $corner [dict get $figures nodeset]
+    }
+    set feedback_results {}
+    set feedback_verdicts {}
+    foreach candidate [dict keys $sizing::feedback::candidates] {
+        puts "studying the DC feedback $candidate at [llength $study_corners] corners"
+        dict set feedback_results $candidate [sizing::feedback::evaluate $design $candidate \
+            $study_corners $leaks [file join $runs feedback study] $workers $spiceinit $core_seeds]
+        dict set feedback_verdicts $candidate [sizing::feedback::demands \
+            [dict get $feedback_results $candidate] $core_figures]
+        puts "  $candidate meets [sizing::feedback::met [dict get $feedback_verdicts $candidate]] of 6 demands"
+    }
+    set chosen_feedback [sizing::feedback::choose $feedback_verdicts]
+    puts "chose the DC feedback $chosen_feedback; running it at [llength $all_corners] corners"
+    set full_feedback [sizing::feedback::evaluate $design $chosen_feedback $all_corners $leaks \
+        [file join $runs feedback full] $workers $spiceinit $core_seeds]
+    set full_verdicts [sizing::feedback::demands $full_feedback $core_figures]
+
+    # The whole design's targets with the chosen feedback in place
+    set with_feedback [sizing::feedback::with $design $chosen_feedback]
+    if {[catch {sizing::evaluate::run $with_feedback $all_corners [file join $runs feedback targets] \
+            $workers $spiceinit} feedback_targets]} {
+        puts "  the targets with the feedback could not be evaluated: $feedback_targets"
+        set feedback_target_text "The targets could not be evaluated with the feedback in place: [lindex [split $feedback_targets \n] 0]"
+        set feedback_target_table ""
+    } else {
+        set target_verdicts [sizing::targets::check $feedback_targets]
+        set rows {}
+        foreach name [sizing::targets::names] {
+            set verdict [dict get $target_verdicts $name]
+            lappend rows [list $name "[expr {[dict get $verdict sense] eq "min" ? ">=" : "<="}] [dict get $verdict limit] [dict get $verdict unit]" \
+                "[number [dict get $verdict value] 4] at [dict get $verdict corner]" [expr {[dict get $verdict met] ? "met" : "unmet"}]]
+        }
+        set feedback_target_table [sizing::report::table {Target Limit {Worst figure} Verdict} $rows]
+        set feedback_target_text "With $chosen_feedback in place of the analysis-only servo, at no leakage, the design meets [sizing::targets::met $target_verdicts] of the [llength [sizing::targets::names]] targets. The ENC and the efficiency now include the feedback, so nothing is added for it."
+    }
+
     # Tables of the core
     set target_rows {}
     foreach name [sizing::targets::names] {
@@ -299,6 +351,62 @@ sizing::runner::script {
     }
     set fault_table [sizing::report::table {Alternative Fault Row {Predicted figure over the seven corners} {Locked limit} Verdict} $fault_rows]
 
+    # Tables of the DC feedback
+    set demand_names {rest leakage noise deficit slow_loop startup}
+    set candidate_rows {}
+    foreach candidate [dict keys $feedback_verdicts] {
+        set row [list $candidate [format %.0f [sizing::feedback::integrator_area $candidate]]]
+        foreach demand $demand_names {
+            set verdict [dict get $feedback_verdicts $candidate $demand]
+            lappend row "[expr {[dict get $verdict met] ? "met" : "unmet"}]: [dict get $verdict text]"
+        }
+        lappend candidate_rows $row
+    }
+    set candidate_table [sizing::report::table {Candidate {Capacitors (um2)} {Rest point, 50 mV margin} {1 nA both ways: margin, efficiency, rise time} {Own noise <= 100 e} {Ballistic deficit <= 0.3 %} {Undershoot <= 5 %} {Start-up}} $candidate_rows]
+    set chosen_rows {}
+    foreach demand $demand_names {
+        set verdict [dict get $full_verdicts $demand]
+        lappend chosen_rows [list $demand [expr {[dict get $verdict met] ? "met" : "unmet"}] [dict get $verdict text]]
+    }
+    set chosen_feedback_table [sizing::report::table {Demand Verdict {Worst case}} $chosen_rows]
+    set corner_feedback_rows {}
+    dict for {leak corners} $full_feedback {
+        dict for {corner figures} $corners {
+            if {[dict exists $figures failed]} {
+                lappend corner_feedback_rows [list $corner [sizing::feedback::leak_name $leak] "failed: [dict get $figures failed]" "" "" "" "" "" "" "" ""]
+                continue
+            }
+            set margins [dict get $figures margins]
+            set least [sizing::report::worst $margins min]
+            set noise ""
+            set startup ""
+            if {$leak == 0} {
+                set noise [format %.0f [sizing::feedback::own_noise [dict get $figures enc] [dict get $core_figures $corner enc]]]
+                if {[dict exists $figures startup failed]} {
+                    set startup failed
+                } else {
+                    set startup [format %.3g [dict get $figures startup held_at]]
+                }
+            }
+            lappend corner_feedback_rows [list $corner [sizing::feedback::leak_name $leak] \
+                [format %.3f [dict get $figures aout]] "[format %.0f [dict get $margins $least]] ($least)" \
+                [format %.2f [dict get $figures pulse efficiency]] [format %.1f [dict get $figures pulse rise_time]] \
+                [format %.3f [sizing::feedback::deficit $figures [dict get $core_figures $corner efficiency]]] [format %.2f [dict get $figures deficit deficit]] \
+                "[format %.2f [dict get $figures settle undershoot]] at [format %.2f [dict get $figures settle excursion_at]]" \
+                $noise $startup]
+        }
+    }
+    set corner_feedback_table [sizing::report::table {Corner Leakage {AOUT (V)} {Least margin (mV)} {Efficiency (%)} {Rise time (ns)} {Deficit (%)} {Tail fit (%)} {Undershoot (%) at its fraction of the span} {Own noise (e)} {Start-up (s)}} $corner_feedback_rows]
+    set current_rows {}
+    if {[dict exists $full_feedback 0 ff_hot currents]} {
+        dict for {name current} [dict get $full_feedback 0 ff_hot currents] {
+            if {$current < 1e-9} {
+                lappend current_rows [list $name [format %.3g [expr {$current * 1e12}]]]
+            }
+        }
+    }
+    set current_table [sizing::report::table {Device {Current at ff_hot (pA)}} $current_rows]
+
     # Unmet targets of the chosen core, with their best figure
     set unmet_lines {}
     dict for {name verdict} [dict get $studied $chosen verdicts] {
@@ -339,7 +447,7 @@ sizing::runner::script {
     if {$committed} {
         set sizes_path [file join $root blocks csa sizes.spice]
     }
-    sizing::core::write_sizes $design $sizes_path "tclsh sizing/size.tcl"
+    sizing::core::write_sizes $with_feedback $sizes_path "tclsh sizing/size.tcl"
 
     # Name the command and commit that made the report
     set commit unknown
@@ -430,6 +538,35 @@ $bound_table
 The white noise density on VREF that adds 100 e- through the CR-RC weighting of 1 us, from a 1 Ohm resistor in the VREF feed whose contribution `.noise` gives:
 
 $vref_table
+
+## DC feedback
+
+The DC feedback sets AOUT's rest point and carries the DC current at AIN. The script studies the plan's three candidates: [join [lmap {name info} $sizing::feedback::candidates {string cat "`$name`, " [dict get $info title]}] {; }]. The first two are hand-written netlists in `sizing/feedback/`, the third is drawn by `sizing/lib/feedback.tcl`. Each is simulated with the chosen core at [join $study_names {, }], with no leakage and with 1 nA into AIN and out of it (`Ileak`), in place of the analysis-only servo. Its rest point is a fraction of VDD from a resistor divider, 11/19 in the servo (the fraction that keeps M3 and M4 in saturation at 1.08 V).
+
+Newton from nothing, and from the core's own nodes, found railed points of the servo at some corners, so each operating point without leakage is taken twice, the second time from every node of the first, and each one with leakage continues from it by a DC sweep of the leakage. The benches add to the core's:
+
+- The settle bench follows the 4 fC step over [expr {[dict get $sizing::evaluate::spans settle] * 1e3}] ms and gives the largest excursion beyond the rest after the step and its time. An extreme in the last tenth of the span fails the demand.
+- The ballistic deficit is the efficiency that the feedback takes from the step's peak: the efficiency of the core under the analysis-only servo, which does not discharge Cf, less the efficiency with the feedback, both from the pulse bench. The deficit bench's own figure, the peak against the tail fitted at 2 us and 6 us and extrapolated back to the pulse, is given as the tail fit. It agrees with a single-pole rise and exponential decay, but with the real feedback the tail bends in its first microseconds, so the fit overstates the deficit.
+- The start-up bench ramps VDD and VREF from 0 in 10 us, runs [expr {[dict get $sizing::evaluate::spans startup] * 1e3}] ms from all nodes at zero and gives the time from which AOUT stays within 5 mV of where it ends. The start-up meets the demand when that time lies in the first nine tenths of the span and the end lies within 5 mV of the operating point.
+- The feedback's own noise is the ENC with it less the core's ENC under the noiseless servo, in quadrature, with no leakage.
+
+The slow loop's poles are not extracted, so the undershoot and the time of its extreme stand for them.
+
+$candidate_table
+
+The $chosen_feedback candidate is chosen. The choice ranks the candidates first by the demands that their structure ties together, carrying 1 nA both ways, their own noise and the ballistic deficit, and then by all six. A feedback whose own element carries the leakage needs tens of nS where it carries it and then has the shot noise and the short Rf Cf of that current, so those three cannot be traded against its sizes, while the undershoot and the start-up follow the integrators' sizes. The $chosen_feedback candidate meets [sizing::feedback::structural [dict get $feedback_verdicts $chosen_feedback]] of the three and [sizing::feedback::met [dict get $feedback_verdicts $chosen_feedback]] of the six at these corners. Its sizes are written to the sizes file with the core's. At every corner and crossing it gives:
+
+$chosen_feedback_table
+
+$corner_feedback_table
+
+Currents below 1 nA in the feedback at ff_hot with no leakage:
+
+$current_table
+
+$feedback_target_text
+
+$feedback_target_table
 
 ## Fault predictions
 

@@ -1,13 +1,15 @@
 * Sizing bench: Cf with AOUT driven and AIN held at its operating point
 @HEADER@
 @CORE@
-.param rest=@REST@ ibias=@IBIAS@
+.param ibias=@IBIAS@
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Ibias vdd ibias {ibias}
 Xcore ain aout vdd vref 0 ibias ain csa_core
 Vain ain 0 @AIN@
-Vaout aout 0 dc {rest} ac 1
+Vaout aout 0 dc @AOUT@ ac 1
+@NODESET@
+@HOLDS@
 .control
 op
 @STATE@

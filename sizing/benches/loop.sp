@@ -1,7 +1,7 @@
 * Sizing bench: loop gain by double injection at the gate of M1
 @HEADER@
 @CORE@
-.param cd=@CD@ cl=@CL@ rest=@REST@ ibias=@IBIAS@
+.param cd=@CD@ cl=@CL@ ibias=@IBIAS@
 Xcore ain aout vdd vref 0 ibias gate csa_core
 Vprobe gate ain dc 0 ac 0
 Iprobe 0 ain dc 0 ac 0

@@ -1,7 +1,7 @@
 * Sizing bench: operating point, supply current, saturation margins and ENC through an ideal CR-RC of 1 us
 @HEADER@
 @CORE@
-.param cd=5p cl=0.5p rest=@REST@ ibias=@IBIAS@
+.param cd=5p cl=0.5p ibias=@IBIAS@
 Xcore ain aout vdd vref 0 ibias ain csa_core
 @FIXTURE@
 Iin 0 ain dc 0 ac 1

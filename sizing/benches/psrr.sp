@@ -1,7 +1,7 @@
 * Sizing bench: supply rejection, 10 kHz to 1 MHz
 @HEADER@
 @CORE@
-.param cd=5p cl=0.5p rest=@REST@ ibias=@IBIAS@
+.param cd=5p cl=0.5p ibias=@IBIAS@
 Xcore ain aout vdd vref 0 ibias ain csa_core
 @FIXTURE@
 Ctest tp ain 0.1p

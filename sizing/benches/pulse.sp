@@ -1,7 +1,7 @@
 * Sizing bench: 4 fC pulse, rise time and output step
 @HEADER@
 @CORE@
-.param cd=5p cl=0.5p rest=@REST@ ibias=@IBIAS@ charge=4f
+.param cd=5p cl=0.5p ibias=@IBIAS@ charge=4f
 Xcore ain aout vdd vref 0 ibias ain csa_core
 @FIXTURE@
 Iq 0 ain dc 0 pulse(0 {charge / 1n} 100n 0.1n 0.1n 0.9n 1)

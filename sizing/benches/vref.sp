@@ -1,7 +1,7 @@
 * Sizing bench: white noise on VREF that adds 100 e-
 @HEADER@
 @CORE@
-.param cd=5p cl=0.5p rest=@REST@ ibias=@IBIAS@
+.param cd=5p cl=0.5p ibias=@IBIAS@
 Xcore ain aout vdd vref 0 ibias ain csa_core
 @FIXTURE@
 * A 1 Ohm resistor in the VREF feed stands for white noise on VREF

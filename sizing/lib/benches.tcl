@@ -30,6 +30,12 @@ proc sizing::benches::state {design} {
         {print aout_dc n2_state n1_state}
     }
     dict for {name type} [sizing::core::transistors $design] {
+        if {[sizing::core::feedback_device $design $name]} {
+            set device "@n.xcore.x[string tolower $name].n$type"
+            lappend lines "let id_[string tolower $name] = abs(${device}\[ids\])"
+            lappend lines "print id_[string tolower $name]"
+            continue
+        }
         if {![sizing::core::amplifying $design $name]} continue
         set device "@n.xcore.x[string tolower $name].n$type"
         set vector margin_[string tolower $name]
@@ -39,14 +45,16 @@ proc sizing::benches::state {design} {
     return [join $lines \n]
 }
 
-# .nodeset lines from the node voltages that an operating point printed
+# .nodeset lines from the node voltages that an operating point printed, or
+# from the last point of a sweep or transient, printed as v(node)[index]
 proc sizing::benches::nodeset {output} {
     set values {}
     foreach line [split $output \n] {
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        regexp {^(v\([^)]*\))\[.*\]$} $name -> name
         if {[string match *#* $name] || [string match i(* $name]
                 || [string match @* $name] || [string match margin_* $name]
-                || [string match *_dc $name] || $name eq "supply_current"
+                || [string match *_dc $name] || [string match id_* $name] || $name eq "supply_current"
                 || $name in {coarse fine low high}} continue
         if {![string is double -strict $value]} continue
         if {![regexp {^v\((.*)\)$} $name -> node]} {
@@ -73,19 +81,64 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
         set source vref_source
     }
     set fixture [string map [list @DETECTOR_RETURN@ $return @VREF_SOURCE@ $source] [template fixture.inc]]
+
+    # A core without its DC feedback holds its rest point by the analysis-only servo
+    set feedback [dict exists $design feedback]
+    if {!$feedback} {
+        append fixture \n [template servo.inc]
+    }
+    if {$kind eq "op" && $feedback} {
+        set kind rest
+    }
+    # The feedback runs at pA, so the solver's conductance to ground must be far below 1 pS
+    set header [sizing::corners::header $corner]
+    if {$feedback} {
+        append header "\n.option gmin=1e-14"
+    }
     set replacements [list \
-        @HEADER@ [sizing::corners::header $corner] \
+        @HEADER@ $header \
         @CORE@ [expr {[dict exists $design subckt] ? [dict get $design subckt] : [sizing::core::subckt $design]}] \
         @TEMP@ [dict get $corner temp] \
         @REST@ [dict get $design rest] \
         @IBIAS@ $sizing::core::reference_current \
+        @LEAK@ [expr {[dict exists $settings leak] ? [dict get $settings leak] : 0}] \
         @NODESET@ [expr {[dict exists $settings nodeset] ? [dict get $settings nodeset] : ""}] \
         @STATE@ [state $design]]
-    foreach key {cd cl ain} {
+    if {![dict exists $settings aout]} {
+        dict set settings aout [dict get $design rest]
+    }
+    # The sweep and start-up benches print the last point of every node of a node set
+    if {$kind in {sweep startup}} {
+        set last {}
+        set names [expr {[dict exists $settings names] ? [dict get $settings names] : ""}]
+        foreach line [split $names \n] {
+            # Skip the models' internal nodes, such as a resistor's thermal node
+            if {[regexp {^\+ v\(([^.()]+|xcore\.[^.()]+)\)=} $line -> node]} {
+                lappend last "print v($node)\[length(v($node))-1\]"
+            }
+        }
+        lappend replacements @LAST@ [join $last \n]
+    }
+    if {$kind eq "sweep"} {
+        lappend replacements @STEP@ [expr {[dict get $settings leak] / 40.0}]
+    }
+    foreach key {cd cl ain aout span} {
         if {[dict exists $settings $key]} {
             lappend replacements @[string toupper $key]@ [dict get $settings $key]
         }
     }
+    # Hold the nodes that the design names at the operating point's values
+    set holds {}
+    if {$kind eq "cf" && [dict exists $design holds]} {
+        foreach node [dict get $design holds] {
+            if {![regexp "v\\(xcore\\.$node\\)=(\\S+)" [dict get $settings nodeset] -> value]} {
+                error "sizing: the operating point printed no xcore.$node to hold"
+            }
+            lappend holds "Vhold_$node xcore.$node 0 $value"
+        }
+    }
+    lappend replacements @HOLDS@ [join $holds \n]
+
     # The fixture goes in first, so that its own placeholders are filled too
     set text [string map [list @FIXTURE@ $fixture] [template $kind.sp]]
     set text [string map $replacements $text]

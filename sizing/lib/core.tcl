@@ -32,6 +32,11 @@ proc sizing::core::mim {name plus minus capacitance role} {
     return [dict create name $name kind mim plus $plus minus $minus c $capacitance role $role]
 }
 
+# One rhigh or rppd resistor of a design, width and length in um
+proc sizing::core::res {name plus minus kind w l role} {
+    return [dict create name $name kind res plus $plus minus $minus type $kind w $w l $l role $role]
+}
+
 # Width in um that carries a current at a current density in A per m
 proc sizing::core::width {current density} {
     return [expr {$current / $density * 1e6}]
@@ -55,6 +60,8 @@ proc sizing::core::subckt {design {subckt_name csa_core}} {
             if {$kind eq "mos"} {
                 lappend lines [format "X%s %s %s %s %s %s w=%.6gu l=%gu ng=%d" \
                     $name $d $g $s $b $type [drawn_width $w $ng] $l $ng]
+            } elseif {$kind eq "res"} {
+                lappend lines "X$name $plus $minus VSS $type w=${w}e-6 l=${l}e-6"
             } else {
                 set side [format %.3f [mim_side $c]]
                 lappend lines "X$name $plus $minus cap_cmim w=${side}u l=${side}u"
@@ -127,7 +134,18 @@ proc sizing::core::bias {unit_n unit_p vcp_width filter_count filter_length filt
 proc sizing::core::amplifying {design name} {
     foreach device [dict get $design devices] {
         if {[dict get $device name] eq $name} {
-            return [expr {![string match {*filter*} [dict get $device role]]}]
+            set role [dict get $device role]
+            return [expr {![string match {*filter*} $role] && ![string match {*feedback*} $role]}]
+        }
+    }
+    error "sizing: no device $name in the design"
+}
+
+# Whether a transistor belongs to the DC feedback
+proc sizing::core::feedback_device {design name} {
+    foreach device [dict get $design devices] {
+        if {[dict get $device name] eq $name} {
+            return [string match {feedback:*} [dict get $device role]]
         }
     }
     error "sizing: no device $name in the design"
@@ -302,6 +320,8 @@ proc sizing::core::write_sizes {design path generator} {
         if {[dict get $device kind] eq "mos"} {
             lappend lines [format ".param %s_w=%.6gu %s_l=%gu %s_ng=%d" \
                 $key [drawn_width [dict get $device w] [dict get $device ng]] $key [dict get $device l] $key [dict get $device ng]]
+        } elseif {[dict get $device kind] eq "res"} {
+            lappend lines [format ".param %s_w=%gu %s_l=%gu" $key [dict get $device w] $key [dict get $device l]]
         } else {
             set side [format %.3f [mim_side [dict get $device c]]]
             lappend lines [format ".param %s_c=%gf %s_w=%su %s_l=%su" \

@@ -1,9 +1,12 @@
 # Every bench of a design at every corner
 
 namespace eval sizing::evaluate {
-    # AOUT within 5 mV of its rest point, N2 and N1 within 20 mV of the op bench
+    # AOUT within 5 mV, N2 and N1 within 20 mV of the op bench
     variable tolerance 0.005
     variable state_tolerance 0.02
+    # Spans of the long transients in s: the settle bench's is at least 20
+    # Rf Cf, the start-up bench's the time that AOUT is allowed to settle in
+    variable spans {settle 2e-3 startup 500e-3}
 }
 
 # Name of a corner, or of a corner with a load
@@ -21,6 +24,15 @@ proc sizing::evaluate::job_name {design corner kind {load {}}} {
 proc sizing::evaluate::read_op {job output} {
     set figures [sizing::benches::figures $output {aout_dc ain_dc xcore.n2 xcore.n1}]
     dict set figures nodeset [sizing::benches::nodeset $output]
+    dict set figures currents {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*id_(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "sizing: ngspice printed id_$name = $value"
+            }
+            dict set figures currents [string toupper $name] $value
+        }
+    }
     return $figures
 }
 
@@ -38,14 +50,18 @@ proc sizing::evaluate::printed {kind} {
         noise {supply_current charge_gain enc}
         psrr {rejection}
         vref {allowed}
+        settle {base amplitude undershoot excursion_at final}
+        deficit {amplitude extrapolated deficit}
+        startup {rest settled_at final}
     } $kind]
 }
 
 # Run the operating points, then the benches that start from them. Kinds
 # and loads narrow the benches. Returns corner name to figures.
-proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop cf pulse noise psrr vref}} {loads {}}} {
+proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop cf pulse noise psrr vref}} {loads {}} {leak 0} {seeds {}}} {
     variable tolerance
     variable state_tolerance
+    variable spans
     set states {}
     set bench_margins {}
     if {$loads eq ""} {
@@ -63,7 +79,7 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
     foreach corner $corners {
         set name [job_name $design $corner op]
         lappend jobs [dict create name $name quiet 1 corner [dict get $corner name] \
-            deck [sizing::benches::deck op $design $corner] \
+            deck [sizing::benches::deck op $design $corner [seeded $seeds [dict get $corner name] $leak]] \
             folder [file join $folder $name] \
             finish sizing::evaluate::read_op]
     }
@@ -77,8 +93,18 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
     foreach corner $corners {
         set op [dict get $ops [job_name $design $corner op]]
         dict set results [dict get $corner name] ain [dict get $op ain_dc]
-        dict set states [dict get $corner name] [list [dict get $op xcore.n2] [dict get $op xcore.n1]]
-        set settings [dict create nodeset [dict get $op nodeset] ain [dict get $op ain_dc]]
+        # The analysis-only servo holds AOUT at the design's rest, which the
+        # open-loop sweep of the op bench finds only to within tens of mV
+        set aout [dict get $op aout_dc]
+        if {![dict exists $design feedback]} {
+            set aout [dict get $design rest]
+        }
+        dict set states [dict get $corner name] [list [dict get $op xcore.n2] [dict get $op xcore.n1] $aout]
+        set settings [dict create nodeset [dict get $op nodeset] ain [dict get $op ain_dc] aout $aout leak $leak]
+        dict set results [dict get $corner name] aout $aout
+        dict set results [dict get $corner name] nodeset [dict get $op nodeset]
+        dict set results [dict get $corner name] currents [dict get $op currents]
+        dict set results [dict get $corner name] feedback [dict exists $design feedback]
         foreach kind $kinds {
             set bench_loads [list {}]
             if {$kind eq "loop"} {
@@ -94,6 +120,8 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
                     dict set job_settings cl [lindex $load 1]
                 } elseif {$kind eq "vref"} {
                     dict set job_settings return $load
+                } elseif {[dict exists $spans $kind]} {
+                    dict set job_settings span [dict get $spans $kind]
                 }
                 set names [concat [printed $kind] $margins]
                 lappend jobs [dict create name $name quiet 1 corner [dict get $corner name] \
@@ -113,11 +141,10 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
     foreach job $jobs {
         set bench [dict get $figures [dict get $job name]]
         set corner [dict get $job corner]
-        set expected [dict get $design rest]
+        lassign [dict get $states $corner] n2 n1 expected
         if {abs([dict get $bench aout_dc] - $expected) > $tolerance} {
             error "sizing: [dict get $job name] found AOUT at [dict get $bench aout_dc] V, not at $expected V"
         }
-        lassign [dict get $states $corner] n2 n1
         if {abs([dict get $bench n2_state] - $n2) > $state_tolerance
                 || abs([dict get $bench n1_state] - $n1) > $state_tolerance} {
             error "sizing: [dict get $job name] found N2 and N1 at [dict get $bench n2_state] and [dict get $bench n1_state] V, not at $n2 and $n1 V"
@@ -169,6 +196,15 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
         }
     }
     return $results
+}
+
+# Settings of an operating point, with the node set of a seed where a corner has one
+proc sizing::evaluate::seeded {seeds corner leak} {
+    set settings [dict create leak $leak]
+    if {[dict exists $seeds $corner]} {
+        dict set settings nodeset [dict get $seeds $corner]
+    }
+    return $settings
 }
 
 # Charge-collection efficiency in % of an output step for a charge and Cf

@@ -47,12 +47,18 @@ proc sizing::targets::value {name figures} {
             return [least_of_loads $figures gain]
         }
         efficiency {
+            if {[dict exists $figures feedback] && [dict get $figures feedback]} {
+                return [dict get $figures pulse efficiency]
+            }
             return [expr {[dict get $figures pulse efficiency] - $ballistic_deficit}]
         }
         phase_margin {
             return [least_of_loads $figures phase_margin]
         }
         enc {
+            if {[dict exists $figures feedback] && [dict get $figures feedback]} {
+                return [dict get $figures enc]
+            }
             return [expr {hypot([dict get $figures enc], $feedback_noise)}]
         }
         rise_time {

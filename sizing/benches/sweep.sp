@@ -1,0 +1,13 @@
+* Sizing bench: leakage into AIN swept from none, for the operating point that carries it
+@HEADER@
+@CORE@
+.param cd=5p cl=0.5p ibias=@IBIAS@
+Xcore ain aout vdd vref 0 ibias ain csa_core
+@FIXTURE@
+@NODESET@
+.control
+* Continue from no leakage, because Newton alone finds a railed point
+dc ileak 0 @LEAK@ @STEP@
+@LAST@
+.endc
+.end

@@ -1,0 +1,473 @@
+# Candidates of the DC feedback
+
+namespace eval sizing::feedback {
+    # Nodes that a bench with AIN and AOUT driven holds at the operating
+    # point: the integrators, whose loop it opens, and the bias filters,
+    # without which Newton did not converge there
+    variable holds {servo {fb_g fb_h vlf vhf} level_shifted {vlf vhf} krummenacher {fb_dm vlf vhf}}
+    variable candidates {
+        level_shifted {title "a level-shifted, replica-biased MOS resistor"}
+        krummenacher {title "a Krummenacher feedback"}
+        servo {title "a signal feedback with a separate slow servo that sources and sinks at AIN"}
+    }
+    variable here [file join [file dirname [file dirname [file normalize [info script]]]] feedback]
+}
+
+# A pMOS or nMOS of the feedback
+proc sizing::feedback::mos {name type d g s b w l role} {
+    return [sizing::core::mos $name $type $d $g $s $b $w $l 1 "feedback: $role"]
+}
+
+# A chain of equal series resistors from one node to another
+proc sizing::feedback::resistors {prefix from to count w l role} {
+    set devices {}
+    set previous $from
+    for {set i 1} {$i <= $count} {incr i} {
+        set next [expr {$i == $count ? $to : "[string tolower $prefix]$i"}]
+        lappend devices [sizing::core::res $prefix$i $previous $next rhigh $w $l "feedback: $role"]
+        set previous $next
+    }
+    return $devices
+}
+
+# A chain of narrow series nMOS from one node to another with one gate
+proc sizing::feedback::nchain {prefix from to gate count l role} {
+    set devices {}
+    set previous $from
+    for {set i 1} {$i <= $count} {incr i} {
+        set next [expr {$i == $count ? $to : "[string tolower $prefix]$i"}]
+        lappend devices [mos $prefix$i sg13_lv_nmos $previous $gate $next VSS 0.15 $l $role]
+        set previous $next
+    }
+    return $devices
+}
+
+# Candidate: Mf, a chain of narrow nMOS from AIN to AOUT whose gate a
+# replica at about 8 nA on VREST sets, so that Mf carries a ninety-sixth
+# of it when AOUT rests on VREST, and a slow servo of two
+# integrators. The replica's current is a hundred times Mf's, because a
+# step at AOUT drags Mf's gate through the chain's gate capacitance, and
+# the charge that Mf lets through while the replica restores the gate
+# scales with that ratio. The
+# servo's error branches are single fingers whose sources sit on a
+# follower of VREST with 200 fingers, so each carries a two-hundredth of
+# the follower's current times exp((VGS - VGS_follower) / n UT), pA at
+# every corner. G, charged by 9/8 of the reference branch and discharged
+# by the AOUT branch, drives a pMOS source into AIN. H, charged by 8/7 of
+# the AOUT branch and discharged by the reference branch, sets the current
+# of an nMOS mirror that sinks from AIN into a second follower of VREST.
+# The ratios leave a dead band of about 9 mV between sourcing and sinking.
+# The mirrors' fingers are 100 um long, because at ff 85 C a pMOS carries
+# about 1 pA per finger even with no gate voltage, and the branches only
+# tens of pA.
+proc sizing::feedback::servo {} {
+    set p sg13_lv_pmos
+    set n sg13_lv_nmos
+    set devices [list \
+        [mos FB0 $n fb_vpb vlf VSS VSS 0.15 20 "bias from VL"] \
+        [mos FBP $p fb_vpb fb_vpb VDD VDD 10 2 "bias diode"] \
+        [mos FBN1 $p fb_vnb fb_vpb VDD VDD 10 2 "bias to the nMOS diode"] \
+        [mos FBN $n fb_vnb fb_vnb VSS VSS 1.5 20 "nMOS bias diode"]]
+
+    # Rest reference: 11/19 of VDD
+    lappend devices {*}[resistors RT VDD fb_vrest 8 0.5 50 "rest reference, upper"]
+    lappend devices {*}[resistors RB fb_vrest VSS 11 0.5 50 "rest reference, lower"]
+
+    # Signal feedback and its replica
+    lappend devices [mos FS $p fb_vgf fb_vpb VDD VDD 2 2 "replica current"]
+    lappend devices [sizing::core::mos FR $n fb_vgf fb_vgf fb_vrest VSS 1.8 20 12 "feedback: replica of Mf, twelve fingers as narrow as Mf's"]
+    lappend devices {*}[nchain F AIN AOUT fb_vgf 8 20 "signal feedback Mf"]
+
+    # Error branches on a follower of VREST
+    lappend devices \
+        [mos XS2 $n fb_xp fb_vnb fb_xs VSS 0.15 40 "error follower current"] \
+        [mos XS3 $n fb_xs fb_vnb VSS VSS 0.15 40 "error follower current"] \
+        [sizing::core::mos XF2 $n VDD fb_vrest fb_xp VSS 30 30 200 "feedback: error follower"] \
+        [mos A1 $n fb_g AOUT fb_xp VSS 0.15 30 "AOUT branch into G"] \
+        [mos A2 $n fb_da AOUT fb_xp VSS 0.15 30 "AOUT branch for H"] \
+        [mos B1 $n fb_db fb_vrest fb_xp VSS 0.15 30 "reference branch for G"] \
+        [mos B2 $n fb_h fb_vrest fb_xp VSS 0.15 30 "reference branch into H"] \
+        [sizing::core::mos DA $p fb_da fb_da VDD VDD 1.05 100 7 "feedback: AOUT branch diode"] \
+        [sizing::core::mos DB $p fb_db fb_db VDD VDD 1.2 100 8 "feedback: reference branch diode"] \
+        [sizing::core::mos UG $p fb_g fb_db VDD VDD 1.35 100 9 "feedback: 9/8 of the reference branch into G"] \
+        [sizing::core::mos UH $p fb_h fb_da VDD VDD 1.2 100 8 "feedback: 8/7 of the AOUT branch into H"] \
+        [sizing::core::mim CG fb_g VDD 9e-12 "feedback: integrator G"] \
+        [sizing::core::mim CH fb_h VDD 6e-12 "feedback: integrator H"]
+
+    # Source into AIN, and the sink from AIN into a follower of VREST
+    lappend devices \
+        [mos P $p AIN fb_g VDD VDD 0.3 10 "source into AIN"] \
+        [mos XS $n fb_x fb_vnb VSS VSS 1.5 20 "sink follower current"] \
+        [sizing::core::mos XF $n VDD fb_vrest fb_x VSS 30 30 200 "feedback: sink follower"] \
+        [mos MH $p fb_q fb_h VDD VDD 0.15 20 "sink current from H"] \
+        [mos DK $n fb_q fb_q fb_x VSS 0.15 40 "sink diode"] \
+        [mos K $n AIN fb_q fb_x VSS 0.15 40 "sink from AIN"]
+    return $devices
+}
+
+# The devices of a candidate, from its procedure or from its netlist in sizing/feedback
+proc sizing::feedback::devices {candidate} {
+    variable here
+    if {[info procs $candidate] ne ""} {
+        return [$candidate]
+    }
+    return [from_netlist [file join $here $candidate.sp]]
+}
+
+# The devices of a hand-written feedback subcircuit with the ports AIN AOUT
+# VDD VSS VLF VHF. Its inner nodes get the prefix fb_ and its devices the
+# first letter of the file's name.
+proc sizing::feedback::from_netlist {path} {
+    if {![file readable $path]} {
+        error "sizing: no feedback netlist $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set prefix [string toupper [string index [file rootname [file tail $path]] 0]]
+    set ports {AIN AIN AOUT AOUT VDD VDD VSS VSS VLF vlf VHF vhf}
+    set devices {}
+    set role "feedback"
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^\*\s*(.*)$} $line -> comment]} {
+            set role "feedback: $comment"
+            continue
+        }
+        if {$line eq "" || [string match .* $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set name [string range [lindex $words 0] 1 end]
+        set params {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                if {![regexp {^([0-9.eE+-]+)(u?)$} $value -> number unit] || ![string is double -strict $number]} {
+                    error "sizing: $path has a value $word that is not a number"
+                }
+                # Lengths are in um with a u and in m without; a finger count has no unit
+                if {$key eq "ng"} {
+                    dict set params $key $number
+                } else {
+                    dict set params $key [expr {$unit eq "u" ? $number : $number * 1e6}]
+                }
+            }
+        }
+        set nodes {}
+        foreach node [lrange $words 1 end] {
+            if {[string match *=* $node]} break
+            lappend nodes [expr {[dict exists $ports $node] ? [dict get $ports $node] : "fb_$node"}]
+        }
+        set model [lindex $nodes end]
+        set model [string range $model [expr {[string match fb_* $model] ? 3 : 0}] end]
+        set nodes [lrange $nodes 0 end-1]
+        switch -- $model {
+            sg13_lv_nmos - sg13_lv_pmos {
+                lassign $nodes d g s b
+                set ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+                lappend devices [sizing::core::mos $prefix$name $model $d $g $s $b \
+                    [dict get $params w] [dict get $params l] $ng $role]
+            }
+            rhigh - rppd {
+                lassign $nodes plus minus
+                lappend devices [sizing::core::res $prefix$name $plus $minus $model \
+                    [dict get $params w] [dict get $params l] $role]
+            }
+            cap_cmim {
+                lassign $nodes plus minus
+                set w [dict get $params w]
+                set l [dict get $params l]
+                set c [expr {$sizing::core::mim_area * $w * $l + $sizing::core::mim_edge * 2 * ($w + $l)}]
+                lappend devices [sizing::core::mim $prefix$name $plus $minus $c $role]
+            }
+            default {
+                error "sizing: $path has a device $model that the sizing script does not know"
+            }
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "sizing: $path holds no device"
+    }
+    return $devices
+}
+
+# A design of the core with a feedback in place of the analysis-only servo
+proc sizing::feedback::with {design candidate} {
+    dict lappend design devices {*}[devices $candidate]
+    dict set design feedback $candidate
+    dict set design holds [dict get $sizing::feedback::holds $candidate]
+    dict set design name "[dict get $design name]_$candidate"
+    return $design
+}
+
+# Every bench of a candidate at each corner and leakage into AIN in A. The
+# leakage's operating point continues from the one without leakage. A
+# corner whose runs fail is kept with its reason, because a candidate that
+# rails is a finding of the study. Returns leak to corner to figures.
+proc sizing::feedback::evaluate {design candidate corners leaks folder workers spiceinit core_seeds} {
+    set candidate_design [with $design $candidate]
+    set results {}
+    set seeds {}
+    # No leakage first, so that the other leakages can continue from it
+    set ordered [concat [lmap leak $leaks {expr {$leak == 0 ? $leak : [continue]}}] \
+        [lmap leak $leaks {expr {$leak != 0 ? $leak : [continue]}}]]
+    foreach leak $ordered {
+        set kinds {cf pulse noise settle deficit}
+        set runs [file join $folder $candidate [string map {" " _ + plus - minus} [leak_name $leak]]]
+        foreach corner $corners {
+            set name [dict get $corner name]
+            # Without leakage Newton starts from the core's nodes under the
+            # analysis-only servo, because from nothing it found railed points
+            set corner_seeds {}
+            if {$leak == 0 && [dict exists $core_seeds $name]} {
+                dict set corner_seeds $name [core_nodes [dict get $core_seeds $name]]
+            }
+            if {$leak != 0} {
+                if {![dict exists $seeds $name]} {
+                    dict set results $leak $name [dict create failed "no operating point without leakage to continue from"]
+                    continue
+                }
+                if {[catch {sweep $candidate_design $corner $leak [dict get $seeds $name] $runs $spiceinit} seed]} {
+                    dict set results $leak $name [dict create failed [lindex [split $seed \n] 0]]
+                    continue
+                }
+                dict set corner_seeds $name $seed
+            }
+            # Without leakage Newton from the core's nodes found railed points
+            # at some corners, and from that point's every node the rest point
+            set startup {}
+            if {$leak == 0} {
+                set seed [expr {[dict exists $corner_seeds $name] ? [dict get $corner_seeds $name] : ""}]
+                if {[catch {second_guess $candidate_design $corner $seed $runs $spiceinit} seed]} {
+                    dict set results $leak $name [dict create failed [lindex [split $seed \n] 0]]
+                    continue
+                }
+                dict set corner_seeds $name $seed
+                if {[catch {startup $candidate_design $corner $seed $runs $spiceinit} startup]} {
+                    puts "  $candidate at $name, start-up: $startup"
+                    set startup [dict create failed [lindex [split $startup \n] 0]]
+                } else {
+                    dict unset startup nodeset
+                }
+            }
+            if {[catch {sizing::evaluate::run $candidate_design [list $corner] $runs \
+                    $workers $spiceinit $kinds {} $leak $corner_seeds} figures]} {
+                puts "  $candidate at $name with [leak_name $leak]: $figures"
+                dict set results $leak $name [dict create failed [lindex [split $figures \n] 0]]
+            } else {
+                dict set results $leak $name [dict get $figures $name]
+                if {$leak == 0} {
+                    dict set seeds $name [dict get $figures $name nodeset]
+                    dict set results $leak $name startup $startup
+                }
+            }
+        }
+    }
+    return $results
+}
+
+# The lines of a node set that name the core's own nodes
+proc sizing::feedback::core_nodes {nodeset} {
+    set lines {.nodeset}
+    foreach line [split $nodeset \n] {
+        if {[regexp {^\+ v\(xcore\.[a-z0-9]+\)=} $line]} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# The node set of two operating points in turn, the second started from
+# every node of the first
+proc sizing::feedback::second_guess {design corner seed folder spiceinit} {
+    set prefix "[dict get $design name]_[dict get $corner name]"
+    foreach pass {first second} {
+        set job [dict create name ${prefix}_$pass quiet 1 corner [dict get $corner name] \
+            deck [sizing::benches::deck op $design $corner [dict create nodeset $seed]] \
+            folder [file join $folder ${prefix}_$pass] finish sizing::evaluate::read_op]
+        lassign [sizing::runner::run_all [list $job] 1 $spiceinit] failures outputs
+        if {[llength $failures] > 0} {
+            error "sizing: the $pass operating point of $prefix failed: [lindex $failures 0]"
+        }
+        set seed [dict get $outputs ${prefix}_$pass nodeset]
+    }
+    return $seed
+}
+
+# Ramp the supplies from zero and return where AOUT ends, since when it
+# stays within 5 mV of that, and the last point of every node as a node set
+proc sizing::feedback::startup {design corner names folder spiceinit} {
+    set prefix "[dict get $design name]_[dict get $corner name]"
+    set span [dict get $sizing::evaluate::spans startup]
+    set job [dict create name ${prefix}_startup quiet 1 corner [dict get $corner name] \
+        deck [sizing::benches::deck startup $design $corner [dict create names $names span $span]] \
+        folder [file join $folder ${prefix}_startup] finish sizing::feedback::read_startup]
+    lassign [sizing::runner::run_all [list $job] 1 $spiceinit] failures outputs
+    if {[llength $failures] > 0} {
+        error "sizing: the start-up of $prefix failed: [lindex $failures 0]"
+    }
+    return [dict get $outputs ${prefix}_startup]
+}
+
+# Read a start-up's end, and its last point as a node set
+proc sizing::feedback::read_startup {job output} {
+    set figures [sizing::benches::figures $output {ending held_at}]
+    set nodeset [sizing::benches::nodeset $output]
+    if {![string match "*v(aout)=*" $nodeset]} {
+        error "sizing: [dict get $job name] printed no last point of AOUT"
+    }
+    dict set figures nodeset $nodeset
+    return $figures
+}
+
+# The node set of an operating point with leakage, from a sweep of the
+# leakage that starts at the operating point without it
+proc sizing::feedback::sweep {design corner leak nodeset folder spiceinit} {
+    set name "[dict get $design name]_[dict get $corner name]_sweep"
+    set job [dict create name $name quiet 1 corner [dict get $corner name] \
+        deck [sizing::benches::deck sweep $design $corner [dict create leak $leak nodeset $nodeset names $nodeset]] \
+        folder [file join $folder $name] finish sizing::feedback::read_sweep]
+    lassign [sizing::runner::run_all [list $job] 1 $spiceinit] failures outputs
+    if {[llength $failures] > 0} {
+        error "sizing: the leakage sweep of $name failed: [lindex $failures 0]"
+    }
+    return [dict get $outputs $name]
+}
+
+# Read a sweep's last point as a node set
+proc sizing::feedback::read_sweep {job output} {
+    set nodeset [sizing::benches::nodeset $output]
+    if {![string match "*v(aout)=*" $nodeset]} {
+        error "sizing: [dict get $job name] printed no last point of AOUT"
+    }
+    return $nodeset
+}
+
+# A leakage as a word for folders and tables
+proc sizing::feedback::leak_name {leak} {
+    if {$leak == 0} {
+        return "no leakage"
+    }
+    return [format "%+g nA" [expr {$leak * 1e9}]]
+}
+
+# Area in um2 of a candidate's integrating capacitors
+proc sizing::feedback::integrator_area {candidate} {
+    set area 0.0
+    foreach device [devices $candidate] {
+        if {[dict get $device kind] eq "mim"} {
+            set side [sizing::core::mim_side [dict get $device c]]
+            set area [expr {$area + $side * $side}]
+        }
+    }
+    return $area
+}
+
+# The feedback's own ENC in e from a corner's ENC with and without it
+proc sizing::feedback::own_noise {with without} {
+    if {$with < $without} {
+        return 0.0
+    }
+    return [expr {sqrt($with * $with - $without * $without)}]
+}
+
+# The worst figure of a candidate against each demand, over its corners
+# and leakages, as name to {value text met}. The core's figures under the
+# noiseless analysis-only servo, corner to enc and efficiency, give the
+# feedback's own noise and its ballistic deficit: the efficiency that the
+# feedback's discharge takes from the step's peak. The deficit bench's fit
+# of the tail is not used, because with the real feedback the tail bends
+# in its first microseconds while Mf's gate recovers from the step.
+proc sizing::feedback::demands {results core} {
+    set span [dict get $sizing::evaluate::spans startup]
+    set verdicts {}
+    foreach demand {rest leakage noise deficit slow_loop startup} {
+        dict set verdicts $demand [dict create value "" text "" met 1]
+    }
+    dict for {leak corners} $results {
+        dict for {corner figures} $corners {
+            set where "$corner, [leak_name $leak]"
+            if {[dict exists $figures failed]} {
+                set demand [expr {$leak == 0 ? "rest" : "leakage"}]
+                dict set verdicts $demand [dict create value "" text "fails at $where" met 0]
+                continue
+            }
+            set margin [tcl::mathfunc::min {*}[dict values [dict get $figures margins]]]
+            set efficiency [dict get $figures pulse efficiency]
+            set rise [dict get $figures pulse rise_time]
+            set checks {}
+            if {$leak == 0} {
+                lappend checks rest $margin min 50 "[format %.1f $margin] mV of margin at $where"
+                set own [own_noise [dict get $figures enc] [dict get $core $corner enc]]
+                lappend checks noise $own max 100 "[format %.0f $own] e at $where"
+                if {[dict exists $figures startup failed]} {
+                    lappend checks startup 1e9 max $span "fails at $where: [dict get $figures startup failed]"
+                } else {
+                    set held [dict get $figures startup held_at]
+                    set off [expr {abs([dict get $figures startup ending] - [dict get $figures aout])}]
+                    set started [expr {$held < 0.9 * $span && $off <= 0.005 ? $held : 1e9}]
+                    lappend checks startup $started max [expr {0.9 * $span}] "within 5 mV of its end from [format %.3g $held] s, [format %.1f [expr {$off * 1e3}]] mV from the rest, at $where"
+                }
+            } else {
+                set worst_of_three [expr {min($margin - 50, $efficiency - 98.5, 45 - $rise)}]
+                lappend checks leakage $worst_of_three min 0 "[format %.0f $margin] mV, [format %.2f $efficiency] %, [format %.1f $rise] ns at $where"
+            }
+            set deficit [deficit $figures [dict get $core $corner efficiency]]
+            lappend checks deficit $deficit max 0.3 "[format %.3f $deficit] % at $where"
+            set undershoot [dict get $figures settle undershoot]
+            set turned [expr {[dict get $figures settle excursion_at] <= 0.9}]
+            lappend checks slow_loop [expr {$turned ? $undershoot : 1e9}] max 5 \
+                "[format %.2f $undershoot] % at [format %.2f [dict get $figures settle excursion_at]] of the span at $where"
+            foreach {demand value sense limit text} $checks {
+                set verdict [dict get $verdicts $demand]
+                if {[dict get $verdict text] ne "" && [string match "fails at *" [dict get $verdict text]]} continue
+                set old [dict get $verdict value]
+                set worse [expr {$old eq "" || ($sense eq "min" ? $value < $old : $value > $old)}]
+                if {$worse} {
+                    set met [expr {$sense eq "min" ? $value >= $limit : $value <= $limit}]
+                    dict set verdicts $demand [dict create value $value text $text met $met]
+                }
+            }
+        }
+    }
+    return $verdicts
+}
+
+# The ballistic deficit in %: the core's efficiency less the efficiency with the feedback
+proc sizing::feedback::deficit {figures core_efficiency} {
+    return [expr {max(0.0, $core_efficiency - [dict get $figures pulse efficiency])}]
+}
+
+# Count of demands met
+proc sizing::feedback::met {verdicts} {
+    set count 0
+    dict for {demand verdict} $verdicts {
+        incr count [dict get $verdict met]
+    }
+    return $count
+}
+
+# Count of the demands that a candidate's structure ties together
+proc sizing::feedback::structural {verdicts} {
+    set count 0
+    foreach demand {leakage noise deficit} {
+        incr count [dict get $verdicts $demand met]
+    }
+    return $count
+}
+
+# The candidate that meets most of the structural demands, then most of
+# all six, the first listed on a tie
+proc sizing::feedback::choose {verdicts} {
+    set chosen ""
+    dict for {candidate candidate_verdicts} $verdicts {
+        set score [list [structural $candidate_verdicts] [met $candidate_verdicts]]
+        if {$chosen eq "" || [lindex $score 0] > [lindex $best 0]
+                || ([lindex $score 0] == [lindex $best 0] && [lindex $score 1] > [lindex $best 1])} {
+            set chosen $candidate
+            set best $score
+        }
+    }
+    if {$chosen eq ""} {
+        error "sizing: no candidate of the DC feedback to choose from"
+    }
+    return $chosen
+}

@@ -1,0 +1,112 @@
+# Tests of the DC feedback study's own procedures
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose pe
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+foreach library {reference corners runner sweep tables core benches evaluate report targets feedback} {
+    source [file join $root sizing lib $library.tcl]
+}
+set cases [file join $here cases sizing]
+puts "running DC feedback tests"
+
+test sizing_feedback-1.1 {a feedback netlist maps its ports and prefixes its inner nodes} -body {
+    set devices [sizing::feedback::from_netlist [file join $cases feedback_small.sp]]
+    set first [lindex $devices 0]
+    list [llength $devices] [dict get $first name] [dict get $first d] [dict get $first g] \
+        [dict get $first w] [dict get $first ng] [dict get $first role] [dict get [lindex $devices 1] l]
+} -result {3 FMA fb_dm AOUT 2 1 {feedback: pair} 400}
+
+test sizing_feedback-1.2 {a cap_cmim of the netlist gets the kit's capacitance for its area and edge} -body {
+    set cap [lindex [sizing::feedback::from_netlist [file join $cases feedback_small.sp]] 2]
+    format %.4g [expr {[dict get $cap c] * 1e15}]
+} -result 151.6
+
+test sizing_feedback-1.3 {a width that is not a number stops the study} -body {
+    sizing::feedback::from_netlist [file join $cases feedback_garbled.sp]
+} -returnCodes error -match glob -result {sizing: *not a number}
+
+test sizing_feedback-1.4 {a model the script does not know stops the study} -body {
+    sizing::feedback::from_netlist [file join $cases feedback_unknown.sp]
+} -returnCodes error -match glob -result {sizing: *does not know}
+
+test sizing_feedback-1.5 {a missing netlist stops the study} -body {
+    sizing::feedback::from_netlist [file join $cases feedback_missing.sp]
+} -returnCodes error -match glob -result {sizing: no feedback netlist *}
+
+test sizing_feedback-2.1 {the deficit is the efficiency that the feedback takes, never below zero} -body {
+    list [format %.2f [sizing::feedback::deficit {pulse {efficiency 99.5}} 99.8]] \
+        [format %.2f [sizing::feedback::deficit {pulse {efficiency 99.9}} 99.8]]
+} -result {0.30 0.00}
+
+test sizing_feedback-2.2 {the own noise is the quadrature difference, and zero where the core is noisier} -body {
+    list [format %.1f [sizing::feedback::own_noise 500 300]] [sizing::feedback::own_noise 290 300]
+} -result {400.0 0.0}
+
+# Figures of one corner as the study records them
+proc figures {margin efficiency deficit_core undershoot at enc} {
+    return [dict create margins [dict create M3 $margin] \
+        pulse [dict create efficiency $efficiency rise_time 40] \
+        enc $enc aout 0.7 deficit [dict create deficit 0] \
+        settle [dict create undershoot $undershoot excursion_at $at] \
+        startup [dict create held_at 0.01 ending 0.7]]
+}
+set core {a {enc 300 efficiency 99.8} b {enc 300 efficiency 99.8}}
+
+test sizing_feedback-3.1 {the worst corner of a demand is found in either order} -body {
+    set one [dict create 0 [dict create a [figures 80 99.7 0 1 0.2 310] b [figures 60 99.7 0 6 0.2 310]]]
+    set two [dict create 0 [dict create b [figures 60 99.7 0 6 0.2 310] a [figures 80 99.7 0 1 0.2 310]]]
+    set results {}
+    foreach run [list $one $two] {
+        set verdicts [sizing::feedback::demands $run $core]
+        lappend results [dict get $verdicts rest met] [format %.0f [dict get $verdicts rest value]] \
+            [dict get $verdicts slow_loop met] [format %.0f [dict get $verdicts slow_loop value]]
+    }
+    set results
+} -result {1 60 0 6 1 60 0 6}
+
+test sizing_feedback-3.2 {a margin just under 50 mV and a deficit just over 0.3 % are unmet} -body {
+    set verdicts [sizing::feedback::demands [dict create 0 [dict create a [figures 49.9 99.49 0 1 0.2 310]]] $core]
+    list [dict get $verdicts rest met] [dict get $verdicts deficit met]
+} -result {0 0}
+
+test sizing_feedback-3.3 {an undershoot whose extreme lies in the last tenth of the span is unmet} -body {
+    set verdicts [sizing::feedback::demands [dict create 0 [dict create a [figures 80 99.7 0 1 0.95 310]]] $core]
+    dict get $verdicts slow_loop met
+} -result 0
+
+test sizing_feedback-3.4 {a corner that failed fails its demand} -body {
+    set verdicts [sizing::feedback::demands [dict create 1e-9 [dict create a {failed {railed}}]] $core]
+    list [dict get $verdicts leakage met] [dict get $verdicts leakage text]
+} -result {0 {fails at a, +1 nA}}
+
+# Verdicts with the given demands met
+proc verdicts {args} {
+    set result {}
+    foreach demand {rest leakage noise deficit slow_loop startup} {
+        dict set result $demand met [expr {$demand in $args}]
+    }
+    return $result
+}
+
+test sizing_feedback-4.1 {the choice puts the structural demands before the count, in either order} -body {
+    set wide [verdicts rest leakage slow_loop startup]
+    set structural [verdicts rest leakage deficit]
+    list [sizing::feedback::choose [dict create a $wide b $structural]] \
+        [sizing::feedback::choose [dict create b $structural a $wide]]
+} -result {b b}
+
+test sizing_feedback-4.2 {on equal structural demands the count decides, in either order} -body {
+    set more [verdicts leakage rest startup]
+    set fewer [verdicts leakage]
+    list [sizing::feedback::choose [dict create a $fewer b $more]] \
+        [sizing::feedback::choose [dict create b $more a $fewer]]
+} -result {b b}
+
+test sizing_feedback-4.3 {no candidate stops the study} -body {
+    sizing::feedback::choose {}
+} -returnCodes error -match glob -result {sizing: no candidate*}
+
+cleanupTests
