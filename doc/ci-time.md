@@ -13,3 +13,6 @@ At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and 
 At bd208ea the suite also sweeps the devices for the sizing tables (140 ngspice runs) and runs the sizing script, whose study of the core takes 850 ngspice runs of two alternatives at thirteen corners and crossings, and 144 unit tests. That row times the whole of `.ci/run`, with its `apt-get` steps.
 
 At 31f8069 the suite runs the same sweeps, study and 144 unit tests as at bd208ea; the pulse and noise benches print fewer lines, and no run was added or dropped.
+| 63743f4 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 1206.2 s | 1817.8 s + 48.8 s | 31.1 |
+
+At 63743f4 the sizing script also studies the three DC feedback candidates at four corners and three leakages, and runs the chosen one at thirteen corners and crossings; 172 unit tests.
