@@ -7,12 +7,12 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | f2c3e0e | `taskset -c 0,1 env HOME=$(mktemp -d) make test`, timed by bash's `time` | 15.2 s | 20.9 s + 2.7 s | 0.39 |
 | bd208ea | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 272.9 s | 483.3 s + 21.9 s | 8.42 |
 | 31f8069 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 232.6 s | 407.8 s + 18.9 s | 7.11 |
+| 63743f4 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 1206.2 s | 1817.8 s + 48.8 s | 31.1 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
 At bd208ea the suite also sweeps the devices for the sizing tables (140 ngspice runs) and runs the sizing script, whose study of the core takes 850 ngspice runs of two alternatives at thirteen corners and crossings, and 144 unit tests. That row times the whole of `.ci/run`, with its `apt-get` steps.
 
 At 31f8069 the suite runs the same sweeps, study and 144 unit tests as at bd208ea; the pulse and noise benches print fewer lines, and no run was added or dropped.
-| 63743f4 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 1206.2 s | 1817.8 s + 48.8 s | 31.1 |
 
 At 63743f4 the sizing script also studies the three DC feedback candidates at four corners and three leakages, and runs the chosen one at thirteen corners and crossings; 172 unit tests.
