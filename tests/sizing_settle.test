@@ -6,7 +6,7 @@ configure -verbose pe
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners runner sweep tables core benches settle} {
+foreach library {reference corners runner sweep tables core benches evaluate settle} {
     source [file join $root sizing lib $library.tcl]
 }
 source [file join $here lib spice.tcl]
@@ -219,7 +219,7 @@ test sizing_settle-3.3 {the extrapolated step is Q / (Ceff - 2 gf tr), and its e
     lassign [time_constants 7.125e4] rise
     set expected [expr {100 * $cf / ($effective - 2 * $feedback * $rise)}]
     set figures [deficit 7.125e4]
-    set measured [sizing::settle::efficiency [dict get $figures extrapolated] $cf $charge]
+    set measured [sizing::evaluate::efficiency [dict get $figures extrapolated] $cf $charge]
     puts [format "  efficiency %.4f %%, expected %.4f %%" $measured $expected]
     spice::compare $measured $expected 0.0005
 } -result {within 0.05 %}
@@ -227,7 +227,7 @@ test sizing_settle-3.3 {the extrapolated step is Q / (Ceff - 2 gf tr), and its e
 test sizing_settle-3.4 {the efficiency refuses a Cf or charge that is not positive} -body {
     set results {}
     foreach {cf charge} {0 4e-15 0.2e-12 0} {
-        lappend results [catch {sizing::settle::efficiency 0.02 $cf $charge} message] $message
+        lappend results [catch {sizing::evaluate::efficiency 0.02 $cf $charge} message] $message
         puts "  Cf $cf F and $charge C: $message, expected a refusal"
     }
     set results

@@ -52,7 +52,6 @@ proc sizing::evaluate::printed {kind} {
         vref {allowed}
         settle {base amplitude undershoot excursion_at final}
         deficit {amplitude extrapolated deficit}
-        startup {rest settled_at final}
     } $kind]
 }
 

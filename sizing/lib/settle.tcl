@@ -47,11 +47,3 @@ proc sizing::settle::read_startup {limit job output} {
     }
     return $figures
 }
-
-# Efficiency in % of a step for a charge into Cf
-proc sizing::settle::efficiency {amplitude cf charge} {
-    if {$cf <= 0 || $charge <= 0} {
-        error "sizing: the efficiency needs a positive Cf and charge, not $cf and $charge"
-    }
-    return [expr {100.0 * $amplitude * $cf / $charge}]
-}
