@@ -237,23 +237,74 @@ sizing::runner::script {
     set full_verdicts [sizing::feedback::demands $full_feedback $core_figures]
 
     # The whole design's targets with the chosen feedback in place
+    # Each corner starts from the rest point that the feedback's study found,
+    # because Newton from nothing found railed points of the feedback
     set with_feedback [sizing::feedback::with $design $chosen_feedback]
-    if {[catch {sizing::evaluate::run $with_feedback $all_corners [file join $runs feedback targets] \
-            $workers $spiceinit} feedback_targets]} {
-        puts "  the targets with the feedback could not be evaluated: $feedback_targets"
-        set feedback_target_text "The targets could not be evaluated with the feedback in place: [lindex [split $feedback_targets \n] 0]"
-        set feedback_target_table ""
-    } else {
+    set rest_seeds {}
+    dict for {corner figures} [dict get $full_feedback 0] {
+        if {[dict exists $figures nodeset]} {
+            dict set rest_seeds $corner [dict get $figures nodeset]
+        }
+    }
+    # One corner at a time, so that a corner without a rest point is kept
+    # with its reason and the others are still evaluated
+    set feedback_targets {}
+    set target_failures {}
+    foreach corner $all_corners {
+        set name [dict get $corner name]
+        if {![dict exists $rest_seeds $name]} {
+            dict set target_failures $name "the study found no rest point"
+            continue
+        }
+        if {[catch {sizing::evaluate::run $with_feedback [list $corner] [file join $runs feedback targets] \
+                $workers $spiceinit {loop cf pulse noise psrr vref} {} 0 $rest_seeds} figures]} {
+            puts "  the targets with the feedback at $name: $figures"
+            dict set target_failures $name [lindex [split $figures \n] 0]
+            continue
+        }
+        dict set feedback_targets $name [dict get $figures $name]
+    }
+    set rows {}
+    set design_rows {}
+    if {[dict size $feedback_targets] > 0} {
         set target_verdicts [sizing::targets::check $feedback_targets]
-        set rows {}
+        set met_count [sizing::targets::met $target_verdicts]
         foreach name [sizing::targets::names] {
             set verdict [dict get $target_verdicts $name]
+            set met [expr {[dict get $verdict met] && [dict size $target_failures] == 0}]
+            set worst "[number [dict get $verdict value] 4] at [dict get $verdict corner]"
+            if {[dict size $target_failures] > 0} {
+                append worst ", and not evaluated at [join [dict keys $target_failures] {, }]"
+                set met_count [expr {$met_count - [dict get $verdict met]}]
+            }
             lappend rows [list $name "[expr {[dict get $verdict sense] eq "min" ? ">=" : "<="}] [dict get $verdict limit] [dict get $verdict unit]" \
-                "[number [dict get $verdict value] 4] at [dict get $verdict corner]" [expr {[dict get $verdict met] ? "met" : "unmet"}]]
+                $worst [expr {$met ? "met" : "unmet"}]]
         }
-        set feedback_target_table [sizing::report::table {Target Limit {Worst figure} Verdict} $rows]
-        set feedback_target_text "With $chosen_feedback in place of the analysis-only servo, at no leakage, the design meets [sizing::targets::met $target_verdicts] of the [llength [sizing::targets::names]] targets. The ENC and the efficiency now include the feedback, so nothing is added for it."
+        dict for {corner figures} $feedback_targets {
+            set margins [dict get $figures margins]
+            set least [sizing::report::worst $margins min]
+            lappend design_rows [list $corner [format %.1f [dict get $figures supply_current]] \
+                "[format %.0f [dict get $margins $least]] ($least)" \
+                [format %.0f [sizing::targets::value gain $figures]] \
+                [format %.2f [dict get $figures pulse efficiency]] \
+                [format %.1f [dict get $figures pulse rise_time]] \
+                [format %.0f [dict get $figures enc]] [format %.0f [dict get $figures enc_feedback]] \
+                [format %.1f [dict get $figures psrr rejection]] \
+                [format %.1f [sizing::targets::value phase_margin $figures]]]
+        }
+    } else {
+        set met_count 0
     }
+    dict for {corner reason} $target_failures {
+        lappend design_rows [list $corner "failed: $reason" "" "" "" "" "" "" "" ""]
+    }
+    set feedback_target_table [sizing::report::table {Target Limit {Worst figure} Verdict} $rows]
+    set feedback_design_table [sizing::report::table {Corner {Supply (uA)} {Least margin (mV)} A0 {Efficiency (%)} {Rise time (ns)} {ENC (e)} {ENC of the feedback alone (e)} {Rejection (dB)} {Least phase margin (deg)}} $design_rows]
+    set failed_text ""
+    if {[dict size $target_failures] > 0} {
+        set failed_text " At [join [dict keys $target_failures] {, }] the design could not be evaluated, so no target counts as met there."
+    }
+    set feedback_target_text "With $chosen_feedback in place of the analysis-only servo, at no leakage, the design meets $met_count of the [llength [sizing::targets::names]] targets at every corner and crossing.$failed_text The ENC and the efficiency include the feedback, so nothing is added for it, and each corner starts from the rest point of the feedback's study."
 
     # Tables of the core
     set target_rows {}
@@ -378,14 +429,13 @@ sizing::runner::script {
             }
             set margins [dict get $figures margins]
             set least [sizing::report::worst $margins min]
-            set noise ""
+            set noise [format %.0f [dict get $figures enc_feedback]]
             set startup ""
             if {$leak == 0} {
-                set noise [format %.0f [sizing::feedback::own_noise [dict get $figures enc] [dict get $core_figures $corner enc]]]
                 if {[dict exists $figures startup failed]} {
                     set startup failed
                 } else {
-                    set startup [format %.3g [dict get $figures startup held_at]]
+                    set startup "[format %.3g [dict get $figures startup held_at]] s, [format %.1f [expr {([dict get $figures startup ending] - [dict get $figures aout]) * 1e3}]] mV"
                 }
             }
             lappend corner_feedback_rows [list $corner [sizing::feedback::leak_name $leak] \
@@ -396,7 +446,7 @@ sizing::runner::script {
                 $noise $startup]
         }
     }
-    set corner_feedback_table [sizing::report::table {Corner Leakage {AOUT (V)} {Least margin (mV)} {Efficiency (%)} {Rise time (ns)} {Deficit (%)} {Tail fit (%)} {Undershoot (%) at its fraction of the span} {Own noise (e)} {Start-up (s)}} $corner_feedback_rows]
+    set corner_feedback_table [sizing::report::table {Corner Leakage {AOUT (V)} {Least margin (mV)} {Efficiency (%)} {Rise time (ns)} {Deficit (%)} {Tail fit (%)} {Undershoot (%) at its fraction of the span} {Own noise (e)} {Start-up: held from, end less rest}} $corner_feedback_rows]
     set current_rows {}
     if {[dict exists $full_feedback 0 ff_hot currents]} {
         dict for {name current} [dict get $full_feedback 0 ff_hot currents] {
@@ -543,14 +593,14 @@ $vref_table
 
 The DC feedback sets AOUT's rest point and carries the DC current at AIN. The script studies the plan's three candidates: [join [lmap {name info} $sizing::feedback::candidates {string cat "`$name`, " [dict get $info title]}] {; }]. The first two are hand-written netlists in `sizing/feedback/`, the third is drawn by `sizing/lib/feedback.tcl`. Each is simulated with the chosen core at [join $study_names {, }], with no leakage and with 1 nA into AIN and out of it (`Ileak`), in place of the analysis-only servo. Its rest point is a fraction of VDD from a resistor divider, 11/19 in the servo (the fraction that keeps M3 and M4 in saturation at 1.08 V).
 
-Newton from nothing, and from the core's own nodes, found railed points of the servo at some corners, so each operating point without leakage is taken twice, the second time from every node of the first, and each one with leakage continues from it by a DC sweep of the leakage. The benches add to the core's:
+Newton from nothing, and from the core's own nodes, found railed points of the servo at some corners. At ss_cold_low it found a point with the bias off and AOUT near 0.31 V even from the start-up's last point, while the start-up from zero supplies ends at the rest and holds it for 5 s. So the rest point without leakage is the one that the start-up reaches: the release bench holds AOUT at the start-up's last value through 1 mS, in which Newton converges, and a DC sweep takes that conductance to zero. The operating point is then taken twice from the sweep's last point, the second time from every node of the first. Each operating point with leakage continues from it by a DC sweep of the leakage. The benches add to the core's:
 
 - The settle bench follows the 4 fC step over [expr {[dict get $sizing::evaluate::spans settle] * 1e3}] ms and gives the largest excursion beyond the rest after the step and its time. An extreme in the last tenth of the span fails the demand.
 - The ballistic deficit is the efficiency that the feedback takes from the step's peak: the efficiency of the core under the analysis-only servo, which does not discharge Cf, less the efficiency with the feedback, both from the pulse bench. The deficit bench's own figure, the peak against the tail fitted at 2 us and 6 us and extrapolated back to the pulse, is given as the tail fit. It agrees with a single-pole rise and exponential decay, but with the real feedback the tail bends in its first microseconds, so the fit overstates the deficit.
 - The start-up bench ramps VDD and VREF from 0 in 10 us, runs [expr {[dict get $sizing::evaluate::spans startup] * 1e3}] ms from all nodes at zero and gives the time from which AOUT stays within 5 mV of where it ends. The start-up meets the demand when that time lies in the first nine tenths of the span and the end lies within 5 mV of the operating point.
-- The feedback's own noise is the ENC with it less the core's ENC under the noiseless servo, in quadrature, with no leakage.
+- The feedback's own noise is the ENC of the feedback's devices alone: the noise bench weighs each device's output noise density, which `.noise` gives with its summary, through the same CR-RC and adds them. The demand is judged without leakage; with 1 nA the figure includes the shot noise of the feedback that carries the leakage, and is given in the table. The leakage's own shot noise, 107 e, is not in it.
 
-The slow loop's poles are not extracted, so the undershoot and the time of its extreme stand for them.
+The slow loop's poles are not extracted, so the undershoot and the time of its extreme stand for them. The analysis-only servo is left only where the study needs a core without the feedback: for the comparison of the two cores above and as the efficiency without discharge that the ballistic deficit is taken from. The sizes file, the targets with the feedback and the table of the whole design below have the feedback in its place.
 
 $candidate_table
 
@@ -567,6 +617,8 @@ $current_table
 $feedback_target_text
 
 $feedback_target_table
+
+$feedback_design_table
 
 ## Fault predictions
 

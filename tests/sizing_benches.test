@@ -101,6 +101,31 @@ test sizing_benches-3.1 {the ENC of 100 MOhm at the input is sqrt(4kT/R e^2 tau 
     spice::compare $measured $expected 0.02
 } -result {within 2.0 %}
 
+test sizing_benches-3.2 {the feedback's own noise is its devices' ENC alone: an rhigh's sqrt(4kT/R e^2 tau / 8) / q, without an equal rhigh's} -body {
+    # The rhigh's resistance from a second run with 10 mV across it
+    set deck [spice::deck "rhigh of 0.5 um by 50 um" mos_tt {} [join [list \
+        {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ} \
+        {.temp 27} {V1 a 0 0.01} {XR a 0 0 rhigh w=0.5e-6 l=50e-6} \
+        {.control} {op} {let r = -0.01 / i(v1)} {print r} {.endc} {.end}] \n]]
+    set r [spice::figure [spice::run [file join $folder rhigh] $deck] r]
+    set handle [open [file join $here cases sizing ideal_own_noise_core.sp]]
+    set subckt [string map {@SECOND_POLE@ 1e13} [read $handle]]
+    close $handle
+    set design [dict create name ideal_own rest 0.62 feedback test subckt $subckt devices [list \
+        [sizing::core::res RF AIN VREF rhigh 0.5 50 "feedback: test resistor"] \
+        [sizing::core::res RN AIN VREF rhigh 0.5 50 "not of the feedback"]]]
+    set results [dict get [sizing::evaluate::run $design [list $tt] [file join $folder own] 1 $spiceinit {noise}] tt]
+    set kt [expr {1.380649e-23 * 300.15}]
+    set own [expr {sqrt(4 * $kt / $r * exp(2) * 1e-6 / 8) / 1.602176634e-19}]
+    set rin [expr {sqrt(4 * $kt / 100e6 * exp(2) * 1e-6 / 8) / 1.602176634e-19}]
+    # The two rhigh and Rin load AIN a little, so the own ENC is held to 10 %,
+    # and the whole ENC against the own one, which the loading does not change
+    set ratio [expr {[dict get $results enc] / hypot([dict get $results enc_feedback] * sqrt(2), $rin)}]
+    puts [format "  R %.4g Ohm; own ENC %.1f e, expected %.1f e; ENC over sqrt(2 own^2 + Rin's^2) %.4f" \
+        $r [dict get $results enc_feedback] $own $ratio]
+    list [spice::compare [dict get $results enc_feedback] $own 0.1] [spice::compare $ratio 1 0.01]
+} -result {{within 10.0 %} {within 1.0 %}}
+
 test sizing_benches-4.1 {the rejection of 1e-3 of VDD at the input is Ct / Cf over 1e-3 (1 + (CD + Ct + Cg) / Cf)} -body {
     set expected [expr {20 * log10((0.1 / 0.2) / (1e-3 * (1 + 5.6 / 0.2)))}]
     set measured [dict get [figures 1e13] psrr rejection]

@@ -41,23 +41,51 @@ test sizing_feedback-2.1 {the deficit is the efficiency that the feedback takes,
         [format %.2f [sizing::feedback::deficit {pulse {efficiency 99.9}} 99.8]]
 } -result {0.30 0.00}
 
-test sizing_feedback-2.2 {the own noise is the quadrature difference, and zero where the core is noisier} -body {
-    list [format %.1f [sizing::feedback::own_noise 500 300]] [sizing::feedback::own_noise 290 300]
-} -result {400.0 0.0}
+test sizing_feedback-2.2 {the noise bench weighs each feedback device by its own vector, and no other device} -body {
+    set design [dict create devices [list \
+        [sizing::core::mos M1 sg13_lv_pmos ain vref n1 vref 300 0.5 30 "input FET"] \
+        [sizing::core::mos P sg13_lv_pmos AIN fb_g VDD VDD 0.3 10 1 "feedback: source"] \
+        [sizing::core::res RT1 VDD fb_r rhigh 0.5 50 "feedback: divider"] \
+        [sizing::core::mim CG fb_g VDD 12e-12 "feedback: integrator"]]]
+    lassign [sizing::benches::own_noise $design] summary lines
+    list $summary [regexp -all -inline {onoise_\S+\^2} $lines] [string match "*print enc_feedback*" $lines]
+} -result {{ 1} {onoise_n.xcore.xp.nsg13_lv_pmos^2 onoise_n.xcore.xrt1.nr1^2 onoise_r.xcore.xcg.r1^2} 1}
+
+test sizing_feedback-2.3 {a design without a feedback gets no noise summary and no lines} -body {
+    sizing::benches::own_noise [dict create devices [list \
+        [sizing::core::mos M1 sg13_lv_pmos ain vref n1 vref 300 0.5 30 "input FET"]]]
+} -result {{} {}}
+
+test sizing_feedback-2.4 {a feedback device of an unknown kind stops the bench} -body {
+    sizing::benches::own_noise [dict create devices [list \
+        [dict create name Q kind diode role "feedback: clamp"]]]
+} -returnCodes error -result {sizing: no noise vector for a device of kind diode}
+
+test sizing_feedback-2.5 {the release bench holds each given node through the swept conductance} -body {
+    set design [dict create name ideal rest 0.62 feedback test subckt ".subckt csa_core AIN AOUT VDD VREF VSS IBIAS G1\n.ends csa_core"]
+    set deck [sizing::benches::deck release $design {name tt process tt vdd 1.2 temp 27} \
+        [dict create pins {aout 0.6209 xcore.vlf 0.378} nodeset ".nodeset\n+ v(aout)=0.6209" names ".nodeset\n+ v(aout)=0.6209"]]
+    list [regexp -all -inline {Bpin\S+ \S+ 0 I = v\(pin\) \* \(v\(\S+\) - \S+\)} $deck] \
+        [string match "*dc vpin 1e-3 0 -1e-5*" $deck] [expr {[string first {print v(aout)[length(v(aout))-1]} $deck] >= 0}]
+} -result {{{Bpin_aout aout 0 I = v(pin) * (v(aout) - 0.6209)} {Bpin_xcore_vlf xcore.vlf 0 I = v(pin) * (v(xcore.vlf) - 0.378)}} 1 1}
+
+test sizing_feedback-2.6 {a start-up that printed no last point of AOUT cannot be released} -body {
+    sizing::feedback::release [dict create name ideal] {name tt} ".nodeset\n+ v(ain)=1.0" /nonexistent {}
+} -returnCodes error -result {sizing: the start-up of ideal_tt printed no last point of AOUT}
 
 # Figures of one corner as the study records them
 proc figures {margin efficiency deficit_core undershoot at enc} {
     return [dict create margins [dict create M3 $margin] \
         pulse [dict create efficiency $efficiency rise_time 40] \
-        enc $enc aout 0.7 deficit [dict create deficit 0] \
+        enc_feedback $enc aout 0.7 deficit [dict create deficit 0] \
         settle [dict create undershoot $undershoot excursion_at $at] \
         startup [dict create held_at 0.01 ending 0.7]]
 }
-set core {a {enc 300 efficiency 99.8} b {enc 300 efficiency 99.8}}
+set core {a {efficiency 99.8} b {efficiency 99.8}}
 
 test sizing_feedback-3.1 {the worst corner of a demand is found in either order} -body {
-    set one [dict create 0 [dict create a [figures 80 99.7 0 1 0.2 310] b [figures 60 99.7 0 6 0.2 310]]]
-    set two [dict create 0 [dict create b [figures 60 99.7 0 6 0.2 310] a [figures 80 99.7 0 1 0.2 310]]]
+    set one [dict create 0 [dict create a [figures 80 99.7 0 1 0.2 78] b [figures 60 99.7 0 6 0.2 78]]]
+    set two [dict create 0 [dict create b [figures 60 99.7 0 6 0.2 78] a [figures 80 99.7 0 1 0.2 78]]]
     set results {}
     foreach run [list $one $two] {
         set verdicts [sizing::feedback::demands $run $core]
@@ -68,12 +96,25 @@ test sizing_feedback-3.1 {the worst corner of a demand is found in either order}
 } -result {1 60 0 6 1 60 0 6}
 
 test sizing_feedback-3.2 {a margin just under 50 mV and a deficit just over 0.3 % are unmet} -body {
-    set verdicts [sizing::feedback::demands [dict create 0 [dict create a [figures 49.9 99.49 0 1 0.2 310]]] $core]
+    set verdicts [sizing::feedback::demands [dict create 0 [dict create a [figures 49.9 99.49 0 1 0.2 78]]] $core]
     list [dict get $verdicts rest met] [dict get $verdicts deficit met]
 } -result {0 0}
 
+test sizing_feedback-3.2a {own noise just over 100 e is unmet and just under is met, in either order} -body {
+    set results {}
+    foreach order {{a b} {b a}} {
+        set run {}
+        foreach corner $order {
+            dict set run $corner [figures 80 99.7 0 1 0.2 [expr {$corner eq "a" ? 100.1 : 99.9}]]
+        }
+        set verdicts [sizing::feedback::demands [dict create 0 $run] $core]
+        lappend results [dict get $verdicts noise met] [dict get $verdicts noise value]
+    }
+    lappend results [dict get [sizing::feedback::demands [dict create 0 [dict create b [figures 80 99.7 0 1 0.2 99.9]]] $core] noise met]
+} -result {0 100.1 0 100.1 1}
+
 test sizing_feedback-3.3 {an undershoot whose extreme lies in the last tenth of the span is unmet} -body {
-    set verdicts [sizing::feedback::demands [dict create 0 [dict create a [figures 80 99.7 0 1 0.95 310]]] $core]
+    set verdicts [sizing::feedback::demands [dict create 0 [dict create a [figures 80 99.7 0 1 0.95 78]]] $core]
     dict get $verdicts slow_loop met
 } -result 0
 

@@ -15,7 +15,7 @@ print supply_current
 ac lin 1 159.155k 159.155k
 let charge_gain = mag(v(aout)) * 2 * pi * 159.155e3
 print charge_gain
-noise v(aout) iin dec 20 1 1g
+noise v(aout) iin dec 20 1 1g@SUMMARY@
 setplot noise1
 let w = 2 * pi * frequency
 let weight = (w * 1u)^2 / (1 + (w * 1u)^2)^2
@@ -23,5 +23,6 @@ let area = integ(onoise_spectrum^2 * weight)
 let sigma = sqrt(area[length(area) - 1])
 let enc = sigma * exp(1) / (1.602176634e-19 * ac1.charge_gain)
 print enc
+@OWN@
 .endc
 .end

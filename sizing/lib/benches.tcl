@@ -45,6 +45,39 @@ proc sizing::benches::state {design} {
     return [join $lines \n]
 }
 
+# Lines of the noise bench that weigh the noise of the feedback's own
+# devices alone through the CR-RC of 1 us and print it as enc_feedback in
+# e. ngspice gives each device's output noise density as
+# onoise_<letter>.<instance>.<device> when the noise analysis prints a
+# summary of every point, the letter n for the kit's MOS and resistors and
+# r for the series resistor of cap_cmim. A design without a feedback gets
+# no lines.
+proc sizing::benches::own_noise {design} {
+    set vectors {}
+    set devices [expr {[dict exists $design devices] ? [dict get $design devices] : {}}]
+    foreach device $devices {
+        if {![string match {feedback:*} [dict get $device role]]} continue
+        set instance "xcore.x[string tolower [dict get $device name]]"
+        switch -- [dict get $device kind] {
+            mos {lappend vectors "onoise_n.$instance.n[dict get $device type]"}
+            res {lappend vectors "onoise_n.$instance.nr1"}
+            mim {lappend vectors "onoise_r.$instance.r1"}
+            default {error "sizing: no noise vector for a device of kind [dict get $device kind]"}
+        }
+    }
+    if {[llength $vectors] == 0} {
+        return [list "" ""]
+    }
+    set lines {{let own_density = 0 * weight}}
+    foreach vector $vectors {
+        lappend lines "let own_density = own_density + $vector^2 * weight"
+    }
+    lappend lines {let own_area = integ(own_density)} \
+        {let enc_feedback = sqrt(own_area[length(own_area) - 1]) * exp(1) / (1.602176634e-19 * ac1.charge_gain)} \
+        {print enc_feedback}
+    return [list " 1" [join $lines \n]]
+}
+
 # .nodeset lines from the node voltages that an operating point printed, or
 # from the last point of a sweep or transient, printed as v(node)[index]
 proc sizing::benches::nodeset {output} {
@@ -104,11 +137,21 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
         @LEAK@ [expr {[dict exists $settings leak] ? [dict get $settings leak] : 0}] \
         @NODESET@ [expr {[dict exists $settings nodeset] ? [dict get $settings nodeset] : ""}] \
         @STATE@ [state $design]]
+    lassign [own_noise $design] summary own
+    lappend replacements @SUMMARY@ $summary @OWN@ $own
     if {![dict exists $settings aout]} {
         dict set settings aout [dict get $design rest]
     }
-    # The sweep and start-up benches print the last point of every node of a node set
-    if {$kind in {sweep startup}} {
+    # The release bench holds AOUT and the design's held nodes at given values
+    if {$kind eq "release"} {
+        set pins {}
+        dict for {node value} [dict get $settings pins] {
+            lappend pins "Bpin_[string map {. _} $node] $node 0 I = v(pin) * (v($node) - $value)"
+        }
+        lappend replacements @PINS@ [join $pins \n]
+    }
+    # The sweep, start-up and release benches print the last point of every node of a node set
+    if {$kind in {sweep startup release}} {
         set last {}
         set names [expr {[dict exists $settings names] ? [dict get $settings names] : ""}]
         foreach line [split $names \n] {

@@ -123,6 +123,9 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
                     dict set job_settings span [dict get $spans $kind]
                 }
                 set names [concat [printed $kind] $margins]
+                if {$kind eq "noise" && [dict exists $design feedback]} {
+                    lappend names enc_feedback
+                }
                 lappend jobs [dict create name $name quiet 1 corner [dict get $corner name] \
                     kind $kind load $load \
                     deck [sizing::benches::deck $kind $design $corner $job_settings] \
@@ -161,8 +164,10 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
         } elseif {$kind eq "vref"} {
             dict set results $corner vref [dict get $job load] [dict get $bench allowed]
         } elseif {$kind eq "noise"} {
-            foreach name {supply_current charge_gain enc} {
-                dict set results $corner $name [dict get $bench $name]
+            foreach name {supply_current charge_gain enc enc_feedback} {
+                if {[dict exists $bench $name]} {
+                    dict set results $corner $name [dict get $bench $name]
+                }
             }
             foreach margin $margins {
                 dict set results $corner margins [string toupper [string range $margin 7 end]] \

@@ -59,7 +59,21 @@ proc sizing::feedback::nchain {prefix from to gate count l role} {
 # The ratios leave a dead band of about 9 mV between sourcing and sinking.
 # The mirrors' fingers are 100 um long, because at ff 85 C a pMOS carries
 # about 1 pA per finger even with no gate voltage, and the branches only
-# tens of pA.
+# tens of pA. The sink's diode sits on a third follower of VREST with a
+# tenth of the fingers at the same current, about 100 mV below the sink's
+# source at 85 C, so that the sink is held below zero gate voltage when H
+# is high. With both on one follower the sink carried its own floor of
+# about 55 pA at ff 85 C and 1.32 V, which the source had to supply, with
+# the shot noise of both. The sink then carries about a tenth of the
+# diode's current, so MH has ten fingers: with one, H reached the bottom of
+# its range at 85 C and AOUT fell to 0.58 V at +1 nA. CG is 12 pF: at 9 pF
+# the source's loop undershot by 6.2 % at -1 nA, ff 85 C and 1.32 V.
+# VREST divides VDD, and the replica passes its ripple to Mf's gate: with
+# the feedback in place the supply rejection is 9.3 dB at ff -20 C, and
+# 36.4 dB with the divider alone on a quiet supply. A low-pass of six pMOS
+# and 5 pF between the replica and Mf's gate gave 35.5 dB there, but the
+# undershoot after a pulse then rose to 30 % to 90 % at most corners, so it
+# is not in the design, and the rejection stays unmet.
 proc sizing::feedback::servo {} {
     set p sg13_lv_pmos
     set n sg13_lv_nmos
@@ -91,7 +105,7 @@ proc sizing::feedback::servo {} {
         [sizing::core::mos DB $p fb_db fb_db VDD VDD 1.2 100 8 "feedback: reference branch diode"] \
         [sizing::core::mos UG $p fb_g fb_db VDD VDD 1.35 100 9 "feedback: 9/8 of the reference branch into G"] \
         [sizing::core::mos UH $p fb_h fb_da VDD VDD 1.2 100 8 "feedback: 8/7 of the AOUT branch into H"] \
-        [sizing::core::mim CG fb_g VDD 9e-12 "feedback: integrator G"] \
+        [sizing::core::mim CG fb_g VDD 12e-12 "feedback: integrator G"] \
         [sizing::core::mim CH fb_h VDD 6e-12 "feedback: integrator H"]
 
     # Source into AIN, and the sink from AIN into a follower of VREST
@@ -99,8 +113,10 @@ proc sizing::feedback::servo {} {
         [mos P $p AIN fb_g VDD VDD 0.3 10 "source into AIN"] \
         [mos XS $n fb_x fb_vnb VSS VSS 1.5 20 "sink follower current"] \
         [sizing::core::mos XF $n VDD fb_vrest fb_x VSS 30 30 200 "feedback: sink follower"] \
-        [mos MH $p fb_q fb_h VDD VDD 0.15 20 "sink current from H"] \
-        [mos DK $n fb_q fb_q fb_x VSS 0.15 40 "sink diode"] \
+        [sizing::core::mos MH $p fb_q fb_h VDD VDD 1.5 20 10 "feedback: sink current from H, ten fingers"] \
+        [mos XS4 $n fb_y fb_vnb VSS VSS 1.5 20 "diode follower current"] \
+        [sizing::core::mos XF3 $n VDD fb_vrest fb_y VSS 3 30 20 "feedback: diode follower, a tenth of the sink follower's fingers"] \
+        [mos DK $n fb_q fb_q fb_y VSS 0.15 40 "sink diode"] \
         [mos K $n AIN fb_q fb_x VSS 0.15 40 "sink from AIN"]
     return $devices
 }
@@ -232,7 +248,14 @@ proc sizing::feedback::evaluate {design candidate corners leaks folder workers s
                 dict set corner_seeds $name $seed
             }
             # Without leakage Newton from the core's nodes found railed points
-            # at some corners, and from that point's every node the rest point
+            # at some corners, and from that point's every node the rest
+            # point. At ss -20 C and 1.08 V both passes still landed on a
+            # point with the bias off and AOUT near 0.31 V, while the start-up
+            # from zero supplies ended at the rest and held it for 5 s. So the
+            # rest point is the one that the start-up reaches: its last point
+            # is released into an operating point, and the two passes start
+            # from that. The first two passes name the nodes, and where the
+            # start-up fails their point stands, with the failure recorded.
             set startup {}
             if {$leak == 0} {
                 set seed [expr {[dict exists $corner_seeds $name] ? [dict get $corner_seeds $name] : ""}]
@@ -240,13 +263,20 @@ proc sizing::feedback::evaluate {design candidate corners leaks folder workers s
                     dict set results $leak $name [dict create failed [lindex [split $seed \n] 0]]
                     continue
                 }
-                dict set corner_seeds $name $seed
                 if {[catch {startup $candidate_design $corner $seed $runs $spiceinit} startup]} {
                     puts "  $candidate at $name, start-up: $startup"
                     set startup [dict create failed [lindex [split $startup \n] 0]]
+                } elseif {[catch {release $candidate_design $corner [dict get $startup nodeset] $runs $spiceinit} released]} {
+                    dict set results $leak $name [dict create failed [lindex [split $released \n] 0]]
+                    continue
+                } elseif {[catch {second_guess $candidate_design $corner $released \
+                        [file join $runs from_startup] $spiceinit} seed]} {
+                    dict set results $leak $name [dict create failed [lindex [split $seed \n] 0]]
+                    continue
                 } else {
                     dict unset startup nodeset
                 }
+                dict set corner_seeds $name $seed
             }
             if {[catch {sizing::evaluate::run $candidate_design [list $corner] $runs \
                     $workers $spiceinit $kinds {} $leak $corner_seeds} figures]} {
@@ -307,6 +337,27 @@ proc sizing::feedback::startup {design corner names folder spiceinit} {
     return [dict get $outputs ${prefix}_startup]
 }
 
+# The start-up's last point released into an operating point: AOUT is held
+# there, and the hold is swept to zero. Holding the integrators as well
+# lost the point at ss -20 C and 1.08 V, because their last values lie
+# within the dead band, not at a balance of their currents. Returns the
+# sweep's last point as a node set.
+proc sizing::feedback::release {design corner nodeset folder spiceinit} {
+    set prefix "[dict get $design name]_[dict get $corner name]"
+    if {![regexp {v\(aout\)=(\S+)} $nodeset -> value]} {
+        error "sizing: the start-up of $prefix printed no last point of AOUT"
+    }
+    set pins [dict create aout $value]
+    set job [dict create name ${prefix}_release quiet 1 corner [dict get $corner name] \
+        deck [sizing::benches::deck release $design $corner [dict create pins $pins nodeset $nodeset names $nodeset]] \
+        folder [file join $folder ${prefix}_release] finish sizing::feedback::read_sweep]
+    lassign [sizing::runner::run_all [list $job] 1 $spiceinit] failures outputs
+    if {[llength $failures] > 0} {
+        error "sizing: the release of $prefix failed: [lindex $failures 0]"
+    }
+    return [dict get $outputs ${prefix}_release]
+}
+
 # Read a start-up's end, and its last point as a node set
 proc sizing::feedback::read_startup {job output} {
     set figures [sizing::benches::figures $output {ending held_at}]
@@ -361,19 +412,12 @@ proc sizing::feedback::integrator_area {candidate} {
     return $area
 }
 
-# The feedback's own ENC in e from a corner's ENC with and without it
-proc sizing::feedback::own_noise {with without} {
-    if {$with < $without} {
-        return 0.0
-    }
-    return [expr {sqrt($with * $with - $without * $without)}]
-}
-
 # The worst figure of a candidate against each demand, over its corners
-# and leakages, as name to {value text met}. The core's figures under the
-# noiseless analysis-only servo, corner to enc and efficiency, give the
-# feedback's own noise and its ballistic deficit: the efficiency that the
-# feedback's discharge takes from the step's peak. The deficit bench's fit
+# and leakages, as name to {value text met}. The feedback's own noise is
+# the noise bench's enc_feedback, the ENC of its devices alone. The core's
+# efficiency under the analysis-only servo, corner to efficiency, gives the
+# ballistic deficit: the efficiency that the feedback's discharge takes
+# from the step's peak. The deficit bench's fit
 # of the tail is not used, because with the real feedback the tail bends
 # in its first microseconds while Mf's gate recovers from the step.
 proc sizing::feedback::demands {results core} {
@@ -396,7 +440,7 @@ proc sizing::feedback::demands {results core} {
             set checks {}
             if {$leak == 0} {
                 lappend checks rest $margin min 50 "[format %.1f $margin] mV of margin at $where"
-                set own [own_noise [dict get $figures enc] [dict get $core $corner enc]]
+                set own [dict get $figures enc_feedback]
                 lappend checks noise $own max 100 "[format %.0f $own] e at $where"
                 if {[dict exists $figures startup failed]} {
                     lappend checks startup 1e9 max $span "fails at $where: [dict get $figures startup failed]"
