@@ -447,15 +447,20 @@ sizing::runner::script {
         }
     }
     set corner_feedback_table [sizing::report::table {Corner Leakage {AOUT (V)} {Least margin (mV)} {Efficiency (%)} {Rise time (ns)} {Deficit (%)} {Tail fit (%)} {Undershoot (%) at its fraction of the span} {Own noise (e)} {Start-up: held from, end less rest}} $corner_feedback_rows]
+    # Each candidate's transistor currents below 1 nA at ff_hot, from the study
     set current_rows {}
-    if {[dict exists $full_feedback 0 ff_hot currents]} {
-        dict for {name current} [dict get $full_feedback 0 ff_hot currents] {
+    dict for {candidate candidate_results} $feedback_results {
+        if {![dict exists $candidate_results 0 ff_hot currents]} {
+            lappend current_rows [list $candidate "no operating point at ff_hot" ""]
+            continue
+        }
+        dict for {name current} [dict get $candidate_results 0 ff_hot currents] {
             if {$current < 1e-9} {
-                lappend current_rows [list $name [format %.3g [expr {$current * 1e12}]]]
+                lappend current_rows [list $candidate $name [format %.3g [expr {$current * 1e12}]]]
             }
         }
     }
-    set current_table [sizing::report::table {Device {Current at ff_hot (pA)}} $current_rows]
+    set current_table [sizing::report::table {Candidate Device {Current at ff_hot (pA)}} $current_rows]
 
     # Unmet targets of the chosen core, with their best figure
     set unmet_lines {}
@@ -610,7 +615,7 @@ $chosen_feedback_table
 
 $corner_feedback_table
 
-Currents below 1 nA in the feedback at ff_hot with no leakage:
+Each candidate's transistor currents below 1 nA at ff_hot (85 C) with no leakage, from the study:
 
 $current_table
 
