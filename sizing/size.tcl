@@ -454,10 +454,15 @@ sizing::runner::script {
             lappend current_rows [list $candidate "no operating point at ff_hot" ""]
             continue
         }
+        set below 0
         dict for {name current} [dict get $candidate_results 0 ff_hot currents] {
             if {$current < 1e-9} {
                 lappend current_rows [list $candidate $name [format %.3g [expr {$current * 1e12}]]]
+                incr below
             }
+        }
+        if {$below == 0} {
+            lappend current_rows [list $candidate "none below 1 nA" ""]
         }
     }
     set current_table [sizing::report::table {Candidate Device {Current at ff_hot (pA)}} $current_rows]
