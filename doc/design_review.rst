@@ -30,7 +30,7 @@ chosen, because it meets 6 of the 8 sizing targets against 2 for the long M3.
 The DC feedback study, the third part of the sizing script, then runs the
 plan's three candidates with the chosen core and puts the chosen servo in
 place of the analysis-only servo. The figures of DR9, DR15, DR17 and DR20 to
-DR23 come from the sizing report written at commit 448a561.
+DR23 come from the sizing report written at commit 1284344.
 Most covering tests are still to come with later parts of the plan.
 
 Findings of the reviews
@@ -109,7 +109,7 @@ Findings of the reviews
      - A weak-inversion MOS reset of 50 MOhm or more carries about 0.5 nA at most. M1's gate leaks 0.11 nA at ff 85 C for 40 um2, more for a larger gate, and the stretch row adds 1 nA, so the amplifier drifts to a rail.
      - The DC feedback carries the input's DC current at every corner within its noise and ballistic deficit demands. It is a level-shifted MOS resistor in moderate inversion or a leakage-compensating feedback.
      - The sizing study's record of the DC feedback at every corner, the leakage stretch row and the pulse bench's operating point at ff_hot. These come with the sizing script, the leakage bench and the pulse bench.
-     - In the sizing report's DC feedback study (written at commit 448a561), the chosen servo carries M1's gate current and 1 nA into and out of AIN at the seven corners and six crossings. Its source P supplies 258 pA at ff_hot without leakage, most of it M1's gate current. With 1 nA of either sign the efficiency stays at 99.59 % or more and the rise time at 44.2 ns or less. AOUT's least margin is 36 mV at ff_hot_low with -1 nA, below the 50 mV of the demand. The core at 1.08 V leaves a window of about 10 mV for AOUT between M3 at ss_cold_low and M4 at ff_hot_low, narrower than the servo's dead band. The leakage stretch row and the pulse bench are not written yet.
+     - In the sizing report's DC feedback study (written at commit 1284344), the chosen servo carries M1's gate current and 1 nA into and out of AIN at the seven corners and six crossings. Its source P supplies 258 pA at ff_hot without leakage, most of it M1's gate current. With 1 nA of either sign the efficiency stays at 99.59 % or more and the rise time at 44.2 ns or less. AOUT's least margin is 36 mV at ff_hot_low with -1 nA, below the 50 mV of the demand. The core at 1.08 V leaves a window of about 10 mV for AOUT between M3 at ss_cold_low and M4 at ff_hot_low, narrower than the servo's dead band. The leakage stretch row and the pulse bench are not written yet.
    * - DR10
      - An uncaught fault blocks every release.
      - serious
@@ -151,7 +151,7 @@ Findings of the reviews
      - A Krummenacher feedback built for current into AIN can supply only about half its tail current the other way, about 0.3 nA for 4 nS. A detector that draws 1 nA out of AIN then drives AOUT to a rail.
      - The DC feedback carries 1 nA in either direction. The leakage and pulse benches run with both signs and report the worse figure.
      - The sizing study's record of the DC feedback, the locked leakage row at both signs, and the project's own pulse rows at both signs. These come with the DC feedback study, the leakage bench and the pulse bench.
-     - In the sizing report's DC feedback study (written at commit 448a561), the servo sources and sinks at AIN and carries 1 nA of either sign at every corner and crossing, including both signs at the crossings. The Krummenacher candidate also carried both signs at its four corners, with 60 mV of margin at ff_hot and -1 nA, which the plan's statement did not expect. The demand is unmet only by its margin: 36 mV at ff_hot_low with -1 nA. The locked leakage row and the project's pulse rows at both signs are not written yet.
+     - In the sizing report's DC feedback study (written at commit 1284344), the servo sources and sinks at AIN and carries 1 nA of either sign at every corner and crossing, including both signs at the crossings. The Krummenacher candidate also carried both signs at its four corners, with 60 mV of margin at ff_hot and -1 nA, which the plan's statement did not expect. The demand is unmet only by its margin: 36 mV at ff_hot_low with -1 nA. The locked leakage row and the project's pulse rows at both signs are not written yet.
    * - DR16
      - Noise on VREF reaches the output 26 times.
      - serious
@@ -165,7 +165,7 @@ Findings of the reviews
      - A Krummenacher feedback adds a slow integrating loop, s^2 + s gf/Cf + gf gmL/(Cf C) = 0. With gf 4 nS, Cf 0.2 pF, gmL about 28 nS at 1 nA and C of 1 pF, the damping is 0.42. AOUT undershoots by tens of percent about 100 us after the pulse, while the efficiency and rise time benches see only the first peak.
      - A fifth demand on the DC feedback bounds the undershoot at zero and full leakage, now to 5 % of the step (DR20). The settle bench measures it over several hundred us at every corner.
      - The settle bench and the project's own undershoot row. These come with the DC feedback study and the settle bench.
-     - In the sizing report's DC feedback study (written at commit 448a561), the settle bench follows a 4 fC step for 2 ms, at least 20 Rf Cf, at every corner and crossing at zero leakage and at 1 nA of either sign. The largest undershoot whose extreme lies in the first nine tenths of the span is 4.74 % at ff_hot_high with -1 nA. The slow loop's poles are not extracted. The project's own undershoot row comes with the settle bench of the preamplifier netlist.
+     - In the sizing report's DC feedback study (written at commit 1284344), the settle bench follows a 4 fC step for 2 ms, at least 20 Rf Cf, at every corner and crossing at zero leakage and at 1 nA of either sign. The largest undershoot whose extreme lies in the first nine tenths of the span is 4.74 % at ff_hot_high with -1 nA. The slow loop's poles are not extracted. The project's own undershoot row comes with the settle bench of the preamplifier netlist.
    * - DR18
      - The supply limits are never simulated.
      - serious
@@ -186,28 +186,28 @@ Findings of the reviews
      - With two real poles a and b = r a, the undershoot is r^-((r+1)/(r-1)) and its lowest point comes at 2 ln(r)/(b - a). At Rf Cf of 100 us and r of 20 the true undershoot is 3.65 %. A 300 us span reads 0 %, because the output has not yet crossed the rest level.
      - The settle bench runs for at least 20 Rf Cf and fails when the lowest point lies in the last tenth of its span. The undershoot bound is 5 % with real poles, because 1 % would take r of about 90.
      - A cross-check of the settle measurement on a second-order circuit of known poles, and the project's own undershoot rows. These come with the settle bench.
-     - In the sizing report's DC feedback study (written at commit 448a561), the settle span is 2 ms, and an extreme in the last tenth fails the demand. The servo fails it: at +1 nA several corners end with AOUT still rising, 1.53 % at tt at the end of the span. A run of 10 ms outside the report still put extremes of 0.07 % to 0.30 % in its last tenth, and without a pulse AOUT moved by 14 uV in 0.5 ms at tt, so these late extremes are of the order of the rest's own drift. The undershoot measurement is cross-checked against r^-((r+1)/(r-1)) at r of 13 and 30 in tests/sizing_settle.test. The preamplifier's settle bench is not written yet.
+     - In the sizing report's DC feedback study (written at commit 1284344), the settle span is 2 ms, and an extreme in the last tenth fails the demand. The servo fails it: at +1 nA several corners end with AOUT still rising, 1.53 % at tt at the end of the span. A run of 10 ms outside the report still put extremes of 0.07 % to 0.30 % in its last tenth, and without a pulse AOUT moved by 14 uV in 0.5 ms at tt, so these late extremes are of the order of the rest's own drift. The undershoot measurement is cross-checked against r^-((r+1)/(r-1)) at r of 13 and 30 in tests/sizing_settle.test. The preamplifier's settle bench is not written yet.
    * - DR21
      - Leakage of either sign reaches no gating row.
      - serious
      - The leakage row is stretch, and the settle figure is a percentage of the step. A one-way feedback at -1 nA rails AOUT high and leaves a step of under a millivolt with no undershoot, so it passes. M1's gate current also flows out of AIN at ff 85 C (0.19 nA simulated). A linear 4 nS feedback at +1 nA moves AOUT to 0.35 V, below the headroom of M3.
      - The project's own rows hold the efficiency, rise time and AOUT's rest point at 1 nA of either sign at the seven corners, and the rest point also over 30 samples. The settle bench prints its step's efficiency, with a row on it.
      - The project's own rows of the fix. These come with the pulse, leakage and settle benches.
-     - In the sizing report's DC feedback study (written at commit 448a561), the servo holds the efficiency at 99.59 % or more, the rise time at 44.2 ns or less and AOUT inside every device's headroom at 1 nA of either sign, except AOUT's margin of 36 mV at ff_hot_low with -1 nA. P carries M1's gate current out of AIN at every corner. The project's own rows, the 30 samples and the settle bench's efficiency row come with the pulse, leakage and settle benches.
+     - In the sizing report's DC feedback study (written at commit 1284344), the servo holds the efficiency at 99.59 % or more, the rise time at 44.2 ns or less and AOUT inside every device's headroom at 1 nA of either sign, except AOUT's margin of 36 mV at ff_hot_low with -1 nA. P carries M1's gate current out of AIN at every corner. The project's own rows, the 30 samples and the settle bench's efficiency row come with the pulse, leakage and settle benches.
    * - DR22
      - The crossings leave out the benches that load the DC feedback.
      - minor
      - At ff 85 C and 1.32 V, AIN sits at 1.053 V and M1's gate current out of AIN is 0.33 nA (simulated). At -1 nA the feedback then carries 1.33 nA, and a weak-inversion servo's loop gain rises by about 12 %. None of the crossing benches carried leakage.
      - The settle and leakage benches also run at the crossings with both signs.
      - The crossing study. It comes with the settle and leakage benches.
-     - In the sizing report's DC feedback study (written at commit 448a561), the chosen servo runs at all six crossings with no leakage and with 1 nA of either sign, through the operating point, pulse, noise, settle and deficit benches. At ff_hot_high with -1 nA it carries about 1.3 nA and undershoots by 4.74 %, the largest of the study. The crossing study with the preamplifier's benches is not done yet.
+     - In the sizing report's DC feedback study (written at commit 1284344), the chosen servo runs at all six crossings with no leakage and with 1 nA of either sign, through the operating point, pulse, noise, settle and deficit benches. At ff_hot_high with -1 nA it carries about 1.3 nA and undershoots by 4.74 %, the largest of the study. The crossing study with the preamplifier's benches is not done yet.
    * - DR23
      - The area budget leaves out the slow loop's integrator.
      - minor
      - A 1 % undershoot needs a servo gain gm_a gm_b / C_s of at most about 8.7e-7 S/s at gf of 4 nS. With gm_b of 33 nS and gm_a of 0.1 to 1 nS, C_s is 3.8 to 38 pF, which is 2,500 to 25,000 um2 of cap_cmim.
      - The undershoot bound is 5 % (DR20), which needs about a seventh of that capacitance. The sizing study reports each candidate's integrator area and its pA-level bias currents at 85 C, and these enter the area budget.
      - The sizing study's table and the area stretch row. These come with the DC feedback study and the preamplifier layout.
-     - In the sizing report's DC feedback study (written at commit 448a561), the integrating capacitors are 11984 um2 of cap_cmim for the servo (CG 12 pF and CH 6 pF), 7327 um2 for the Krummenacher candidate and 1332 um2 for the level-shifted resistor. The report lists every feedback current below 1 nA at ff_hot: P 258 pA, Mf about 80 pA, the error branches 17 to 23 pA and the sink K 9.8 pA. The area stretch row comes with the preamplifier layout.
+     - In the sizing report's DC feedback study (written at commit 1284344), the integrating capacitors are 11984 um2 of cap_cmim for the servo (CG 12 pF and CH 6 pF), 7327 um2 for the Krummenacher candidate and 1332 um2 for the level-shifted resistor. The report lists each candidate's transistor currents below 1 nA at ff_hot. For the servo these are P 258 pA, Mf about 80 pA, the error branches 17 to 23 pA, MH 68 pA, DK 74 pA and the sink K 9.8 pA. The area stretch row comes with the preamplifier layout.
 
 Second review of the plan
 -------------------------

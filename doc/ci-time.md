@@ -8,6 +8,7 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | bd208ea | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 272.9 s | 483.3 s + 21.9 s | 8.42 |
 | 31f8069 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 232.6 s | 407.8 s + 18.9 s | 7.11 |
 | 63743f4 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 1206.2 s | 1817.8 s + 48.8 s | 31.1 |
+| 1284344 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by `/usr/bin/time -v` | 1567.1 s | 2230.3 s + 61.9 s | 38.2 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -16,3 +17,5 @@ At bd208ea the suite also sweeps the devices for the sizing tables (140 ngspice 
 At 31f8069 the suite runs the same sweeps, study and 144 unit tests as at bd208ea; the pulse and noise benches print fewer lines, and no run was added or dropped.
 
 At 63743f4 the sizing script also studies the three DC feedback candidates at four corners and three leakages, and runs the chosen one at thirteen corners and crossings; 172 unit tests.
+
+At 1284344 the sizing script also releases each rest point of a DC feedback candidate from its start-up, runs a noise summary for the feedback's own noise, and evaluates the design's targets with the chosen servo at thirteen corners and crossings; 178 unit tests and one signoff configuration. The run shared the machine with a sizing report run pinned to the other six cores. At 448a561 and 243afde, timed the same way, CI took 1421.8 s (34.4 core-minutes) and 1437.5 s (34.7 core-minutes).
