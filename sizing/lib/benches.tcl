@@ -142,7 +142,7 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
     if {![dict exists $settings aout]} {
         dict set settings aout [dict get $design rest]
     }
-    # The release bench holds AOUT and the design's held nodes at given values
+    # The release bench holds each node of its pins at its value
     if {$kind eq "release"} {
         set pins {}
         dict for {node value} [dict get $settings pins] {
