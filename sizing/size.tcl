@@ -51,6 +51,24 @@ proc ohms {value} {
     return "[number [expr {$value / 1e3}]] kOhm"
 }
 
+# A target's limit as text, such as ">= 50 mV"
+proc limit_text {verdict} {
+    return "[expr {[dict get $verdict sense] eq "min" ? ">=" : "<="}] [dict get $verdict limit] [dict get $verdict unit]"
+}
+
+# The columns that the tables of a core and of the whole design share for
+# one corner: supply current, least margin, A0, efficiency, rise time, ENC
+proc corner_columns {corner figures} {
+    set margins [dict get $figures margins]
+    set least [sizing::report::worst $margins min]
+    return [list $corner [format %.1f [dict get $figures supply_current]] \
+        "[format %.0f [dict get $margins $least]] ($least)" \
+        [format %.0f [sizing::targets::value gain $figures]] \
+        [format %.2f [dict get $figures pulse efficiency]] \
+        [format %.1f [dict get $figures pulse rise_time]] \
+        [format %.0f [dict get $figures enc]]]
+}
+
 sizing::runner::script {
     file delete $output
 
@@ -277,20 +295,13 @@ sizing::runner::script {
                 append worst ", and not evaluated at [join [dict keys $target_failures] {, }]"
                 set met_count [expr {$met_count - [dict get $verdict met]}]
             }
-            lappend rows [list $name "[expr {[dict get $verdict sense] eq "min" ? ">=" : "<="}] [dict get $verdict limit] [dict get $verdict unit]" \
-                $worst [expr {$met ? "met" : "unmet"}]]
+            lappend rows [list $name [limit_text $verdict] $worst [expr {$met ? "met" : "unmet"}]]
         }
         dict for {corner figures} $feedback_targets {
-            set margins [dict get $figures margins]
-            set least [sizing::report::worst $margins min]
-            lappend design_rows [list $corner [format %.1f [dict get $figures supply_current]] \
-                "[format %.0f [dict get $margins $least]] ($least)" \
-                [format %.0f [sizing::targets::value gain $figures]] \
-                [format %.2f [dict get $figures pulse efficiency]] \
-                [format %.1f [dict get $figures pulse rise_time]] \
-                [format %.0f [dict get $figures enc]] [format %.0f [dict get $figures enc_feedback]] \
+            lappend design_rows [concat [corner_columns $corner $figures] \
+                [list [format %.0f [dict get $figures enc_feedback]] \
                 [format %.1f [dict get $figures psrr rejection]] \
-                [format %.1f [sizing::targets::value phase_margin $figures]]]
+                [format %.1f [sizing::targets::value phase_margin $figures]]]]
         }
     } else {
         set met_count 0
@@ -310,7 +321,7 @@ sizing::runner::script {
     set target_rows {}
     foreach name [sizing::targets::names] {
         set verdict [dict get $studied regulated verdicts $name]
-        set row [list $name "[expr {[dict get $verdict sense] eq "min" ? ">=" : "<="}] [dict get $verdict limit] [dict get $verdict unit]"]
+        set row [list $name [limit_text $verdict]]
         foreach alternative [dict keys $studied] {
             set verdict [dict get $studied $alternative verdicts $name]
             lappend row "[number [dict get $verdict value] 4] at [dict get $verdict corner], [expr {[dict get $verdict met] ? "met" : "unmet"}]"
@@ -336,15 +347,9 @@ sizing::runner::script {
     set loop_rows {}
     set vref_rows {}
     dict for {corner figures} $results {
-        set margins [dict get $figures margins]
-        set least [sizing::report::worst $margins min]
-        lappend core_rows [list $corner [format %.1f [dict get $figures supply_current]] \
-            "[format %.0f [dict get $margins $least]] ($least)" \
-            [format %.0f [sizing::targets::value gain $figures]] \
-            [format %.2f [dict get $figures pulse efficiency]] \
-            [format %.1f [dict get $figures pulse rise_time]] \
-            [format %.0f [dict get $figures enc]] [format %.0f [sizing::targets::value enc $figures]] \
-            [format %.1f [dict get $figures psrr rejection]]]
+        lappend core_rows [concat [corner_columns $corner $figures] \
+            [list [format %.0f [sizing::targets::value enc $figures]] \
+            [format %.1f [dict get $figures psrr rejection]]]]
         set row [list $corner]
         foreach load $sizing::benches::loads {
             lappend row [format %.1f [dict get $figures loop $load phase_margin]]
