@@ -282,19 +282,20 @@ sizing::runner::script {
         }
         dict set feedback_targets $name [dict get $figures $name]
     }
+    # A target counts as met only where every corner was evaluated
     set rows {}
     set design_rows {}
+    set met_count 0
     if {[dict size $feedback_targets] > 0} {
         set target_verdicts [sizing::targets::check $feedback_targets]
-        set met_count [sizing::targets::met $target_verdicts]
         foreach name [sizing::targets::names] {
             set verdict [dict get $target_verdicts $name]
             set met [expr {[dict get $verdict met] && [dict size $target_failures] == 0}]
             set worst "[number [dict get $verdict value] 4] at [dict get $verdict corner]"
             if {[dict size $target_failures] > 0} {
                 append worst ", and not evaluated at [join [dict keys $target_failures] {, }]"
-                set met_count [expr {$met_count - [dict get $verdict met]}]
             }
+            incr met_count $met
             lappend rows [list $name [limit_text $verdict] $worst [expr {$met ? "met" : "unmet"}]]
         }
         dict for {corner figures} $feedback_targets {
@@ -303,8 +304,6 @@ sizing::runner::script {
                 [format %.1f [dict get $figures psrr rejection]] \
                 [format %.1f [sizing::targets::value phase_margin $figures]]]]
         }
-    } else {
-        set met_count 0
     }
     dict for {corner reason} $target_failures {
         lappend design_rows [list $corner "failed: $reason" "" "" "" "" "" "" "" ""]
