@@ -108,9 +108,12 @@ test sizing_benches-3.2 {the feedback's own noise is its devices' ENC alone: an 
         {.temp 27} {V1 a 0 0.01} {XR a 0 0 rhigh w=0.5e-6 l=50e-6} \
         {.control} {op} {let r = -0.01 / i(v1)} {print r} {.endc} {.end}] \n]]
     set r [spice::figure [spice::run [file join $folder rhigh] $deck] r]
-    set handle [open [file join $here cases sizing ideal_own_noise_core.sp]]
-    set subckt [string map {@SECOND_POLE@ 1e13} [read $handle]]
-    close $handle
+    # The ideal core with the feedback's rhigh and an equal rhigh that is not
+    # of the feedback, both from AIN to VREF, whose noise currents flow into
+    # Cf as Rin's does
+    set subckt [string map [list {.ends csa_core} \
+        "XRF AIN VREF VSS rhigh w=0.5e-6 l=50e-6\nXRN AIN VREF VSS rhigh w=0.5e-6 l=50e-6\n.ends csa_core"] \
+        [dict get [ideal 1e13] subckt]]
     set design [dict create name ideal_own rest 0.62 feedback test subckt $subckt devices [list \
         [sizing::core::res RF AIN VREF rhigh 0.5 50 "feedback: test resistor"] \
         [sizing::core::res RN AIN VREF rhigh 0.5 50 "not of the feedback"]]]
