@@ -123,6 +123,63 @@ test sizing_feedback-3.4 {a corner that failed fails its demand} -body {
     list [dict get $verdicts leakage met] [dict get $verdicts leakage text]
 } -result {0 {fails at a, +1 nA}}
 
+# Figures of one corner whose start-up ends a given distance in V from the rest
+proc started {held ending} {
+    set result [figures 80 99.7 0 1 0.2 78]
+    dict set result startup [dict create held_at $held ending $ending]
+    return $result
+}
+
+test sizing_feedback-3.5 {the start-up's worst case is the one farthest from the rest, in either order} -body {
+    set results {}
+    foreach order {{a b c} {c b a}} {
+        set run {}
+        foreach corner $order {
+            dict set run $corner [dict get {a {0.01 0.7138} b {0.01 0.7208} c {0.01 0.701}} $corner]
+            dict set run $corner [started {*}[dict get $run $corner]]
+        }
+        set verdict [dict get [sizing::feedback::demands [dict create 0 $run] {a {efficiency 99.8} b {efficiency 99.8} c {efficiency 99.8}}] startup]
+        lappend results [dict get $verdict met] [regexp -inline {[0-9.]+ mV from the rest, at \S+} [dict get $verdict text]]
+    }
+    set results
+} -result {0 {{20.8 mV from the rest, at b,}} 0 {{20.8 mV from the rest, at b,}}}
+
+test sizing_feedback-3.6 {a start-up just past 5 mV from the rest is unmet, and just inside is met} -body {
+    list [dict get [sizing::feedback::demands [dict create 0 [dict create a [started 0.01 0.7051]]] $core] startup met] \
+        [dict get [sizing::feedback::demands [dict create 0 [dict create a [started 0.01 0.7049]]] $core] startup met] \
+        [dict get [sizing::feedback::demands [dict create 0 [dict create a [started 0.451 0.7]]] $core] startup met]
+} -result {0 1 0}
+
+test sizing_feedback-3.7 {of two late extremes the larger undershoot is the worst case, in either order} -body {
+    set results {}
+    foreach order {{a b} {b a}} {
+        set run {}
+        foreach corner $order {
+            dict set run $corner [figures 80 99.7 0 [expr {$corner eq "a" ? 0.03 : 1.53}] 0.95 78]
+        }
+        set verdict [dict get [sizing::feedback::demands [dict create 1e-9 $run] $core] slow_loop]
+        lappend results [dict get $verdict met] [dict get $verdict text]
+    }
+    set results
+} -result {0 {1.53 % at 0.95 of the span at b, +1 nA} 0 {1.53 % at 0.95 of the span at b, +1 nA}}
+
+test sizing_feedback-3.8 {an undershoot over 5 % in the span is worse than a smaller late one, in either order} -body {
+    set results {}
+    foreach order {{a b} {b a}} {
+        set run {}
+        foreach corner $order {
+            dict set run $corner [expr {$corner eq "a" ? [figures 80 99.7 0 1.5 0.95 78] : [figures 80 99.7 0 5.2 0.4 78]}]
+        }
+        lappend results [dict get [sizing::feedback::demands [dict create 0 $run] $core] slow_loop text]
+    }
+    set results
+} -result {{5.20 % at 0.40 of the span at b, no leakage} {5.20 % at 0.40 of the span at b, no leakage}}
+
+test sizing_feedback-3.9 {every corner that failed is named} -body {
+    set verdicts [sizing::feedback::demands [dict create 1e-9 [dict create a {failed {railed}} b {failed {railed}}]] $core]
+    dict get $verdicts leakage text
+} -result {fails at a, +1 nA; b, +1 nA}
+
 # Verdicts with the given demands met
 proc verdicts {args} {
     set result {}

@@ -413,16 +413,20 @@ proc sizing::feedback::integrator_area {candidate} {
 }
 
 # The worst figure of a candidate against each demand, over its corners
-# and leakages, as name to {value text met}. The feedback's own noise is
-# the noise bench's enc_feedback, the ENC of its devices alone. The core's
-# efficiency under the analysis-only servo, corner to efficiency, gives the
-# ballistic deficit: the efficiency that the feedback's discharge takes
-# from the step's peak. The deficit bench's fit
-# of the tail is not used, because with the real feedback the tail bends
-# in its first microseconds while Mf's gate recovers from the step.
+# and leakages, as name to {value text met}. A case that misses its demand
+# is worse than any that meets it, and among either the figure decides, so
+# the text names the worst case of every corner and leakage. A corner whose
+# runs failed is worse still, and every such corner is named. The
+# feedback's own noise is the noise bench's enc_feedback, the ENC of its
+# devices alone. The core's efficiency under the analysis-only servo,
+# corner to efficiency, gives the ballistic deficit: the efficiency that
+# the feedback's discharge takes from the step's peak. The deficit bench's
+# fit of the tail is not used, because with the real feedback the tail
+# bends in its first microseconds while Mf's gate recovers from the step.
 proc sizing::feedback::demands {results core} {
     set span [dict get $sizing::evaluate::spans startup]
     set verdicts {}
+    set failed {}
     foreach demand {rest leakage noise deficit slow_loop startup} {
         dict set verdicts $demand [dict create value "" text "" met 1]
     }
@@ -430,47 +434,50 @@ proc sizing::feedback::demands {results core} {
         dict for {corner figures} $corners {
             set where "$corner, [leak_name $leak]"
             if {[dict exists $figures failed]} {
-                set demand [expr {$leak == 0 ? "rest" : "leakage"}]
-                dict set verdicts $demand [dict create value "" text "fails at $where" met 0]
+                dict lappend failed [expr {$leak == 0 ? "rest" : "leakage"}] $where
                 continue
             }
             set margin [tcl::mathfunc::min {*}[dict values [dict get $figures margins]]]
             set efficiency [dict get $figures pulse efficiency]
             set rise [dict get $figures pulse rise_time]
+            # Demand, figure, sense of worse, met, text
             set checks {}
             if {$leak == 0} {
-                lappend checks rest $margin min 50 "[format %.1f $margin] mV of margin at $where"
+                lappend checks rest $margin min [expr {$margin >= 50}] "[format %.1f $margin] mV of margin at $where"
                 set own [dict get $figures enc_feedback]
-                lappend checks noise $own max 100 "[format %.0f $own] e at $where"
+                lappend checks noise $own max [expr {$own <= 100}] "[format %.0f $own] e at $where"
                 if {[dict exists $figures startup failed]} {
-                    lappend checks startup 1e9 max $span "fails at $where: [dict get $figures startup failed]"
+                    dict lappend failed startup "$where: [dict get $figures startup failed]"
                 } else {
                     set held [dict get $figures startup held_at]
                     set off [expr {abs([dict get $figures startup ending] - [dict get $figures aout])}]
-                    set started [expr {$held < 0.9 * $span && $off <= 0.005 ? $held : 1e9}]
-                    lappend checks startup $started max [expr {0.9 * $span}] "within 5 mV of its end from [format %.3g $held] s, [format %.1f [expr {$off * 1e3}]] mV from the rest, at $where"
+                    lappend checks startup $off max [expr {$held < 0.9 * $span && $off <= 0.005}] \
+                        "within 5 mV of its end from [format %.3g $held] s, [format %.1f [expr {$off * 1e3}]] mV from the rest, at $where"
                 }
             } else {
                 set worst_of_three [expr {min($margin - 50, $efficiency - 98.5, 45 - $rise)}]
-                lappend checks leakage $worst_of_three min 0 "[format %.0f $margin] mV, [format %.2f $efficiency] %, [format %.1f $rise] ns at $where"
+                lappend checks leakage $worst_of_three min [expr {$worst_of_three >= 0}] \
+                    "[format %.0f $margin] mV, [format %.2f $efficiency] %, [format %.1f $rise] ns at $where"
             }
             set deficit [deficit $figures [dict get $core $corner efficiency]]
-            lappend checks deficit $deficit max 0.3 "[format %.3f $deficit] % at $where"
+            lappend checks deficit $deficit max [expr {$deficit <= 0.3}] "[format %.3f $deficit] % at $where"
             set undershoot [dict get $figures settle undershoot]
-            set turned [expr {[dict get $figures settle excursion_at] <= 0.9}]
-            lappend checks slow_loop [expr {$turned ? $undershoot : 1e9}] max 5 \
-                "[format %.2f $undershoot] % at [format %.2f [dict get $figures settle excursion_at]] of the span at $where"
-            foreach {demand value sense limit text} $checks {
+            set at [dict get $figures settle excursion_at]
+            lappend checks slow_loop $undershoot max [expr {$at <= 0.9 && $undershoot <= 5}] \
+                "[format %.2f $undershoot] % at [format %.2f $at] of the span at $where"
+            foreach {demand value sense met text} $checks {
                 set verdict [dict get $verdicts $demand]
-                if {[dict get $verdict text] ne "" && [string match "fails at *" [dict get $verdict text]]} continue
                 set old [dict get $verdict value]
-                set worse [expr {$old eq "" || ($sense eq "min" ? $value < $old : $value > $old)}]
+                set worse [expr {$old eq "" || (!$met && [dict get $verdict met])
+                    || ($met == [dict get $verdict met] && ($sense eq "min" ? $value < $old : $value > $old))}]
                 if {$worse} {
-                    set met [expr {$sense eq "min" ? $value >= $limit : $value <= $limit}]
                     dict set verdicts $demand [dict create value $value text $text met $met]
                 }
             }
         }
+    }
+    dict for {demand places} $failed {
+        dict set verdicts $demand [dict create value "" text "fails at [join $places {; }]" met 0]
     }
     return $verdicts
 }
