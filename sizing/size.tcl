@@ -425,8 +425,8 @@ sizing::runner::script {
     }
     set chosen_feedback_table [sizing::report::table {Demand Verdict {Worst case}} $chosen_rows]
     set corner_feedback_rows {}
-    dict for {leak corners} $full_feedback {
-        dict for {corner figures} $corners {
+    dict for {leak leak_results} $full_feedback {
+        dict for {corner figures} $leak_results {
             if {[dict exists $figures failed]} {
                 lappend corner_feedback_rows [list $corner [sizing::feedback::leak_name $leak] "failed: [dict get $figures failed]" "" "" "" "" "" "" "" ""]
                 continue
