@@ -522,3 +522,240 @@ proc sizing::feedback::choose {verdicts} {
     }
     return $chosen
 }
+
+# Study every candidate with the chosen core at four corners and three
+# leakages, choose one, and run it at every corner and crossing. The core's
+# figures under the analysis-only servo give each candidate's ballistic
+# deficit and the nodes that Newton starts from.
+proc sizing::feedback::study {core crossings run} {
+    variable candidates
+    set design [dict get $core design]
+    set workers [dict get $run workers]
+    set spiceinit [dict get $run spiceinit]
+    set runs [dict get $run folder]
+    set study_names {tt ss_cold ff_hot ff_hot_high}
+    set study_corners {}
+    foreach corner $crossings {
+        if {[dict get $corner name] in $study_names} {
+            lappend study_corners $corner
+        }
+    }
+    set leaks {0 1e-9 -1e-9}
+    set core_figures {}
+    set core_seeds {}
+    dict for {corner figures} [dict get $core results] {
+        dict set core_figures $corner [dict create enc [dict get $figures enc] \
+            efficiency [dict get $figures pulse efficiency]]
+        dict set core_seeds $corner [dict get $figures nodeset]
+    }
+    set results {}
+    set verdicts {}
+    foreach candidate [dict keys $candidates] {
+        puts "studying the DC feedback $candidate at [llength $study_corners] corners"
+        dict set results $candidate [evaluate $design $candidate \
+            $study_corners $leaks [file join $runs feedback study] $workers $spiceinit $core_seeds]
+        dict set verdicts $candidate [demands [dict get $results $candidate] $core_figures]
+        puts "  $candidate meets [met [dict get $verdicts $candidate]] of 6 demands"
+    }
+    set chosen [choose $verdicts]
+    puts "chose the DC feedback $chosen; running it at [llength $crossings] corners"
+    set full [evaluate $design $chosen $crossings $leaks \
+        [file join $runs feedback full] $workers $spiceinit $core_seeds]
+    return [dict create study_names $study_names results $results verdicts $verdicts \
+        chosen $chosen full $full full_verdicts [demands $full $core_figures] core_figures $core_figures]
+}
+
+# The whole design's targets with a candidate in place, one corner at a
+# time from the rest point that the candidate's run found, because Newton
+# from nothing found railed points of the feedback. A corner without a rest
+# point, or whose benches fail, is kept with its reason and the others are
+# still evaluated. Full is the candidate's run, leak to corner to figures.
+proc sizing::feedback::targets {design candidate full crossings run} {
+    set with_feedback [with $design $candidate]
+    set rest_seeds {}
+    dict for {corner figures} [dict get $full 0] {
+        if {[dict exists $figures nodeset]} {
+            dict set rest_seeds $corner [dict get $figures nodeset]
+        }
+    }
+    set figures_of {}
+    set failures {}
+    foreach corner $crossings {
+        set name [dict get $corner name]
+        if {![dict exists $rest_seeds $name]} {
+            dict set failures $name "the study found no rest point"
+            continue
+        }
+        if {[catch {sizing::evaluate::run $with_feedback [list $corner] \
+                [file join [dict get $run folder] feedback targets] [dict get $run workers] \
+                [dict get $run spiceinit] {loop cf pulse noise psrr vref} {} 0 $rest_seeds} figures]} {
+            puts "  the targets with the feedback at $name: $figures"
+            dict set failures $name [lindex [split $figures \n] 0]
+            continue
+        }
+        dict set figures_of $name [dict get $figures $name]
+    }
+    return [dict create design $with_feedback figures $figures_of failures $failures]
+}
+
+# Tables of the targets with a candidate in place, and of the whole
+# design at each corner. A target counts as met only where every corner was
+# evaluated. Returns the two tables and the count met.
+proc sizing::feedback::target_tables {targets} {
+    set figures_of [dict get $targets figures]
+    set failures [dict get $targets failures]
+    set rows {}
+    set design_rows {}
+    set met_count 0
+    if {[dict size $figures_of] > 0} {
+        set target_verdicts [sizing::targets::check $figures_of]
+        foreach name [sizing::targets::names] {
+            set verdict [dict get $target_verdicts $name]
+            set met [expr {[dict get $verdict met] && [dict size $failures] == 0}]
+            set worst "[sizing::report::number [dict get $verdict value] 4] at [dict get $verdict corner]"
+            if {[dict size $failures] > 0} {
+                append worst ", and not evaluated at [join [dict keys $failures] {, }]"
+            }
+            incr met_count $met
+            lappend rows [list $name [sizing::report::limit_text $verdict] $worst [expr {$met ? "met" : "unmet"}]]
+        }
+        dict for {corner figures} $figures_of {
+            lappend design_rows [concat [sizing::report::corner_columns $corner $figures] \
+                [list [format %.0f [dict get $figures enc_feedback]] \
+                [format %.1f [dict get $figures psrr rejection]] \
+                [format %.1f [sizing::targets::value phase_margin $figures]]]]
+        }
+    }
+    dict for {corner reason} $failures {
+        lappend design_rows [list $corner "failed: $reason" "" "" "" "" "" "" "" ""]
+    }
+    return [dict create met $met_count \
+        targets [sizing::report::table {Target Limit {Worst figure} Verdict} $rows] \
+        design [sizing::report::table {Corner {Supply (uA)} {Least margin (mV)} A0 {Efficiency (%)} {Rise time (ns)} {ENC (e)} {ENC of the feedback alone (e)} {Rejection (dB)} {Least phase margin (deg)}} $design_rows]]
+}
+
+# Table of a candidate's run at each corner and leakage. Core is corner to
+# the core's figures under the analysis-only servo.
+proc sizing::feedback::corner_table {full core} {
+    set rows {}
+    dict for {leak leak_results} $full {
+        dict for {corner figures} $leak_results {
+            if {[dict exists $figures failed]} {
+                lappend rows [list $corner [leak_name $leak] "failed: [dict get $figures failed]" "" "" "" "" "" "" "" ""]
+                continue
+            }
+            set margins [dict get $figures margins]
+            set least [sizing::report::worst $margins min]
+            set noise [format %.0f [dict get $figures enc_feedback]]
+            set startup ""
+            if {$leak == 0} {
+                if {[dict exists $figures startup failed]} {
+                    set startup failed
+                } else {
+                    set startup "[format %.3g [dict get $figures startup held_at]] s, [format %.1f [expr {([dict get $figures startup ending] - [dict get $figures aout]) * 1e3}]] mV"
+                }
+            }
+            lappend rows [list $corner [leak_name $leak] \
+                [format %.3f [dict get $figures aout]] "[format %.0f [dict get $margins $least]] ($least)" \
+                [format %.2f [dict get $figures pulse efficiency]] [format %.1f [dict get $figures pulse rise_time]] \
+                [format %.3f [deficit $figures [dict get $core $corner efficiency]]] [format %.2f [dict get $figures deficit deficit]] \
+                "[format %.2f [dict get $figures settle undershoot]] at [format %.2f [dict get $figures settle excursion_at]]" \
+                $noise $startup]
+        }
+    }
+    return [sizing::report::table {Corner Leakage {AOUT (V)} {Least margin (mV)} {Efficiency (%)} {Rise time (ns)} {Deficit (%)} {Tail fit (%)} {Undershoot (%) at its fraction of the span} {Own noise (e)} {Start-up: held from, end less rest}} $rows]
+}
+
+# Table of the demands' verdicts and worst cases
+proc sizing::feedback::demand_table {verdicts} {
+    set rows {}
+    foreach demand {rest leakage noise deficit slow_loop startup} {
+        set verdict [dict get $verdicts $demand]
+        lappend rows [list $demand [expr {[dict get $verdict met] ? "met" : "unmet"}] [dict get $verdict text]]
+    }
+    return [sizing::report::table {Demand Verdict {Worst case}} $rows]
+}
+
+# The report's section of the DC feedback, from the study and the targets
+# with the chosen candidate in place
+proc sizing::feedback::section {study targets} {
+    variable candidates
+    set study_names [dict get $study study_names]
+    set feedback_verdicts [dict get $study verdicts]
+    set chosen_feedback [dict get $study chosen]
+
+    # Every candidate against every demand
+    set candidate_rows {}
+    foreach candidate [dict keys $feedback_verdicts] {
+        set row [list $candidate [format %.0f [integrator_area $candidate]]]
+        foreach demand {rest leakage noise deficit slow_loop startup} {
+            set verdict [dict get $feedback_verdicts $candidate $demand]
+            lappend row "[expr {[dict get $verdict met] ? "met" : "unmet"}]: [dict get $verdict text]"
+        }
+        lappend candidate_rows $row
+    }
+    set candidate_table [sizing::report::table {Candidate {Capacitors (um2)} {Rest point, 50 mV margin} {1 nA both ways: margin, efficiency, rise time} {Own noise <= 100 e} {Ballistic deficit <= 0.3 %} {Undershoot <= 5 %} {Start-up}} $candidate_rows]
+    set chosen_feedback_table [demand_table [dict get $study full_verdicts]]
+    set corner_feedback_table [corner_table [dict get $study full] [dict get $study core_figures]]
+
+    # Each candidate's transistor currents below 1 nA at ff_hot, from the study
+    set current_rows {}
+    dict for {candidate candidate_results} [dict get $study results] {
+        if {![dict exists $candidate_results 0 ff_hot currents]} {
+            lappend current_rows [list $candidate "no operating point at ff_hot" ""]
+            continue
+        }
+        set below 0
+        dict for {name current} [dict get $candidate_results 0 ff_hot currents] {
+            if {$current < 1e-9} {
+                lappend current_rows [list $candidate $name [format %.3g [expr {$current * 1e12}]]]
+                incr below
+            }
+        }
+        if {$below == 0} {
+            lappend current_rows [list $candidate "none below 1 nA" ""]
+        }
+    }
+    set current_table [sizing::report::table {Candidate Device {Current at ff_hot (pA)}} $current_rows]
+
+    set tables [target_tables $targets]
+    set feedback_target_table [dict get $tables targets]
+    set feedback_design_table [dict get $tables design]
+    set failures [dict get $targets failures]
+    set failed_text ""
+    if {[dict size $failures] > 0} {
+        set failed_text " At [join [dict keys $failures] {, }] the design could not be evaluated, so no target counts as met there."
+    }
+    set feedback_target_text "With $chosen_feedback in place of the analysis-only servo, at no leakage, the design meets [dict get $tables met] of the [llength [sizing::targets::names]] targets at every corner and crossing.$failed_text The ENC and the efficiency include the feedback, so nothing is added for it, and each corner starts from the rest point of the feedback's study."
+
+    return [subst {## DC feedback
+
+The DC feedback sets AOUT's rest point and carries the DC current at AIN. The script studies the plan's three candidates: [join [lmap {name info} $sizing::feedback::candidates {string cat "`$name`, " [dict get $info title]}] {; }]. The first two are hand-written netlists in `sizing/feedback/`, the third is drawn by `sizing/lib/feedback.tcl`. Each is simulated with the chosen core at [join $study_names {, }], with no leakage and with 1 nA into AIN and out of it (`Ileak`), in place of the analysis-only servo. Its rest point is a fraction of VDD from a resistor divider, 11/19 in the servo (the fraction that keeps M3 and M4 in saturation at 1.08 V).
+
+Newton from nothing, and from the core's own nodes, found railed points of the servo at some corners. At ss_cold_low it found a point with the bias off and AOUT near 0.31 V even from the start-up's last point, while the start-up from zero supplies ends at the rest and holds it for 5 s. So the rest point without leakage is the one that the start-up reaches: the release bench holds AOUT at the start-up's last value through 1 mS, in which Newton converges, and a DC sweep takes that conductance to zero. The operating point is then taken twice from the sweep's last point, the second time from every node of the first. Each operating point with leakage continues from it by a DC sweep of the leakage. The benches add to the core's:
+
+- The settle bench follows the 4 fC step over [expr {[dict get $sizing::evaluate::spans settle] * 1e3}] ms and gives the largest excursion beyond the rest after the step and its time. An extreme in the last tenth of the span fails the demand.
+- The ballistic deficit is the efficiency that the feedback takes from the step's peak: the efficiency of the core under the analysis-only servo, which does not discharge Cf, less the efficiency with the feedback, both from the pulse bench. The deficit bench's own figure, the peak against the tail fitted at 2 us and 6 us and extrapolated back to the pulse, is given as the tail fit. It agrees with a single-pole rise and exponential decay, but with the real feedback the tail bends in its first microseconds, so the fit overstates the deficit.
+- The start-up bench ramps VDD and VREF from 0 in 10 us, runs [expr {[dict get $sizing::evaluate::spans startup] * 1e3}] ms from all nodes at zero and gives the time from which AOUT stays within 5 mV of where it ends. The start-up meets the demand when that time lies in the first nine tenths of the span and the end lies within 5 mV of the operating point.
+- The feedback's own noise is the ENC of the feedback's devices alone: the noise bench weighs each device's output noise density, which `.noise` gives with its summary, through the same CR-RC and adds them. The demand is judged without leakage; with 1 nA the figure includes the shot noise of the feedback that carries the leakage, and is given in the table. The leakage's own shot noise, 107 e, is not in it.
+
+The slow loop's poles are not extracted, so the undershoot and the time of its extreme stand for them. The analysis-only servo is left only where the study needs a core without the feedback: for the comparison of the two cores above and as the efficiency without discharge that the ballistic deficit is taken from. The sizes file, the targets with the feedback and the table of the whole design below have the feedback in its place.
+
+$candidate_table
+
+The $chosen_feedback candidate is chosen. The choice ranks the candidates first by the demands that their structure ties together, carrying 1 nA both ways, their own noise and the ballistic deficit, and then by all six. A feedback whose own element carries the leakage needs tens of nS where it carries it and then has the shot noise and the short Rf Cf of that current, so those three cannot be traded against its sizes, while the undershoot and the start-up follow the integrators' sizes. The $chosen_feedback candidate meets [sizing::feedback::structural [dict get $feedback_verdicts $chosen_feedback]] of the three and [sizing::feedback::met [dict get $feedback_verdicts $chosen_feedback]] of the six at these corners. Its sizes are written to the sizes file with the core's. At every corner and crossing it gives:
+
+$chosen_feedback_table
+
+$corner_feedback_table
+
+Each candidate's transistor currents below 1 nA at ff_hot (85 C) with no leakage, from the study:
+
+$current_table
+
+$feedback_target_text
+
+$feedback_target_table
+
+$feedback_design_table}]
+}

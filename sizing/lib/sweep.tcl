@@ -194,3 +194,16 @@ proc sizing::sweep::jobs {corners folder} {
     }
     return $jobs
 }
+
+# The report's section of the device tables, swept at the given corners
+proc sizing::sweep::section {corners} {
+    variable width
+    variable vmax
+    variable vstep
+    variable dstart
+    variable dstep
+    variable lengths
+    return "## Device tables
+
+Each table holds one sg13_lv_nmos or sg13_lv_pmos of $width um width and one finger at one corner, with source and bulk joined. The gate voltage is swept from 0 to $vmax V in steps of [expr {int($vstep * 1000)}] mV, and the drain voltage from $dstart V to $vmax V in steps of [expr {int($dstep * 1000)}] mV, both as magnitudes for the pMOS. Each point holds the model's drain current, gm, gmb, gds, threshold, VDSsat, intrinsic and overlap gate capacitances, junction capacitances, and the drain current's thermal (sid) and 1/f (sfl, at 1 Hz) noise densities. The drain noise of `.noise` agrees with sid + sfl / f up to 10 MHz, and above about 100 MHz the model's induced gate noise adds to it. There is a table for each length of [join $lengths {, }] um at each of the [llength $corners] corners of the locked limits. The tables lie in `build/sizing/tables/`, and `sizing/lib/tables.tcl` reads them (for example the width that carries a current at a given gm/ID)."
+}
