@@ -11,9 +11,9 @@ CELL_SOURCES := $(wildcard cells/*.tcl cells/lib/*.tcl tests/cases/*.cases)
 SWEEP_SOURCES := sizing/sweep_devices.tcl sizing/device_sweep.sp sizing/lib/corners.tcl sizing/lib/runner.tcl sizing/lib/sweep.tcl
 SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/lib/*.tcl sizing/benches/* sizing/feedback/*)
 
-.PHONY: all layout signoff sizing sizing-doc test unit clean
+.PHONY: all layout signoff sizing sizing-doc reproduce test unit clean
 
-all: layout signoff sizing
+all: layout signoff reproduce
 
 # Draw every primitive case
 layout: build/cells/.done
@@ -45,20 +45,27 @@ sizing: build/sizing/sizing.md
 build/sizing/sizing.md: build/sizing/tables/.done $(SIZING_SOURCES)
 	$(TCLSH) sizing/size.tcl $@ build/sizing
 
-# Refresh the committed sizing report and the sizes file of the netlist
+# Refresh the committed sizing report and the sizes file of the netlist,
+# from a clean checkout only
 sizing-doc: build/sizing/tables/.done
 	$(TCLSH) sizing/size.tcl doc/sizing.md build/sizing
+
+# Repeat the chosen design of the committed sizes file at tt
+reproduce: build/sizing/reproduce/sizing.md
+
+build/sizing/reproduce/sizing.md: build/sizing/tables/.done $(SIZING_SOURCES) blocks/csa/sizes.spice
+	$(TCLSH) sizing/reproduce.tcl $@ build/sizing
 
 # Run signoff on every configuration
 signoff: layout build/spiceinit
 	signoff run signoff/primitives.toml
 
 # Unit tests only
-unit: layout build/spiceinit sizing
+unit: layout build/spiceinit build/sizing/reproduce/sizing.md
 	$(TCLSH) tests/all.tcl
 
 # Unit tests, signoff, then the open items
-test: layout build/spiceinit sizing
+test: layout build/spiceinit build/sizing/reproduce/sizing.md
 	bash tests/run
 
 clean:

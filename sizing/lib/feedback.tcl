@@ -523,16 +523,34 @@ proc sizing::feedback::choose {verdicts} {
     return $chosen
 }
 
+# The core's figures under the analysis-only servo that a candidate's run
+# needs at each corner: the ENC and efficiency, whose difference from the
+# candidate's gives its ballistic deficit, and the nodes that Newton starts from
+proc sizing::feedback::core_figures {results} {
+    set figures_of {}
+    dict for {corner figures} $results {
+        dict set figures_of $corner [dict create enc [dict get $figures enc] \
+            efficiency [dict get $figures pulse efficiency] nodeset [dict get $figures nodeset]]
+    }
+    return $figures_of
+}
+
+# Every bench of a candidate with the core of a design at each corner, with
+# no leakage and 1 nA into and out of AIN, in a folder of the runs named by kind
+proc sizing::feedback::run {design candidate corners core run kind} {
+    set seeds {}
+    dict for {corner figures} $core {
+        dict set seeds $corner [dict get $figures nodeset]
+    }
+    return [evaluate $design $candidate $corners {0 1e-9 -1e-9} \
+        [file join [dict get $run folder] feedback $kind] [dict get $run workers] [dict get $run spiceinit] $seeds]
+}
+
 # Study every candidate with the chosen core at four corners and three
-# leakages, choose one, and run it at every corner and crossing. The core's
-# figures under the analysis-only servo give each candidate's ballistic
-# deficit and the nodes that Newton starts from.
+# leakages, choose one, and run it at every corner and crossing
 proc sizing::feedback::study {core crossings run} {
     variable candidates
     set design [dict get $core design]
-    set workers [dict get $run workers]
-    set spiceinit [dict get $run spiceinit]
-    set runs [dict get $run folder]
     set study_names {tt ss_cold ff_hot ff_hot_high}
     set study_corners {}
     foreach corner $crossings {
@@ -540,27 +558,18 @@ proc sizing::feedback::study {core crossings run} {
             lappend study_corners $corner
         }
     }
-    set leaks {0 1e-9 -1e-9}
-    set core_figures {}
-    set core_seeds {}
-    dict for {corner figures} [dict get $core results] {
-        dict set core_figures $corner [dict create enc [dict get $figures enc] \
-            efficiency [dict get $figures pulse efficiency]]
-        dict set core_seeds $corner [dict get $figures nodeset]
-    }
+    set core_figures [core_figures [dict get $core results]]
     set results {}
     set verdicts {}
     foreach candidate [dict keys $candidates] {
         puts "studying the DC feedback $candidate at [llength $study_corners] corners"
-        dict set results $candidate [evaluate $design $candidate \
-            $study_corners $leaks [file join $runs feedback study] $workers $spiceinit $core_seeds]
+        dict set results $candidate [run $design $candidate $study_corners $core_figures $run study]
         dict set verdicts $candidate [demands [dict get $results $candidate] $core_figures]
         puts "  $candidate meets [met [dict get $verdicts $candidate]] of 6 demands"
     }
     set chosen [choose $verdicts]
     puts "chose the DC feedback $chosen; running it at [llength $crossings] corners"
-    set full [evaluate $design $chosen $crossings $leaks \
-        [file join $runs feedback full] $workers $spiceinit $core_seeds]
+    set full [run $design $chosen $crossings $core_figures $run full]
     return [dict create study_names $study_names results $results verdicts $verdicts \
         chosen $chosen full $full full_verdicts [demands $full $core_figures] core_figures $core_figures]
 }

@@ -1,0 +1,53 @@
+# Chosen design of the sizing report at tt
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle reproduce} {
+    source [file join $here lib $library.tcl]
+}
+
+# Arguments: the report to write, the folder of the sweeps, and the sizes
+# file whose design it repeats
+set output [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build sizing reproduce sizing.md]}]
+set folder [file normalize [expr {$argc > 1 ? [lindex $argv 1] : [file join $root build sizing]}]]
+set committed [expr {$argc > 2 ? [lindex $argv 2] : [file join $root blocks csa sizes.spice]}]
+set corner_name tt
+
+sizing::runner::script {
+    file delete $output
+    set corners [sizing::corners::read [file join $root signoff csa.limits.toml]]
+    set corner [lsearch -inline -index 1 $corners $corner_name]
+    if {$corner eq ""} {
+        error "sizing: the locked limits have no corner $corner_name"
+    }
+    set run [dict create workers [sizing::runner::workers] spiceinit [file join $root build spiceinit] \
+        folder [file join [file dirname $output] runs]]
+
+    # The design that the sizes file records, drawn from the tables
+    set chosen [sizing::reproduce::chosen $committed]
+    puts "repeating the [dict get $chosen alternative] core with the [dict get $chosen candidate] at $corner_name"
+    set design [sizing::study::design [dict get $chosen alternative] $folder \
+        [sizing::study::names $corners] [dict get $chosen choices]]
+
+    # The core under the analysis-only servo, then the feedback and the targets
+    set results [sizing::evaluate::run $design [list $corner] [file join [dict get $run folder] core] \
+        [dict get $run workers] [dict get $run spiceinit]]
+    set core_figures [sizing::feedback::core_figures $results]
+    set full [sizing::feedback::run $design [dict get $chosen candidate] [list $corner] $core_figures $run full]
+    set targets [sizing::feedback::targets $design [dict get $chosen candidate] $full [list $corner] $run]
+
+    # Sizes file and report
+    set sizes [file join [file dirname $output] sizes.spice]
+    sizing::core::write_sizes [dict get $targets design] $sizes "tclsh sizing/reproduce.tcl"
+    set tables [sizing::study::core_tables $results]
+    set target_tables [sizing::feedback::target_tables $targets]
+    set text "# Sizing at $corner_name
+
+This page is written by `tclsh sizing/reproduce.tcl` at commit [sizing::report::commit $root [list $output $sizes]]. It repeats the design of `[sizing::report::relative $root $committed]` at $corner_name with the procedures of the sizing report, so that its figures can be compared with the report's."
+    sizing::report::write $output [list $text [sizing::reference::section] \
+        [sizing::sweep::section $corners] \
+        "## The chosen design at $corner_name\n\n[sizing::study::sizes_table $design]" \
+        "### The core under the analysis-only servo\n\n[dict get $tables core]\n\n[dict get $tables loop]\n\n[dict get $tables vref]" \
+        "### The DC feedback\n\n[sizing::feedback::demand_table [sizing::feedback::demands $full $core_figures]]\n\n[sizing::feedback::corner_table $full $core_figures]" \
+        "### The targets with the DC feedback\n\n[dict get $target_tables targets]\n\n[dict get $target_tables design]"]
+}
