@@ -20,6 +20,10 @@ if {$committed} {
 }
 
 sizing::runner::script {
+    if {$committed} {
+        sizing::report::require_clean $root [list $output $sizes]
+    }
+    set started [sizing::report::commit $root [list $output $sizes]]
     file delete $output
     set corners [sizing::corners::read [file join $root signoff csa.limits.toml]]
     set crossings [concat $corners [sizing::corners::crossings]]
@@ -35,9 +39,16 @@ sizing::runner::script {
     set targets [sizing::feedback::targets [dict get $core design] [dict get $feedback chosen] \
         [dict get $feedback full] $crossings $run]
 
-    # Sizes file and report
-    sizing::core::write_sizes [dict get $targets design] $sizes "tclsh sizing/size.tcl"
+    # Sizes file and report. A file or commit that changed while the study
+    # ran refuses the committed report too.
     set commit [sizing::report::commit $root [list $output $sizes]]
+    if {$committed} {
+        sizing::report::require_clean $root [list $output $sizes]
+        if {$commit ne $started} {
+            error "sizing: the checkout moved from $started to $commit while the study ran"
+        }
+    }
+    sizing::core::write_sizes [dict get $targets design] $sizes "tclsh sizing/size.tcl"
     sizing::report::write $output [list [sizing::report::header $command $commit] \
         $reference [sizing::sweep::section $corners] $starting \
         [sizing::study::section $core $folder $corners] \

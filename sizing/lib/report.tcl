@@ -95,19 +95,34 @@ proc sizing::report::write {path sections} {
     puts "wrote $path"
 }
 
-# The commit of a checkout, and whether files other than the generated
-# ones have uncommitted changes
+# Files of a checkout with uncommitted changes, tracked or untracked and
+# not ignored, other than the generated ones
+proc sizing::report::changes {root generated} {
+    set excluded [lmap path $generated {string cat ":!" [relative $root $path]}]
+    if {[catch {exec git -C $root status --porcelain -- . {*}$excluded} status]} {
+        error "sizing: git status failed in $root: [lindex [split $status \n] 0]"
+    }
+    return [lmap line [split $status \n] {expr {$line eq "" ? [continue] : [string range $line 3 end]}}]
+}
+
+# The short commit of a checkout, with a note where files other than the
+# generated ones have uncommitted changes
 proc sizing::report::commit {root generated} {
-    set commit unknown
-    if {![catch {exec git -C $root rev-parse --short HEAD} hash]} {
-        set commit $hash
-        set excluded [lmap path $generated {string cat ":!" $path}]
-        if {![catch {exec git -C $root status --porcelain --untracked-files=no -- . {*}$excluded} changes]
-                && $changes ne ""} {
-            append commit " with uncommitted changes"
-        }
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        error "sizing: $root is not a git checkout: [lindex [split $commit \n] 0]"
+    }
+    if {[llength [changes $root $generated]] > 0} {
+        append commit " with uncommitted changes"
     }
     return $commit
+}
+
+# Refuse a checkout with uncommitted changes other than the generated files
+proc sizing::report::require_clean {root generated} {
+    set changed [changes $root $generated]
+    if {[llength $changed] > 0} {
+        error "sizing: the committed report is written only from a clean checkout, and [join $changed {, }] [expr {[llength $changed] == 1 ? "has" : "have"}] uncommitted changes"
+    }
 }
 
 # The report's title and the command and commit that wrote it
