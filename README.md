@@ -6,7 +6,11 @@ Each primitive is one Tcl procedure in `cells/`. It takes a cell name and a dict
 
 ## Status
 
-Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The sizing script reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core of the preamplifier from them. It compares two alternatives on the schematic at the seven corners and six crossings, chooses the regulated cascode, and writes its sizes to `blocks/csa/sizes.spice` and its figures to `doc/sizing.md`. The DC feedback is not sized yet, and an analysis-only servo holds AOUT's rest point in its place. The preamplifier's netlist and layout, the other primitives and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
+Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners.
+
+The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`. The design with the servo in place misses the saturation margin, the ENC and the supply rejection targets, and the servo misses its undershoot and start-up demands. The report gives each miss with its worst figure, and `signoff/pending` lists them.
+
+The preamplifier's hand-written netlist and layout, its benches, the other primitives and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
 ## Primitives
 
@@ -46,11 +50,16 @@ The specification names OpenVAF for the Verilog-A view. The machine serves OpenV
 ## Use
 
 ```
-make          # draw every primitive, run signoff on every configuration and write the sizing report
-make test     # unit tests, then signoff run on every configuration, then the pending list
+make              # draw every primitive, run signoff on every configuration and repeat the chosen design at tt
+make test         # unit tests, then signoff run on every configuration, then the pending list
+make sizing-doc   # the whole sizing study, which writes doc/sizing.md and blocks/csa/sizes.spice
 ```
 
-`make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml`. `make sizing` sweeps the devices into `build/sizing/tables/` and writes `build/sizing/sizing.md`, and `make sizing-doc` writes the committed `doc/sizing.md` from the same tables. Everything else that is generated goes under `build/`, which is never committed.
+`make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml`. Everything that is generated goes under `build/`, which is never committed.
+
+The whole sizing study runs outside CI, on every core of the machine (set `SIZING_WORKERS` for fewer). Its time is given in the report "CI time of make test". `make sizing-doc` writes the committed report and sizes file, and it refuses to start from a checkout with uncommitted changes, so the report always names a commit from which the same command writes it again. `make sizing` writes the same report and sizes file into `build/sizing/` from any checkout, for a look at a change before it is committed. Both sweep the devices into `build/sizing/tables/` first.
+
+`make reproduce` builds the design that `blocks/csa/sizes.spice` records from the same tables and runs it at tt with the study's own procedures, and writes `build/sizing/reproduce/sizing.md`. The unit tests compare its figures with the committed report, each within the tolerance that `sizing/lib/reproduce.tcl` states, and its sizes file with the committed one. A change to the script, the benches or the sizes that the committed report does not show therefore fails `make test`, and the report must be written again with `make sizing-doc`.
 
 `make test` ends with a line `N passed, N failed`, which counts the unit tests and the signoff configurations. It fails when a unit test fails that is not listed in `tests/misses`, or when a signoff run fails. `.ci/run` installs the packages that the flow needs and calls `make test`.
 
@@ -59,9 +68,10 @@ make test     # unit tests, then signoff run on every configuration, then the pe
 | Path | Contents |
 |---|---|
 | `cells/` | one primitive procedure per file, `cells/lib/` shared drawing helpers, `cells/build.tcl` which draws every case |
-| `blocks/csa/` | the preamplifier: so far only `sizes.spice`, the sizes that the sizing script writes |
-| `sizing/` | the sizing script, its libraries, the device sweep deck and the core's benches |
+| `blocks/csa/` | the preamplifier: so far only `sizes.spice`, the sizes that the sizing study writes |
+| `sizing/` | the sizing study, the reproduction at tt, their libraries, the device sweep deck and the benches |
 | `benches/primitives/` | characterisation benches of the primitives |
+| `checks/` | the project's own checks (the isolation check and the layout margins), not written yet |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `tests/` | tcltest files, `cases/` (parameter sets), `fixtures/`, `faults/` |
 | `doc/` | design review status and reports |

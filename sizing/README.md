@@ -1,21 +1,23 @@
 # Sizing
 
-The sizing script sizes the preamplifier from tables of the kit's devices. You run it with `make sizing`, which writes `build/sizing/sizing.md` and `build/sizing/sizes.spice`, and `make sizing-doc` refreshes the committed copies in `doc/sizing.md` and `blocks/csa/sizes.spice`.
+The sizing study sizes the preamplifier from tables of the kit's devices. `make sizing-doc` runs the whole study and writes the committed report `doc/sizing.md` and the sizes file `blocks/csa/sizes.spice`, and it runs only from a clean checkout, whose commit the report names. `make sizing` writes the same two files into `build/sizing/` from any checkout. The study takes too long for CI, so `make reproduce` repeats the chosen design at tt with the same procedures, and the unit tests compare its figures with the committed report.
 
 | File | Contents |
 |---|---|
 | `sweep_devices.tcl` | runs `device_sweep.sp` for sg13_lv_nmos and sg13_lv_pmos at every length and locked corner, one ngspice run a folder and one worker a core, and writes the tables to `build/sizing/tables/` |
-| `size.tcl` | evaluates the reference's equations, the plan's starting sizes, then sizes and simulates the core's two alternatives, predicts the spec faults and writes the report and the sizes file |
+| `size.tcl` | the study's main: the reference's numbers, the plan's starting sizes, the core's two alternatives, the spec faults, the DC feedback and the targets with it in place, each from its library, then the sizes file and one section of the report from each part |
+| `reproduce.tcl` | builds the design that a sizes file records and runs the core, the DC feedback and the targets at tt, and writes `build/sizing/reproduce/sizing.md` and its sizes file |
 | `benches/` | the ngspice decks of the core: operating point, loop gain by double injection, Cf, pulse, ENC, supply rejection and allowed VREF noise, and for the DC feedback the settle, deficit, start-up and leakage-sweep decks; `servo.inc` holds the analysis-only servo of a core without its feedback |
 | `feedback/` | hand-written netlists of two DC feedback candidates, the level-shifted MOS resistor and the Krummenacher feedback |
-| `lib/reference.tcl` | the equations of the reference (efficiency, Hurwitz bound, rd, gm) |
+| `lib/reference.tcl` | the equations and parameters of the reference (efficiency, Hurwitz bound, rd, gm), and the report's section of its numbers |
 | `lib/tables.tcl` | reads a table and looks up an operating point by current density, gm/ID or VGS, or the width for a current at a gm/ID |
-| `lib/folded.tcl` | first-cut gain, node capacitances and non-dominant pole of the folded cascode |
+| `lib/folded.tcl` | the plan's starting sizes, their first-cut gain, node capacitances and non-dominant pole, and the report's section of them |
 | `lib/core.tcl` | the two designs of the core, drawn from the tables, their subcircuit and the sizes file |
 | `lib/evaluate.tcl` | runs every bench of a design at every corner and checks that each found the same operating point |
-| `lib/feedback.tcl`, `lib/settle.tcl` | the DC feedback's candidates, their study over corners and leakage, the six demands and the choice, and the settle, deficit and start-up readings |
-| `lib/targets.tcl`, `lib/study.tcl` | the targets of the plan's sizing table, and the searches, faults and reasons of the study |
-| `lib/corners.tcl`, `lib/runner.tcl`, `lib/sweep.tcl`, `lib/benches.tcl`, `lib/report.tcl` | corners and crossings, the parallel runner and the scripts' error handling, the sweeps, the bench decks and the report's tables |
+| `lib/feedback.tcl`, `lib/settle.tcl` | the DC feedback's candidates, their study over corners and leakage, the six demands and the choice, the targets with the chosen one in place, the report's section of them, and the settle, deficit and start-up readings |
+| `lib/targets.tcl`, `lib/study.tcl` | the targets of the plan's sizing table, and the searches, choice, faults and reasons of the core's study with the report's sections of the sized core, the allowed noise on VREF and the fault predictions |
+| `lib/reproduce.tcl` | the tolerances of the figures at tt, their comparison with the committed report, and the chosen design that a sizes file records |
+| `lib/corners.tcl`, `lib/runner.tcl`, `lib/sweep.tcl`, `lib/benches.tcl`, `lib/report.tcl` | corners and crossings, the parallel runner and the scripts' error handling, the sweeps and the report's section of the device tables, the bench decks, and the report's tables, header and commit check |
 
 Set `SIZING_WORKERS` to run on fewer workers than the machine has cores. A missing or garbled table or simulation output stops the script with a message that names the file.
 
