@@ -9,6 +9,7 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | 31f8069 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 232.6 s | 407.8 s + 18.9 s | 7.11 |
 | 63743f4 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by bash's `time` | 1206.2 s | 1817.8 s + 48.8 s | 31.1 |
 | 1284344 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, timed by `/usr/bin/time -v` | 1567.1 s | 2230.3 s + 61.9 s | 38.2 |
+| da7c9ef | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 88.2 s | 125.1 s + 10.8 s | 2.27 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -19,3 +20,9 @@ At 31f8069 the suite runs the same sweeps, study and 144 unit tests as at bd208e
 At 63743f4 the sizing script also studies the three DC feedback candidates at four corners and three leakages, and runs the chosen one at thirteen corners and crossings; 172 unit tests.
 
 At 1284344 the sizing script also releases each rest point of a DC feedback candidate from its start-up, runs a noise summary for the feedback's own noise, and evaluates the design's targets with the chosen servo at thirteen corners and crossings; 178 unit tests and one signoff configuration. The run shared the machine with a sizing report run pinned to the other six cores. At 448a561 and 243afde, timed the same way, CI took 1421.8 s (34.4 core-minutes) and 1437.5 s (34.7 core-minutes).
+
+At da7c9ef the whole sizing study runs outside CI. The suite sweeps the devices (140 ngspice runs), repeats the chosen design of the committed sizes file at tt with `make reproduce`, runs 211 unit tests and one signoff configuration. The run shared the machine with a sizing study pinned to six other cores.
+
+## The sizing study outside CI
+
+`make sizing-doc` at b5cfbc3, on a fresh clone with `SIZING_WORKERS=7 taskset -c 1-7 /usr/bin/time -v make sizing-doc`, swept the devices and ran the whole study in 802.2 s of wall time, with 1448.0 s + 41.7 s of CPU time (24.8 core-minutes). Its CPU time was 1.85 times its wall time, so on average fewer than two of the seven workers were busy. That run wrote the committed sizing report.
