@@ -42,7 +42,7 @@ build/sizing/tables/.done: $(SWEEP_SOURCES) signoff/csa.limits.toml build/spicei
 # Write the sizing report from the tables
 sizing: build/sizing/sizing.md
 
-build/sizing/sizing.md: build/sizing/tables/.done $(SIZING_SOURCES)
+build/sizing/sizing.md: build/sizing/tables/.done $(SIZING_SOURCES) blocks/csa/csa.spice
 	$(TCLSH) sizing/size.tcl $@ build/sizing
 
 # Refresh the committed sizing report and the sizes file of the netlist,
@@ -53,7 +53,7 @@ sizing-doc: build/sizing/tables/.done
 # Repeat the chosen design of the committed sizes file at tt
 reproduce: build/sizing/reproduce/sizing.md
 
-build/sizing/reproduce/sizing.md: build/sizing/tables/.done $(SIZING_SOURCES) blocks/csa/sizes.spice
+build/sizing/reproduce/sizing.md: build/sizing/tables/.done $(SIZING_SOURCES) blocks/csa/csa.spice blocks/csa/sizes.spice
 	$(TCLSH) sizing/reproduce.tcl $@ build/sizing
 
 # Run signoff on every configuration

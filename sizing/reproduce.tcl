@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle reproduce} {
+foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle reproduce netlist} {
     source [file join $here lib $library.tcl]
 }
 
@@ -29,21 +29,25 @@ sizing::runner::script {
     set design [sizing::study::design [dict get $chosen alternative] $folder \
         [sizing::study::names $corners] [dict get $chosen choices]]
 
-    # The core under the analysis-only servo, then the feedback and the targets
+    # The core under the analysis-only servo, drawn by the study's
+    # procedures, then the block's netlist with the sizes file's values,
+    # with its feedback, and its targets
     set results [sizing::evaluate::run $design [list $corner] [file join [dict get $run folder] core] \
         [dict get $run workers] [dict get $run spiceinit]]
     set core_figures [sizing::feedback::core_figures $results]
-    set full [sizing::feedback::run $design [dict get $chosen candidate] [list $corner] $core_figures $run full]
-    set targets [sizing::feedback::targets $design [dict get $chosen candidate] $full [list $corner] $run]
+    set block [sizing::netlist::design $design [dict get $chosen candidate] {} $committed]
+    set full [sizing::feedback::run $block [list $corner] $core_figures $run full]
+    set targets [sizing::feedback::targets $block $full [list $corner] $run]
 
-    # Sizes file and report
+    # The sizes that the study's procedures give, for the comparison with
+    # the sizes file, and the report
     set sizes [file join [file dirname $output] sizes.spice]
-    sizing::core::write_sizes [dict get $targets design] $sizes "tclsh sizing/reproduce.tcl"
+    sizing::core::write_sizes [sizing::feedback::with $design [dict get $chosen candidate]] $sizes "tclsh sizing/reproduce.tcl"
     set tables [sizing::study::core_tables $results]
     set target_tables [sizing::feedback::target_tables $targets]
     set text "# Sizing at $corner_name
 
-This page is written by `tclsh sizing/reproduce.tcl` at commit [sizing::report::commit $root [list $output $sizes]]. It repeats the design of `[sizing::report::relative $root $committed]` at $corner_name with the procedures of the sizing report, so that its figures can be compared with the report's."
+This page is written by `tclsh sizing/reproduce.tcl` at commit [sizing::report::commit $root [list $output $sizes]]. It repeats the design of `[sizing::report::relative $root $committed]` at $corner_name with the procedures of the sizing report, so that its figures can be compared with the report's. The core under the analysis-only servo is drawn by the study's procedures, and the runs with the DC feedback include the block's netlist `[sizing::report::relative $root [dict get $block netlist]]` with the values of `[sizing::report::relative $root [dict get $block sizes]]`."
     sizing::report::write $output [list $text [sizing::reference::section] \
         [sizing::sweep::section $corners] \
         "## The chosen design at $corner_name\n\n[sizing::study::sizes_table $design]" \

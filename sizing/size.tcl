@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle} {
+foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle netlist} {
     source [file join $here lib $library.tcl]
 }
 
@@ -36,11 +36,19 @@ sizing::runner::script {
     set core [sizing::study::run $folder $corners $crossings $run]
     set faults [sizing::study::predict $core $corners $run]
     set feedback [sizing::feedback::study $core $crossings $run]
-    set targets [sizing::feedback::targets [dict get $core design] [dict get $feedback chosen] \
-        [dict get $feedback full] $crossings $run]
 
-    # Sizes file and report. A file or commit that changed while the study
-    # ran refuses the committed report too.
+    # The chosen design's sizes, then its runs on the block's netlist, which
+    # reads them: the committed sizes file for the committed report, and
+    # for any other report the sizes file beside it, included after the
+    # netlist so that its values stand
+    set chosen [sizing::feedback::with [dict get $core design] [dict get $feedback chosen]]
+    sizing::core::write_sizes $chosen $sizes "tclsh sizing/size.tcl"
+    set design [sizing::netlist::design [dict get $core design] [dict get $feedback chosen] {} $sizes]
+    set feedback [sizing::feedback::full $feedback $design $crossings $run]
+    set targets [sizing::feedback::targets $design [dict get $feedback full] $crossings $run]
+
+    # Report. A file or commit that changed while the study ran refuses
+    # the committed report too.
     set commit [sizing::report::commit $root [list $output $sizes]]
     if {$committed} {
         sizing::report::require_clean $root [list $output $sizes]
@@ -48,7 +56,6 @@ sizing::runner::script {
             error "sizing: the checkout moved from $started to $commit while the study ran"
         }
     }
-    sizing::core::write_sizes [dict get $targets design] $sizes "tclsh sizing/size.tcl"
     sizing::report::write $output [list [sizing::report::header $command $commit] \
         $reference [sizing::sweep::section $corners] $starting \
         [sizing::study::section $core $folder $corners] \

@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Ibias vdd ibias {ibias}
-Xcore ain aout vdd vref 0 ibias ain csa_core
+@XCORE@
 Vain ain 0 @AIN@
 Vaout aout 0 dc @AOUT@ ac 1
 @NODESET@

@@ -2,7 +2,7 @@
 @HEADER@
 @CORE@
 .param cd=5p cl=0.5p ibias=@IBIAS@ charge=4f
-Xcore ain aout vdd vref 0 ibias ain csa_core
+@XCORE@
 @FIXTURE@
 Iq 0 ain dc 0 pulse(0 {charge / 1n} 100n 0.1n 0.1n 0.9n 1)
 @NODESET@

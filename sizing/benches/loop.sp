@@ -2,7 +2,7 @@
 @HEADER@
 @CORE@
 .param cd=@CD@ cl=@CL@ ibias=@IBIAS@
-Xcore ain aout vdd vref 0 ibias gate csa_core
+@XCORE@
 Vprobe gate ain dc 0 ac 0
 Iprobe 0 ain dc 0 ac 0
 @FIXTURE@

@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Ibias vdd ibias {ibias}
-Xcore ain aout vdd vref 0 ibias ain csa_core
+@XCORE@
 Cw xcore.n2 0 30f
 * AIN is driven here. The open loop leaves AOUT within tens of mV of the
 * rest point, which is near enough for the other benches' node voltages.

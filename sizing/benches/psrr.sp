@@ -2,7 +2,7 @@
 @HEADER@
 @CORE@
 .param cd=5p cl=0.5p ibias=@IBIAS@
-Xcore ain aout vdd vref 0 ibias ain csa_core
+@XCORE@
 @FIXTURE@
 Ctest tp ain 0.1p
 Vtp tp 0 dc 0 ac 0

@@ -2,7 +2,7 @@
 @HEADER@
 @CORE@
 .param cd=5p cl=0.5p ibias=@IBIAS@
-Xcore ain aout vdd vref 0 ibias ain csa_core
+@XCORE@
 @FIXTURE@
 * AOUT is held at the start-up's last value through a conductance of 1 mS,
 * which a DC sweep then takes to zero.

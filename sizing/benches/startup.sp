@@ -2,7 +2,7 @@
 @HEADER@
 @CORE@
 .param cd=5p cl=0.5p ibias=@IBIAS@ leak=@LEAK@
-Xcore ain aout vdd vref 0 ibias ain csa_core
+@XCORE@
 
 * Ramp the supplies and bias
 * The op takes each source's DC value, the full supply. The bias current

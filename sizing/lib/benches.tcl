@@ -105,6 +105,37 @@ proc sizing::benches::nodeset {output} {
     return ".nodeset\n[join $lines \n]"
 }
 
+# The lines of a bench that define a design's core. A design of the
+# block's netlist includes the netlist, and the loop bench adds the copy
+# of its subcircuit with the input FET's gate on a port of its own; a
+# design of the study's own draws its subcircuit csa_core.
+proc sizing::benches::core {kind design} {
+    if {[dict exists $design netlist]} {
+        set lines [sizing::netlist::includes $design]
+        if {$kind eq "loop"} {
+            append lines \n [sizing::netlist::probed [dict get $design netlist]]
+        }
+        return $lines
+    }
+    if {[dict exists $design subckt]} {
+        return [dict get $design subckt]
+    }
+    return [sizing::core::subckt $design]
+}
+
+# The instance line of a design's core, with the input FET's gate on the
+# loop bench's probe node
+proc sizing::benches::instance {kind design} {
+    set gate [expr {$kind eq "loop" ? "gate" : "ain"}]
+    if {[dict exists $design netlist]} {
+        if {$kind eq "loop"} {
+            return "Xcore ain aout vdd vref 0 ibias gate csa_probed"
+        }
+        return "Xcore ain aout vdd vref 0 ibias csa"
+    }
+    return "Xcore ain aout vdd vref 0 ibias $gate csa_core"
+}
+
 # A deck of one bench for a design at a corner
 proc sizing::benches::deck {kind design corner {settings {}}} {
     set return vref
@@ -130,7 +161,8 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
     }
     set replacements [list \
         @HEADER@ $header \
-        @CORE@ [expr {[dict exists $design subckt] ? [dict get $design subckt] : [sizing::core::subckt $design]}] \
+        @CORE@ [core $kind $design] \
+        @XCORE@ [instance $kind $design] \
         @TEMP@ [dict get $corner temp] \
         @REST@ [dict get $design rest] \
         @IBIAS@ $sizing::core::reference_current \

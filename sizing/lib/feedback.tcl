@@ -214,12 +214,13 @@ proc sizing::feedback::with {design candidate} {
     return $design
 }
 
-# Every bench of a candidate at each corner and leakage into AIN in A. The
-# leakage's operating point continues from the one without leakage. A
-# corner whose runs fail is kept with its reason, because a candidate that
-# rails is a finding of the study. Returns leak to corner to figures.
-proc sizing::feedback::evaluate {design candidate corners leaks folder workers spiceinit core_seeds} {
-    set candidate_design [with $design $candidate]
+# Every bench of a design with its feedback at each corner and leakage
+# into AIN in A. The leakage's operating point continues from the one
+# without leakage. A corner whose runs fail is kept with its reason,
+# because a candidate that rails is a finding of the study. Returns leak
+# to corner to figures.
+proc sizing::feedback::evaluate {candidate_design corners leaks folder workers spiceinit core_seeds} {
+    set candidate [dict get $candidate_design feedback]
     set results {}
     set seeds {}
     # No leakage first, so that the other leakages can continue from it
@@ -535,19 +536,22 @@ proc sizing::feedback::core_figures {results} {
     return $figures_of
 }
 
-# Every bench of a candidate with the core of a design at each corner, with
-# no leakage and 1 nA into and out of AIN, in a folder of the runs named by kind
-proc sizing::feedback::run {design candidate corners core run kind} {
+# Every bench of a design with its feedback at each corner, with no
+# leakage and 1 nA into and out of AIN, in a folder of the runs named by
+# kind. Core is corner to the core's figures under the analysis-only servo.
+proc sizing::feedback::run {candidate_design corners core run kind} {
     set seeds {}
     dict for {corner figures} $core {
         dict set seeds $corner [dict get $figures nodeset]
     }
-    return [evaluate $design $candidate $corners {0 1e-9 -1e-9} \
+    return [evaluate $candidate_design $corners {0 1e-9 -1e-9} \
         [file join [dict get $run folder] feedback $kind] [dict get $run workers] [dict get $run spiceinit] $seeds]
 }
 
 # Study every candidate with the chosen core at four corners and three
-# leakages, choose one, and run it at every corner and crossing
+# leakages, each drawn by the study's own procedures, and choose one. The
+# chosen design's run at every corner and crossing is the sizing script's,
+# on the block's netlist.
 proc sizing::feedback::study {core crossings run} {
     variable candidates
     set design [dict get $core design]
@@ -563,24 +567,32 @@ proc sizing::feedback::study {core crossings run} {
     set verdicts {}
     foreach candidate [dict keys $candidates] {
         puts "studying the DC feedback $candidate at [llength $study_corners] corners"
-        dict set results $candidate [run $design $candidate $study_corners $core_figures $run study]
+        dict set results $candidate [run [with $design $candidate] $study_corners $core_figures $run study]
         dict set verdicts $candidate [demands [dict get $results $candidate] $core_figures]
         puts "  $candidate meets [met [dict get $verdicts $candidate]] of 6 demands"
     }
     set chosen [choose $verdicts]
-    puts "chose the DC feedback $chosen; running it at [llength $crossings] corners"
-    set full [run $design $chosen $crossings $core_figures $run full]
+    puts "chose the DC feedback $chosen"
     return [dict create study_names $study_names results $results verdicts $verdicts \
-        chosen $chosen full $full full_verdicts [demands $full $core_figures] core_figures $core_figures]
+        chosen $chosen core_figures $core_figures]
 }
 
-# The whole design's targets with a candidate in place, one corner at a
-# time from the rest point that the candidate's run found, because Newton
+# The chosen design's run at every corner and crossing, added to the study
+# with its verdicts against the demands
+proc sizing::feedback::full {study design crossings run} {
+    puts "running the chosen design [dict get $design name] at [llength $crossings] corners"
+    set full [run $design $crossings [dict get $study core_figures] $run full]
+    dict set study full $full
+    dict set study full_verdicts [demands $full [dict get $study core_figures]]
+    return $study
+}
+
+# The whole design's targets with its feedback in place, one corner at a
+# time from the rest point that the design's run found, because Newton
 # from nothing found railed points of the feedback. A corner without a rest
 # point, or whose benches fail, is kept with its reason and the others are
-# still evaluated. Full is the candidate's run, leak to corner to figures.
-proc sizing::feedback::targets {design candidate full crossings run} {
-    set with_feedback [with $design $candidate]
+# still evaluated. Full is the design's run, leak to corner to figures.
+proc sizing::feedback::targets {with_feedback full crossings run} {
     set rest_seeds {}
     dict for {corner figures} [dict get $full 0] {
         if {[dict exists $figures nodeset]} {
@@ -727,6 +739,11 @@ proc sizing::feedback::section {study targets} {
     }
     set current_table [sizing::report::table {Candidate Device {Current at ff_hot (pA)}} $current_rows]
 
+    # The chosen design's runs are those of the block's netlist
+    set netlist_text "The chosen design's runs below are drawn by the study's procedures, as the candidates' are."
+    if {[dict exists $targets design netlist]} {
+        set netlist_text "The chosen design's runs below include the block's hand-written netlist `[sizing::report::relative $sizing::netlist::root [dict get $targets design netlist]]`, which reads its sizes from `[sizing::report::relative $sizing::netlist::root [dict get $targets design sizes]]`, and draw no copy of it. The loop bench alone rewires a copy that it makes of the netlist's subcircuit at run time, with the input FET's gate on a probe node."
+    }
     set tables [target_tables $targets]
     set feedback_target_table [dict get $tables targets]
     set feedback_design_table [dict get $tables design]
@@ -752,7 +769,7 @@ The slow loop's poles are not extracted, so the undershoot and the time of its e
 
 $candidate_table
 
-The $chosen_feedback candidate is chosen. The choice ranks the candidates first by the demands that their structure ties together, carrying 1 nA both ways, their own noise and the ballistic deficit, and then by all six. A feedback whose own element carries the leakage needs tens of nS where it carries it and then has the shot noise and the short Rf Cf of that current, so those three cannot be traded against its sizes, while the undershoot and the start-up follow the integrators' sizes. The $chosen_feedback candidate meets [sizing::feedback::structural [dict get $feedback_verdicts $chosen_feedback]] of the three and [sizing::feedback::met [dict get $feedback_verdicts $chosen_feedback]] of the six at these corners. Its sizes are written to the sizes file with the core's. At every corner and crossing it gives:
+The $chosen_feedback candidate is chosen. The choice ranks the candidates first by the demands that their structure ties together, carrying 1 nA both ways, their own noise and the ballistic deficit, and then by all six. A feedback whose own element carries the leakage needs tens of nS where it carries it and then has the shot noise and the short Rf Cf of that current, so those three cannot be traded against its sizes, while the undershoot and the start-up follow the integrators' sizes. The $chosen_feedback candidate meets [sizing::feedback::structural [dict get $feedback_verdicts $chosen_feedback]] of the three and [sizing::feedback::met [dict get $feedback_verdicts $chosen_feedback]] of the six at these corners. Its sizes are written to the sizes file with the core's. $netlist_text At every corner and crossing it gives:
 
 $chosen_feedback_table
 

@@ -1,0 +1,169 @@
+* Charge-sensitive preamplifier csa (regulated_servo)
+*
+* Hand-written netlist of the chosen design: the folded cascode with a
+* regulated cascode (booster M6, loaded by M7), its bias network with the
+* RC filters of VL and VH, and the servo DC feedback. Every size is a
+* parameter of sizes.spice in this folder, which `make sizing-doc` writes.
+*
+* Ports, in order:
+*   AIN    detector input, gate of M1 and one plate of CF
+*   AOUT   output
+*   VDD    1.2 V supply of the bias, cascodes, load and DC feedback
+*   VREF   1.2 V quiet reference: source and n-well of M1 only, on its own
+*          filtered feed and never joined to VDD; the detector's AC return
+*   VSS    0 V
+*   IBIAS  6.4 uA into the pin
+*
+* A comment line names the role of the devices below it, and the sizing
+* study reads it: a role that begins with "feedback:" marks a device of the
+* DC feedback, and a role that names a filter marks a bias filter. Neither
+* is held to the saturation margin.
+*
+* ngspice looks for sizes.spice in its working folder before this folder,
+* so run it from a folder that holds no other sizes.spice.
+.include sizes.spice
+
+.subckt csa AIN AOUT VDD VREF VSS IBIAS
+
+* Core
+* input FET, source and n-well on VREF
+XM1 n2 AIN VREF VREF sg13_lv_pmos w={m1_w} l={m1_l} ng={m1_ng}
+* bias source, folded node N2 to VSS
+XM2 n2 vlf VSS VSS sg13_lv_nmos w={m2_w} l={m2_l} ng={m2_ng}
+* folded cascode, N2 to AOUT, its gate driven by the booster
+XM3 AOUT g3 n2 VSS sg13_lv_nmos w={m3_w} l={m3_l} ng={m3_ng}
+* load cascode
+XM4 AOUT vcp n1 VDD sg13_lv_pmos w={m4_w} l={m4_l} ng={m4_ng}
+* load source
+XM5 n1 vhf VDD VDD sg13_lv_pmos w={m5_w} l={m5_l} ng={m5_ng}
+* booster, senses N2 and drives the gate of M3
+XM6 g3 n2 VSS VSS sg13_lv_nmos w={m6_w} l={m6_l} ng={m6_ng}
+* booster load, mirrored from VH
+XM7 g3 vhf VDD VDD sg13_lv_pmos w={m7_w} l={m7_l} ng={m7_ng}
+* feedback capacitor Cf, AIN to AOUT
+XCF AIN AOUT cap_cmim w={cf_w} l={cf_l}
+* compensation capacitor at AOUT
+XCC AOUT VSS cap_cmim w={cc_w} l={cc_l}
+
+* Bias network from IBIAS
+* reference diode, VL
+XMR1 vl vl VSS VSS sg13_lv_nmos w={mr1_w} l={mr1_l} ng={mr1_ng}
+* VH leg source
+XMH1 vh1 vl VSS VSS sg13_lv_nmos w={mh1_w} l={mh1_l} ng={mh1_ng}
+* VCP leg source
+XMC1 vcp vl VSS VSS sg13_lv_nmos w={mc1_w} l={mc1_l} ng={mc1_ng}
+* reference cascode diode, VLC on IBIAS
+XMR2 IBIAS IBIAS vl VSS sg13_lv_nmos w={mr2_w} l={mr2_l} ng={mr2_ng}
+* VH leg cascode
+XMH2 vh IBIAS vh1 VSS sg13_lv_nmos w={mh2_w} l={mh2_l} ng={mh2_ng}
+* VH diode
+XMH3 vh vh VDD VDD sg13_lv_pmos w={mh3_w} l={mh3_l} ng={mh3_ng}
+* VCP diode
+XMC2 vcp vcp VDD VDD sg13_lv_pmos w={mc2_w} l={mc2_l} ng={mc2_ng}
+
+* VL filter resistor: six narrow nMOS in series from VL to VLF, gates on VLC
+XFL1 fl1 IBIAS vl VSS sg13_lv_nmos w={fl1_w} l={fl1_l} ng={fl1_ng}
+XFL2 fl2 IBIAS fl1 VSS sg13_lv_nmos w={fl2_w} l={fl2_l} ng={fl2_ng}
+XFL3 fl3 IBIAS fl2 VSS sg13_lv_nmos w={fl3_w} l={fl3_l} ng={fl3_ng}
+XFL4 fl4 IBIAS fl3 VSS sg13_lv_nmos w={fl4_w} l={fl4_l} ng={fl4_ng}
+XFL5 fl5 IBIAS fl4 VSS sg13_lv_nmos w={fl5_w} l={fl5_l} ng={fl5_ng}
+XFL6 vlf IBIAS fl5 VSS sg13_lv_nmos w={fl6_w} l={fl6_l} ng={fl6_ng}
+* VL filter capacitor: an accumulated pMOS on VSS, gate on VLF
+XFLC VSS vlf VSS VSS sg13_lv_pmos w={flc_w} l={flc_l} ng={flc_ng}
+* VH filter resistor: seven narrow nMOS in series from VH to VHF, gates on VDD
+XFH1 fh1 VDD vh VSS sg13_lv_nmos w={fh1_w} l={fh1_l} ng={fh1_ng}
+XFH2 fh2 VDD fh1 VSS sg13_lv_nmos w={fh2_w} l={fh2_l} ng={fh2_ng}
+XFH3 fh3 VDD fh2 VSS sg13_lv_nmos w={fh3_w} l={fh3_l} ng={fh3_ng}
+XFH4 fh4 VDD fh3 VSS sg13_lv_nmos w={fh4_w} l={fh4_l} ng={fh4_ng}
+XFH5 fh5 VDD fh4 VSS sg13_lv_nmos w={fh5_w} l={fh5_l} ng={fh5_ng}
+XFH6 fh6 VDD fh5 VSS sg13_lv_nmos w={fh6_w} l={fh6_l} ng={fh6_ng}
+XFH7 vhf VDD fh6 VSS sg13_lv_nmos w={fh7_w} l={fh7_l} ng={fh7_ng}
+* VH filter capacitor: a pMOS on VDD, gate on VHF
+XFHC VDD vhf VDD VDD sg13_lv_pmos w={fhc_w} l={fhc_l} ng={fhc_ng}
+
+* Servo DC feedback
+* feedback: bias from VL into the pMOS bias diode
+XFB0 fb_vpb vlf VSS VSS sg13_lv_nmos w={fb0_w} l={fb0_l} ng={fb0_ng}
+* feedback: pMOS bias diode, FB_VPB
+XFBP fb_vpb fb_vpb VDD VDD sg13_lv_pmos w={fbp_w} l={fbp_l} ng={fbp_ng}
+* feedback: bias from FB_VPB into the nMOS bias diode
+XFBN1 fb_vnb fb_vpb VDD VDD sg13_lv_pmos w={fbn1_w} l={fbn1_l} ng={fbn1_ng}
+* feedback: nMOS bias diode, FB_VNB
+XFBN fb_vnb fb_vnb VSS VSS sg13_lv_nmos w={fbn_w} l={fbn_l} ng={fbn_ng}
+* feedback: rest reference VREST (FB_VREST), 11/19 of VDD, upper rhigh chain
+XRT1 VDD rt1 VSS rhigh w={rt1_w} l={rt1_l}
+XRT2 rt1 rt2 VSS rhigh w={rt2_w} l={rt2_l}
+XRT3 rt2 rt3 VSS rhigh w={rt3_w} l={rt3_l}
+XRT4 rt3 rt4 VSS rhigh w={rt4_w} l={rt4_l}
+XRT5 rt4 rt5 VSS rhigh w={rt5_w} l={rt5_l}
+XRT6 rt5 rt6 VSS rhigh w={rt6_w} l={rt6_l}
+XRT7 rt6 rt7 VSS rhigh w={rt7_w} l={rt7_l}
+XRT8 rt7 fb_vrest VSS rhigh w={rt8_w} l={rt8_l}
+* feedback: rest reference VREST, lower rhigh chain
+XRB1 fb_vrest rb1 VSS rhigh w={rb1_w} l={rb1_l}
+XRB2 rb1 rb2 VSS rhigh w={rb2_w} l={rb2_l}
+XRB3 rb2 rb3 VSS rhigh w={rb3_w} l={rb3_l}
+XRB4 rb3 rb4 VSS rhigh w={rb4_w} l={rb4_l}
+XRB5 rb4 rb5 VSS rhigh w={rb5_w} l={rb5_l}
+XRB6 rb5 rb6 VSS rhigh w={rb6_w} l={rb6_l}
+XRB7 rb6 rb7 VSS rhigh w={rb7_w} l={rb7_l}
+XRB8 rb7 rb8 VSS rhigh w={rb8_w} l={rb8_l}
+XRB9 rb8 rb9 VSS rhigh w={rb9_w} l={rb9_l}
+XRB10 rb9 rb10 VSS rhigh w={rb10_w} l={rb10_l}
+XRB11 rb10 VSS VSS rhigh w={rb11_w} l={rb11_l}
+* feedback: replica current source FS into the replica diode
+XFS fb_vgf fb_vpb VDD VDD sg13_lv_pmos w={fs_w} l={fs_l} ng={fs_ng}
+* feedback: replica of Mf on VREST, twelve fingers as narrow as Mf's, sets FB_VGF
+XFR fb_vgf fb_vgf fb_vrest VSS sg13_lv_nmos w={fr_w} l={fr_l} ng={fr_ng}
+* feedback: signal feedback Mf, eight narrow nMOS in series from AIN to AOUT
+XF1 AIN fb_vgf f1 VSS sg13_lv_nmos w={f1_w} l={f1_l} ng={f1_ng}
+XF2 f1 fb_vgf f2 VSS sg13_lv_nmos w={f2_w} l={f2_l} ng={f2_ng}
+XF3 f2 fb_vgf f3 VSS sg13_lv_nmos w={f3_w} l={f3_l} ng={f3_ng}
+XF4 f3 fb_vgf f4 VSS sg13_lv_nmos w={f4_w} l={f4_l} ng={f4_ng}
+XF5 f4 fb_vgf f5 VSS sg13_lv_nmos w={f5_w} l={f5_l} ng={f5_ng}
+XF6 f5 fb_vgf f6 VSS sg13_lv_nmos w={f6_w} l={f6_l} ng={f6_ng}
+XF7 f6 fb_vgf f7 VSS sg13_lv_nmos w={f7_w} l={f7_l} ng={f7_ng}
+XF8 f7 fb_vgf AOUT VSS sg13_lv_nmos w={f8_w} l={f8_l} ng={f8_ng}
+* feedback: current of the error follower, two in series
+XXS2 fb_xp fb_vnb fb_xs VSS sg13_lv_nmos w={xs2_w} l={xs2_l} ng={xs2_ng}
+XXS3 fb_xs fb_vnb VSS VSS sg13_lv_nmos w={xs3_w} l={xs3_l} ng={xs3_ng}
+* feedback: error follower of VREST, source FB_XP of the error branches
+XXF2 VDD fb_vrest fb_xp VSS sg13_lv_nmos w={xf2_w} l={xf2_l} ng={xf2_ng}
+* feedback: AOUT branch into the integrator G
+XA1 fb_g AOUT fb_xp VSS sg13_lv_nmos w={a1_w} l={a1_l} ng={a1_ng}
+* feedback: AOUT branch for the integrator H
+XA2 fb_da AOUT fb_xp VSS sg13_lv_nmos w={a2_w} l={a2_l} ng={a2_ng}
+* feedback: reference branch for the integrator G
+XB1 fb_db fb_vrest fb_xp VSS sg13_lv_nmos w={b1_w} l={b1_l} ng={b1_ng}
+* feedback: reference branch into the integrator H
+XB2 fb_h fb_vrest fb_xp VSS sg13_lv_nmos w={b2_w} l={b2_l} ng={b2_ng}
+* feedback: diode of the AOUT branch
+XDA fb_da fb_da VDD VDD sg13_lv_pmos w={da_w} l={da_l} ng={da_ng}
+* feedback: diode of the reference branch
+XDB fb_db fb_db VDD VDD sg13_lv_pmos w={db_w} l={db_l} ng={db_ng}
+* feedback: 9/8 of the reference branch into G
+XUG fb_g fb_db VDD VDD sg13_lv_pmos w={ug_w} l={ug_l} ng={ug_ng}
+* feedback: 8/7 of the AOUT branch into H
+XUH fb_h fb_da VDD VDD sg13_lv_pmos w={uh_w} l={uh_l} ng={uh_ng}
+* feedback: integrator G, to VDD
+XCG fb_g VDD cap_cmim w={cg_w} l={cg_l}
+* feedback: integrator H, to VDD
+XCH fb_h VDD cap_cmim w={ch_w} l={ch_l}
+* feedback: source into AIN, gate on G
+XP AIN fb_g VDD VDD sg13_lv_pmos w={p_w} l={p_l} ng={p_ng}
+* feedback: current of the sink follower
+XXS fb_x fb_vnb VSS VSS sg13_lv_nmos w={xs_w} l={xs_l} ng={xs_ng}
+* feedback: sink follower of VREST, source FB_X of the sink
+XXF VDD fb_vrest fb_x VSS sg13_lv_nmos w={xf_w} l={xf_l} ng={xf_ng}
+* feedback: sink current from H into the sink diode, ten fingers
+XMH fb_q fb_h VDD VDD sg13_lv_pmos w={mh_w} l={mh_l} ng={mh_ng}
+* feedback: current of the diode follower
+XXS4 fb_y fb_vnb VSS VSS sg13_lv_nmos w={xs4_w} l={xs4_l} ng={xs4_ng}
+* feedback: diode follower of VREST, a tenth of the sink follower's fingers
+XXF3 VDD fb_vrest fb_y VSS sg13_lv_nmos w={xf3_w} l={xf3_l} ng={xf3_ng}
+* feedback: sink diode, FB_Q
+XDK fb_q fb_q fb_y VSS sg13_lv_nmos w={dk_w} l={dk_l} ng={dk_ng}
+* feedback: sink from AIN
+XK AIN fb_q fb_x VSS sg13_lv_nmos w={k_w} l={k_l} ng={k_ng}
+
+.ends csa
