@@ -11,7 +11,7 @@ CELL_SOURCES := $(wildcard cells/*.tcl cells/lib/*.tcl tests/cases/*.cases)
 SWEEP_SOURCES := sizing/sweep_devices.tcl sizing/device_sweep.sp sizing/lib/corners.tcl sizing/lib/runner.tcl sizing/lib/sweep.tcl
 SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/lib/*.tcl sizing/benches/* sizing/feedback/*)
 
-.PHONY: all layout signoff sizing sizing-doc reproduce test unit clean
+.PHONY: all layout signoff sizing sizing-doc reproduce csa-example test unit clean
 
 all: layout signoff reproduce
 
@@ -70,3 +70,10 @@ test: layout build/spiceinit build/sizing/reproduce/sizing.md
 
 clean:
 	rm -rf build
+
+# Simulate the preamplifier at tt with the example bench of benches/csa
+csa-example: build/spiceinit
+	rm -rf build/csa_example
+	mkdir -p build/csa_example
+	cp build/spiceinit build/csa_example/.spiceinit
+	cd build/csa_example && ngspice -b ../../benches/csa/csa_tt.sp

@@ -57,7 +57,7 @@ proc sizing::netlist::parse {{path {}} {sizes {}}} {
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
-    if {![regexp {^\*.*\(([a-z_]+)\)\s*$} [lindex $lines 0] -> design_name]} {
+    if {![regexp {^\*.*\(([a-z_]+)\)} [lindex $lines 0] -> design_name]} {
         error "sizing: $path does not name its design in parentheses on its first line"
     }
     set included {}

@@ -1,0 +1,43 @@
+* Example bench: the preamplifier csa at tt, 27 C and 1.2 V
+*
+* Hand-written. It hooks the block up as its ports ask: VREF on a source
+* of its own, never joined to VDD; the detector's 5 pF returned to VREF;
+* IBIAS 6.4 uA into the pin, drawn from VDD; 0.5 pF of load at AOUT. It
+* prints AOUT's rest point and the supply current from the operating
+* point, then the output step and its 10-90 % rise time for 4 fC into
+* AIN. Run it from a folder whose .spiceinit loads the kit's OSDI models,
+* as `make csa-example` does.
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.temp 27
+* The DC feedback runs at pA, so the solver's conductance to ground must be far below 1 pS
+.option gmin=1e-14
+.include ../../blocks/csa/csa.spice
+
+Xcsa ain aout vdd vref 0 ibias csa
+Vdd vdd 0 dc 1.2
+Vref vref 0 dc 1.2
+Ibias vdd ibias dc 6.4u
+Cd ain vref 5p
+Cl aout 0 0.5p
+* 4 fC in 1 ns, 100 ns after the start
+Iq 0 ain dc 0 pulse(0 4u 100n 0.1n 0.1n 0.9n 1)
+
+.control
+op
+let aout_rest = v(aout)
+let supply_current = -(i(vdd) + i(vref)) * 1e6
+print aout_rest supply_current
+tran 0.1n 1.1u 0 0.5n
+meas tran base find v(aout) at=99n
+meas tran lowest min v(aout) from=100n to=1.1u
+let step = (base - lowest) * 1e3
+let level10 = base - 0.1 * (base - lowest)
+let level90 = base - 0.9 * (base - lowest)
+meas tran t10 when v(aout)=$&level10 fall=1 from=100n
+meas tran t90 when v(aout)=$&level90 fall=1 from=100n
+let rise_time = (t90 - t10) * 1e9
+print step rise_time
+.endc
+.end

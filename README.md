@@ -8,9 +8,9 @@ Each primitive is one Tcl procedure in `cells/`. It takes a cell name and a dict
 
 Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners.
 
-The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`. The design with the servo in place misses the saturation margin, the ENC and the supply rejection targets, and the servo misses its undershoot and start-up demands. The report gives each miss with its worst figure, and `signoff/pending` lists them.
+The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. The design with the servo in place misses the saturation margin, the ENC and the supply rejection targets, and the servo misses its undershoot and start-up demands. The report gives each miss with its worst figure, and `signoff/pending` lists them.
 
-The preamplifier's hand-written netlist and layout, its benches, the other primitives and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
+The preamplifier's layout, the benches that signoff runs on it, the other primitives and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
 ## Primitives
 
@@ -30,6 +30,27 @@ A wrong parameter stops the procedure with a message before any file is written.
 | `fingers` | 1 to 200 |
 | `dummies` | 0 to 4 |
 | `ties` | 0 or 1 |
+
+## Preamplifier
+
+`blocks/csa/csa.spice` is the preamplifier's netlist, written by hand: the subcircuit `csa`, made of sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim devices of the kit and no ideal element. It holds the regulated folded cascode with its booster, the bias network with the RC filters of VL and VH, and the servo DC feedback, with a comment that names each device's role. Every size is a parameter of `blocks/csa/sizes.spice`, which `make sizing-doc` writes; ngspice looks for that file in its working folder first and then beside the netlist, so run it from a folder that holds no other `sizes.spice`.
+
+| Port | Direction | Hookup |
+|---|---|---|
+| AIN | input | the detector (about 5 pF); gate of the input FET and one plate of Cf |
+| AOUT | output | up to 0.5 pF of load; rests near 0.7 V at tt |
+| VDD | supply | 1.2 V (1.08 V to 1.32 V) for the bias, the cascodes, the load and the DC feedback |
+| VREF | supply | 1.2 V on its own filtered feed, never joined to VDD: source and n-well of the input FET only. Return the detector to VREF for AC, since noise on VREF reaches the output about 26 times over with the detector returned to VSS (see the allowed VREF noise in `doc/sizing.md`) |
+| VSS | ground | 0 V |
+| IBIAS | input | 6.4 uA into the pin from the chip's bias generator |
+
+The instance line is `Xcsa AIN AOUT VDD VREF VSS IBIAS csa` after `.include blocks/csa/csa.spice`, with the kit's `mos`, `res` and `cap` corner libraries and `.option gmin=1e-14`, because the DC feedback runs at pA. `benches/csa/csa_tt.sp` is an example deck that hooks the block up this way at tt, 27 C and 1.2 V, prints AOUT's rest point and the supply current, and then the output step and its rise time for 4 fC into AIN:
+
+```
+make csa-example    # runs benches/csa/csa_tt.sp in build/csa_example/
+```
+
+The figures at other corners, and the block's known misses, are in `doc/sizing.md`.
 
 ## Tools
 
@@ -53,13 +74,14 @@ The specification names OpenVAF for the Verilog-A view. The machine serves OpenV
 make              # draw every primitive, run signoff on every configuration and repeat the chosen design at tt
 make test         # unit tests, then signoff run on every configuration, then the pending list
 make sizing-doc   # the whole sizing study, which writes doc/sizing.md and blocks/csa/sizes.spice
+make csa-example  # the preamplifier's example deck at tt
 ```
 
 `make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml`. Everything that is generated goes under `build/`, which is never committed.
 
 The whole sizing study runs outside CI, on every core of the machine (set `SIZING_WORKERS` for fewer). Its time is given in the report "CI time of make test". `make sizing-doc` writes the committed report and sizes file, and it refuses to start from a checkout with uncommitted changes, so the report always names a commit from which the same command writes it again. `make sizing` writes the same report and sizes file into `build/sizing/` from any checkout, for a look at a change before it is committed. Both sweep the devices into `build/sizing/tables/` first.
 
-`make reproduce` builds the design that `blocks/csa/sizes.spice` records from the same tables and runs it at tt with the study's own procedures, and writes `build/sizing/reproduce/sizing.md`. The unit tests compare its figures with the committed report, each within the tolerance that `sizing/lib/reproduce.tcl` states, and its sizes file with the committed one. A change to the script, the benches or the sizes that the committed report does not show therefore fails `make test`, and the report must be written again with `make sizing-doc`.
+`make reproduce` builds the core that `blocks/csa/sizes.spice` records from the same tables and runs it at tt with the study's own procedures, then runs the block's netlist `blocks/csa/csa.spice` with the DC feedback and its targets at tt, and writes `build/sizing/reproduce/sizing.md`. The unit tests compare its figures with the committed report, each within the tolerance that `sizing/lib/reproduce.tcl` states, and its sizes file with the committed one. A change to the script, the benches or the sizes that the committed report does not show therefore fails `make test`, and the report must be written again with `make sizing-doc`.
 
 `make test` ends with a line `N passed, N failed`, which counts the unit tests and the signoff configurations. It fails when a unit test fails that is not listed in `tests/misses`, or when a signoff run fails. `.ci/run` installs the packages that the flow needs and calls `make test`.
 
@@ -68,7 +90,7 @@ The whole sizing study runs outside CI, on every core of the machine (set `SIZIN
 | Path | Contents |
 |---|---|
 | `cells/` | one primitive procedure per file, `cells/lib/` shared drawing helpers, `cells/build.tcl` which draws every case |
-| `blocks/csa/` | the preamplifier: so far only `sizes.spice`, the sizes that the sizing study writes |
+| `blocks/csa/` | the preamplifier: `csa.spice`, its hand-written netlist, and `sizes.spice`, the sizes that the sizing study writes |
 | `sizing/` | the sizing study, the reproduction at tt, their libraries, the device sweep deck and the benches |
 | `benches/primitives/` | characterisation benches of the primitives |
 | `checks/` | the project's own checks (the isolation check and the layout margins), not written yet |

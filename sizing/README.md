@@ -6,7 +6,7 @@ The sizing study sizes the preamplifier from tables of the kit's devices. `make 
 |---|---|
 | `sweep_devices.tcl` | runs `device_sweep.sp` for sg13_lv_nmos and sg13_lv_pmos at every length and locked corner, one ngspice run a folder and one worker a core, and writes the tables to `build/sizing/tables/` |
 | `size.tcl` | the study's main: the reference's numbers, the plan's starting sizes, the core's two alternatives, the spec faults, the DC feedback and the targets with it in place, each from its library, then the sizes file and one section of the report from each part |
-| `reproduce.tcl` | builds the design that a sizes file records and runs the core, the DC feedback and the targets at tt, and writes `build/sizing/reproduce/sizing.md` and its sizes file |
+| `reproduce.tcl` | builds the core that a sizes file records and runs it at tt, then the block's netlist with the DC feedback and the targets at tt, and writes `build/sizing/reproduce/sizing.md` and the sizes file that the procedures give |
 | `benches/` | the ngspice decks of the core: operating point, loop gain by double injection, Cf, pulse, ENC, supply rejection and allowed VREF noise, and for the DC feedback the settle, deficit, start-up and leakage-sweep decks; `servo.inc` holds the analysis-only servo of a core without its feedback |
 | `feedback/` | hand-written netlists of two DC feedback candidates, the level-shifted MOS resistor and the Krummenacher feedback |
 | `lib/reference.tcl` | the equations and parameters of the reference (efficiency, Hurwitz bound, rd, gm), and the report's section of its numbers |
@@ -16,9 +16,10 @@ The sizing study sizes the preamplifier from tables of the kit's devices. `make 
 | `lib/evaluate.tcl` | runs every bench of a design at every corner and checks that each found the same operating point |
 | `lib/feedback.tcl`, `lib/settle.tcl` | the DC feedback's candidates, their study over corners and leakage, the six demands and the choice, the targets with the chosen one in place, the report's section of them, and the settle, deficit and start-up readings |
 | `lib/targets.tcl`, `lib/study.tcl` | the targets of the plan's sizing table, and the searches, choice, faults and reasons of the core's study with the report's sections of the sized core, the allowed noise on VREF and the fault predictions |
+| `lib/netlist.tcl` | reads the block's netlist `blocks/csa/csa.spice` and its sizes as the chosen design, refusing any line that is not a kit device of the block's form, the deck lines that include it, and the copy of its subcircuit that the loop bench makes at run time with the input FET's gate on a probe port |
 | `lib/reproduce.tcl` | the tolerances of the figures at tt, their comparison with the committed report, and the chosen design that a sizes file records |
 | `lib/corners.tcl`, `lib/runner.tcl`, `lib/sweep.tcl`, `lib/benches.tcl`, `lib/report.tcl` | corners and crossings, the parallel runner and the scripts' error handling, the sweeps and the report's section of the device tables, the bench decks, and the report's tables, header and commit check |
 
 Set `SIZING_WORKERS` to run on fewer workers than the machine has cores. A missing or garbled table or simulation output stops the script with a message that names the file.
 
-The core's two alternatives are compared with AOUT's rest point held by an analysis-only servo (`benches/servo.inc`), so that their figures do not depend on a feedback. The DC feedback study then replaces the servo by each candidate, and the chosen candidate's sizes go into the sizes file with the core's. The study does not meet every demand yet, which `signoff/pending` records.
+The core's two alternatives are compared with AOUT's rest point held by an analysis-only servo (`benches/servo.inc`), so that their figures do not depend on a feedback. The DC feedback study then replaces the servo by each candidate, drawn by the study's own procedures, and the chosen candidate's sizes go into the sizes file with the core's. From there the chosen design is the block's netlist `blocks/csa/csa.spice`: its runs at every corner and crossing, and its targets, include that file and read the sizes file (for `make sizing`, the one in `build/sizing/`, included after the netlist so that its values stand). The loop bench alone makes a copy of the netlist's subcircuit at run time, named `csa_probed`, with the input FET's gate on a port of its own for the probe. The rival cores and candidates keep the subcircuit `csa_core` that `lib/core.tcl` types. The study does not meet every demand yet, which `signoff/pending` records.
