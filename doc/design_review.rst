@@ -22,11 +22,14 @@ changed one element at a time. Those of DR28 to DR32 come from hand
 calculations, and from ngspice runs where a hand calculation could not settle
 a case.
 
-The project at present holds its skeleton, CI, the mos_fingers primitive and
-the sizing study, which sizes the core and its DC feedback on the schematic.
-Figures in the Status column come from the sizing report written at commit
-b5cfbc3, with the chosen servo feedback in place unless a status says
-otherwise. The study sizes the core at the seven corners and at six
+The project at present holds its skeleton, CI, the mos_fingers primitive,
+the sizing study, which sizes the core and its DC feedback on the schematic,
+and the preamplifier's hand-written netlist ``blocks/csa/csa.spice``, which
+the study runs as its chosen design. Figures in the Status column come from
+the sizing report written at commit 43a319a, with the chosen servo feedback
+in place unless a status says otherwise. Every table of that report equals
+the one of the report written at b5cfbc3, from which the figures were first
+taken. The study sizes the core at the seven corners and at six
 crossings, with an analysis-only DC servo in place of the DC feedback. The
 crossings are mos_ss at -20 C and mos_ff at 85 C, each at 1.08 V and 1.32 V,
 mos_ff at 85 C with cap_wcs and res_wcs, and mos_ss at -20 C with cap_bcs and
@@ -229,8 +232,8 @@ Findings of the reviews
      - serious
      - The study draws the chosen core and servo from Tcl procedures into generated decks, and ``blocks/csa/`` holds only the sizes. A hand-written netlist for signoff would be a second copy that can drift from what the study reports.
      - ``blocks/csa/csa.spice`` is the one netlist of the chosen design, and the study's runs of it include that file.
-     - A test that the study's chosen-design decks include it, and the tt reproduction of the committed report. These come with the preamplifier netlist.
-     - Not written yet. ``blocks/csa/`` holds only ``sizes.spice``, and the study still draws the chosen design from its Tcl procedures. The tt reproduction of the committed report exists (DR27). The netlist and its test come with the preamplifier netlist.
+     - A test that the study's chosen-design decks include it, and the tt reproduction of the committed report.
+     - Written. ``blocks/csa/csa.spice`` is the subcircuit ``csa`` with the ports AIN AOUT VDD VREF VSS IBIAS, hand-written, of 85 kit devices (62 MOS, 19 rhigh, 4 cap_cmim), each sized by a parameter of ``blocks/csa/sizes.spice``. The sizing study draws the rivals and the candidates from its Tcl procedures, and from the choice of the feedback onward its runs of the chosen design and its targets include the netlist; the loop bench alone makes a copy of the subcircuit at run time with the input FET's gate on a probe port. ``tests/sizing_netlist.test`` checks that every bench deck of the chosen design includes the file and types no subcircuit of its own, that every run of the tt reproduction with the feedback includes it, and that its devices, nodes and sizes are those that the Tcl procedures type. The tt reproduction with the netlist matches the committed report within every tolerance, and the report written at 43a319a by ``make sizing-doc`` has every table of the one written at b5cfbc3 unchanged. ``netgen`` 1.5.321 compared the netlist with the subcircuit that the procedures typed, device by device without series or parallel merging and with sizes to a part in a million: the circuits match uniquely, 85 devices and 63 nets on each side. The VREST divider of VDD (DR24) is in the netlist as it was in the study.
    * - DR26
      - The servo's start-up at the cold corners outlasts its bench.
      - serious
