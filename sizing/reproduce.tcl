@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle reproduce netlist} {
+foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle reproduce netlist window} {
     source [file join $here lib $library.tcl]
 }
 

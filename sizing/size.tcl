@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle netlist} {
+foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle netlist window} {
     source [file join $here lib $library.tcl]
 }
 
@@ -36,6 +36,10 @@ sizing::runner::script {
     set core [sizing::study::run $folder $corners $crossings $run]
     set faults [sizing::study::predict $core $corners $run]
     set feedback [sizing::feedback::study $core $crossings $run]
+    set references [sizing::feedback::compare_references $feedback [dict get $core design] $crossings $run]
+    if {[dict get $feedback chosen] ne "servo" || [dict get $references chosen] ne $sizing::feedback::rest_reference} {
+        error "sizing: the study chose the feedback [dict get $feedback chosen] with the rest reference [dict get $references chosen], and the block's netlist holds the servo with $sizing::feedback::rest_reference"
+    }
 
     # The chosen design's sizes, then its runs on the block's netlist, which
     # reads them: the committed sizes file for the committed report, and
@@ -59,6 +63,6 @@ sizing::runner::script {
     sizing::report::write $output [list [sizing::report::header $command $commit] \
         $reference [sizing::sweep::section $corners] $starting \
         [sizing::study::section $core $folder $corners] \
-        [sizing::feedback::section $feedback $targets] \
+        [sizing::feedback::section $feedback $targets $references] \
         [sizing::study::fault_section $faults]]
 }

@@ -100,18 +100,18 @@ test sizing_feedback-3.2 {a margin just under 50 mV and a deficit just over 0.3 
     list [dict get $verdicts rest met] [dict get $verdicts deficit met]
 } -result {0 0}
 
-test sizing_feedback-3.2a {own noise just over 100 e is unmet and just under is met, in either order} -body {
+test sizing_feedback-3.2a {own noise just over 90 e, the plan's 100 e less 10 %, is unmet and just under is met, in either order} -body {
     set results {}
     foreach order {{a b} {b a}} {
         set run {}
         foreach corner $order {
-            dict set run $corner [figures 80 99.7 0 1 0.2 [expr {$corner eq "a" ? 100.1 : 99.9}]]
+            dict set run $corner [figures 80 99.7 0 1 0.2 [expr {$corner eq "a" ? 90.1 : 89.9}]]
         }
         set verdicts [sizing::feedback::demands [dict create 0 $run] $core]
         lappend results [dict get $verdicts noise met] [dict get $verdicts noise value]
     }
-    lappend results [dict get [sizing::feedback::demands [dict create 0 [dict create b [figures 80 99.7 0 1 0.2 99.9]]] $core] noise met]
-} -result {0 100.1 0 100.1 1}
+    lappend results [dict get [sizing::feedback::demands [dict create 0 [dict create b [figures 80 99.7 0 1 0.2 89.9]]] $core] noise met]
+} -result {0 90.1 0 90.1 1}
 
 test sizing_feedback-3.3 {an undershoot whose extreme lies in the last tenth of the span is unmet} -body {
     set verdicts [sizing::feedback::demands [dict create 0 [dict create a [figures 80 99.7 0 1 0.95 78]]] $core]

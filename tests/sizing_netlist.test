@@ -107,9 +107,9 @@ test sizing_netlist-2.1 {the block's netlist is the regulated core with the serv
         incr filters [string match *filter* [dict get $device role]]
     }
     list [dict get $netlist name] [file tail [dict get $netlist included]] [llength [dict get $netlist devices]] $kinds $feedback $filters
-} -result {regulated_servo sizes.spice 85 {mos 62 mim 4 res 19} 54 15}
+} -result {regulated_servo sizes.spice 75 {mos 65 mim 4 res 6} 44 15}
 
-test sizing_netlist-2.2 {the block's netlist holds the devices, nodes and sizes that the study's procedures typed for the chosen design} -body {
+test sizing_netlist-2.2 {the block's netlist holds the devices, nodes, sizes and saturation margin rules that the study's procedures typed for the chosen design} -body {
     set corners [sizing::corners::read [file join $root signoff csa.limits.toml]]
     set chosen [sizing::reproduce::chosen [file join $root blocks csa sizes.spice]]
     set core [sizing::study::design [dict get $chosen alternative] [file join $root build sizing] \
@@ -142,8 +142,11 @@ test sizing_netlist-2.2 {the block's netlist holds the devices, nodes and sizes 
                 continue
             }
             if {$key eq "role"} {
+                set typed_rule [expr {[dict get $old kind] eq "mos" ? [sizing::core::margin_rule $typed $name] : ""}]
+                set netlist_rule [expr {[dict get $old kind] eq "mos" ? [sizing::core::margin_rule $netlist $name] : ""}]
                 if {[sizing::core::amplifying $typed $name] != [sizing::core::amplifying $netlist $name]
-                        || [sizing::core::feedback_device $typed $name] != [sizing::core::feedback_device $netlist $name]} {
+                        || [sizing::core::feedback_device $typed $name] != [sizing::core::feedback_device $netlist $name]
+                        || $typed_rule ne $netlist_rule} {
                     lappend differences "$name is '$was' against '$is'"
                 }
                 continue
@@ -173,7 +176,7 @@ test sizing_netlist-3.1 {the loop bench's copy differs from the netlist's subcir
         }
     }
     list [llength $original] [llength $copy] $differences
-} -result {144 144 {{.subckt csa_probed AIN AOUT VDD VREF VSS IBIAS G1} {XM1 n2 G1 VREF VREF sg13_lv_pmos w={m1_w} l={m1_l} ng={m1_ng}} {.ends csa_probed}}}
+} -result {137 137 {{.subckt csa_probed AIN AOUT VDD VREF VSS IBIAS G1} {XM1 n2 G1 VREF VREF sg13_lv_pmos w={m1_w} l={m1_l} ng={m1_ng}} {.ends csa_probed}}}
 
 test sizing_netlist-3.2 {a file without a MOS gate on AIN gives no copy for the loop bench} -body {
     catch {sizing::netlist::probed [file join $cases netlist_small_sizes.spice]} message

@@ -9,15 +9,18 @@
 *   AIN    detector input, gate of M1 and one plate of CF
 *   AOUT   output
 *   VDD    1.2 V supply of the bias, cascodes, load and DC feedback
-*   VREF   1.2 V quiet reference: source and n-well of M1 only, on its own
-*          filtered feed and never joined to VDD; the detector's AC return
+*   VREF   1.2 V quiet reference: source and n-well of M1, and the servo's
+*          rest reference at a constant 1 uA, on its own filtered feed and
+*          never joined to VDD; the detector's AC return
 *   VSS    0 V
 *   IBIAS  6.4 uA into the pin
 *
 * A comment line names the role of the devices below it, and the sizing
 * study reads it: a role that begins with "feedback:" marks a device of the
-* DC feedback, and a role that names a filter marks a bias filter. Neither
-* is held to the saturation margin.
+* DC feedback. Every transistor is held to the saturation margin except
+* those that serve as resistors or capacitors, whose role names a filter
+* or says "as a resistor", and the halves of the servo's push-pull output,
+* whose role says "held at" the leakage into AIN that turns them on.
 *
 * ngspice looks for sizes.spice in its working folder before this folder,
 * so run it from a folder that holds no other sizes.spice.
@@ -90,32 +93,26 @@ XFBP fb_vpb fb_vpb VDD VDD sg13_lv_pmos w={fbp_w} l={fbp_l} ng={fbp_ng}
 XFBN1 fb_vnb fb_vpb VDD VDD sg13_lv_pmos w={fbn1_w} l={fbn1_l} ng={fbn1_ng}
 * feedback: nMOS bias diode, FB_VNB
 XFBN fb_vnb fb_vnb VSS VSS sg13_lv_nmos w={fbn_w} l={fbn_l} ng={fbn_ng}
-* feedback: rest reference VREST (FB_VREST), 11/19 of VDD, upper rhigh chain
-XRT1 VDD rt1 VSS rhigh w={rt1_w} l={rt1_l}
-XRT2 rt1 rt2 VSS rhigh w={rt2_w} l={rt2_l}
-XRT3 rt2 rt3 VSS rhigh w={rt3_w} l={rt3_l}
-XRT4 rt3 rt4 VSS rhigh w={rt4_w} l={rt4_l}
-XRT5 rt4 rt5 VSS rhigh w={rt5_w} l={rt5_l}
-XRT6 rt5 rt6 VSS rhigh w={rt6_w} l={rt6_l}
-XRT7 rt6 rt7 VSS rhigh w={rt7_w} l={rt7_l}
-XRT8 rt7 fb_vrest VSS rhigh w={rt8_w} l={rt8_l}
-* feedback: rest reference VREST, lower rhigh chain
-XRB1 fb_vrest rb1 VSS rhigh w={rb1_w} l={rb1_l}
-XRB2 rb1 rb2 VSS rhigh w={rb2_w} l={rb2_l}
-XRB3 rb2 rb3 VSS rhigh w={rb3_w} l={rb3_l}
-XRB4 rb3 rb4 VSS rhigh w={rb4_w} l={rb4_l}
-XRB5 rb4 rb5 VSS rhigh w={rb5_w} l={rb5_l}
-XRB6 rb5 rb6 VSS rhigh w={rb6_w} l={rb6_l}
-XRB7 rb6 rb7 VSS rhigh w={rb7_w} l={rb7_l}
-XRB8 rb7 rb8 VSS rhigh w={rb8_w} l={rb8_l}
-XRB9 rb8 rb9 VSS rhigh w={rb9_w} l={rb9_l}
-XRB10 rb9 rb10 VSS rhigh w={rb10_w} l={rb10_l}
-XRB11 rb10 VSS VSS rhigh w={rb11_w} l={rb11_l}
+* feedback: rest sink, a thirteenth of MR1, draws about 0.5 uA from VL's mirror
+XRK fb_rp vl VSS VSS sg13_lv_nmos w={rk_w} l={rk_l} ng={rk_ng}
+* feedback: rest mirror diode on VREF
+XRP fb_rp fb_rp VREF VREF sg13_lv_pmos w={rp_w} l={rp_l} ng={rp_ng}
+* feedback: rest source on VREF, half of the diode, into the rest reference VREST (FB_VREST)
+XRS fb_vrest fb_rp VREF VREF sg13_lv_pmos w={rs_w} l={rs_l} ng={rs_ng}
+* feedback: rest resistor, six rppd in series from VREST to FB_RD
+XRR1 fb_vrest fb_rr1 VSS rppd w={rr1_w} l={rr1_l}
+XRR2 fb_rr1 fb_rr2 VSS rppd w={rr2_w} l={rr2_l}
+XRR3 fb_rr2 fb_rr3 VSS rppd w={rr3_w} l={rr3_l}
+XRR4 fb_rr3 fb_rr4 VSS rppd w={rr4_w} l={rr4_l}
+XRR5 fb_rr4 fb_rr5 VSS rppd w={rr5_w} l={rr5_l}
+XRR6 fb_rr5 fb_rd VSS rppd w={rr6_w} l={rr6_l}
+* feedback: rest diode near M6's current density, so FB_RD sits near N2
+XRD fb_rd fb_rd VSS VSS sg13_lv_nmos w={rd_w} l={rd_l} ng={rd_ng}
 * feedback: replica current source FS into the replica diode
 XFS fb_vgf fb_vpb VDD VDD sg13_lv_pmos w={fs_w} l={fs_l} ng={fs_ng}
 * feedback: replica of Mf on VREST, twelve fingers as narrow as Mf's, sets FB_VGF
 XFR fb_vgf fb_vgf fb_vrest VSS sg13_lv_nmos w={fr_w} l={fr_l} ng={fr_ng}
-* feedback: signal feedback Mf, eight narrow nMOS in series from AIN to AOUT
+* feedback: signal feedback Mf, as a resistor: eight narrow nMOS in series from AIN to AOUT
 XF1 AIN fb_vgf f1 VSS sg13_lv_nmos w={f1_w} l={f1_l} ng={f1_ng}
 XF2 f1 fb_vgf f2 VSS sg13_lv_nmos w={f2_w} l={f2_l} ng={f2_ng}
 XF3 f2 fb_vgf f3 VSS sg13_lv_nmos w={f3_w} l={f3_l} ng={f3_ng}
@@ -124,9 +121,8 @@ XF5 f4 fb_vgf f5 VSS sg13_lv_nmos w={f5_w} l={f5_l} ng={f5_ng}
 XF6 f5 fb_vgf f6 VSS sg13_lv_nmos w={f6_w} l={f6_l} ng={f6_ng}
 XF7 f6 fb_vgf f7 VSS sg13_lv_nmos w={f7_w} l={f7_l} ng={f7_ng}
 XF8 f7 fb_vgf AOUT VSS sg13_lv_nmos w={f8_w} l={f8_l} ng={f8_ng}
-* feedback: current of the error follower, two in series
-XXS2 fb_xp fb_vnb fb_xs VSS sg13_lv_nmos w={xs2_w} l={xs2_l} ng={xs2_ng}
-XXS3 fb_xs fb_vnb VSS VSS sg13_lv_nmos w={xs3_w} l={xs3_l} ng={xs3_ng}
+* feedback: current of the error follower
+XXS2 fb_xp fb_vnb VSS VSS sg13_lv_nmos w={xs2_w} l={xs2_l} ng={xs2_ng}
 * feedback: error follower of VREST, source FB_XP of the error branches
 XXF2 VDD fb_vrest fb_xp VSS sg13_lv_nmos w={xf2_w} l={xf2_l} ng={xf2_ng}
 * feedback: AOUT branch into the integrator G
@@ -141,9 +137,9 @@ XB2 fb_h fb_vrest fb_xp VSS sg13_lv_nmos w={b2_w} l={b2_l} ng={b2_ng}
 XDA fb_da fb_da VDD VDD sg13_lv_pmos w={da_w} l={da_l} ng={da_ng}
 * feedback: diode of the reference branch
 XDB fb_db fb_db VDD VDD sg13_lv_pmos w={db_w} l={db_l} ng={db_ng}
-* feedback: 9/8 of the reference branch into G
+* feedback: 9/8 of the reference branch into G, the source's half, held at -1 nA
 XUG fb_g fb_db VDD VDD sg13_lv_pmos w={ug_w} l={ug_l} ng={ug_ng}
-* feedback: 8/7 of the AOUT branch into H
+* feedback: 8/7 of the AOUT branch into H, the sink's half, held at +1 nA
 XUH fb_h fb_da VDD VDD sg13_lv_pmos w={uh_w} l={uh_l} ng={uh_ng}
 * feedback: integrator G, to VDD
 XCG fb_g VDD cap_cmim w={cg_w} l={cg_l}
@@ -161,7 +157,7 @@ XMH fb_q fb_h VDD VDD sg13_lv_pmos w={mh_w} l={mh_l} ng={mh_ng}
 XXS4 fb_y fb_vnb VSS VSS sg13_lv_nmos w={xs4_w} l={xs4_l} ng={xs4_ng}
 * feedback: diode follower of VREST, a tenth of the sink follower's fingers
 XXF3 VDD fb_vrest fb_y VSS sg13_lv_nmos w={xf3_w} l={xf3_l} ng={xf3_ng}
-* feedback: sink diode, FB_Q
+* feedback: sink diode, FB_Q, the sink's half, held at +1 nA
 XDK fb_q fb_q fb_y VSS sg13_lv_nmos w={dk_w} l={dk_l} ng={dk_ng}
 * feedback: sink from AIN
 XK AIN fb_q fb_x VSS sg13_lv_nmos w={k_w} l={k_l} ng={k_ng}

@@ -20,8 +20,9 @@ proc sizing::benches::template {name} {
 }
 
 # Lines that print AOUT, N2 and N1 after an operating point, for the check
-# that every bench found the same one, and each transistor's saturation
-# margin in mV
+# that every bench found the same one, the current of each transistor of
+# the DC feedback, and the saturation margin in mV of each transistor that
+# serves as neither a resistor nor a capacitor
 proc sizing::benches::state {design} {
     set lines {
         {let aout_dc = v(aout)}
@@ -30,14 +31,12 @@ proc sizing::benches::state {design} {
         {print aout_dc n2_state n1_state}
     }
     dict for {name type} [sizing::core::transistors $design] {
+        set device "@n.xcore.x[string tolower $name].n$type"
         if {[sizing::core::feedback_device $design $name]} {
-            set device "@n.xcore.x[string tolower $name].n$type"
             lappend lines "let id_[string tolower $name] = abs(${device}\[ids\])"
             lappend lines "print id_[string tolower $name]"
-            continue
         }
-        if {![sizing::core::amplifying $design $name]} continue
-        set device "@n.xcore.x[string tolower $name].n$type"
+        if {[sizing::core::margin_rule $design $name] in {resistor capacitor}} continue
         set vector margin_[string tolower $name]
         lappend lines "let $vector = (${device}\[vds\] - ${device}\[vdss\]) * 1e3"
         lappend lines "print $vector"
@@ -196,6 +195,14 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
     }
     if {$kind eq "sweep"} {
         lappend replacements @STEP@ [expr {[dict get $settings leak] / 40.0}]
+    }
+    # The window bench holds the rest reference and sweeps it both ways
+    if {$kind eq "window"} {
+        set leak [expr {[dict exists $settings leak] ? [dict get $settings leak] : 0}]
+        set window [sizing::window::settings $design $corner $leak [dict get $settings nodeset]]
+        dict for {key value} $window {
+            lappend replacements @[string toupper $key]@ $value
+        }
     }
     foreach key {cd cl ain aout span} {
         if {[dict exists $settings $key]} {

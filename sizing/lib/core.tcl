@@ -151,6 +151,56 @@ proc sizing::core::feedback_device {design name} {
     error "sizing: no device $name in the design"
 }
 
+# How the saturation margin applies to a transistor, from its role: a
+# device that serves as a resistor or a capacitor, whose role names a
+# filter or says "as a resistor" or "as a capacitor", is not held to it
+# and gives resistor or capacitor; a device whose role says "held at +1 nA"
+# or "held at -1 nA", the half of a push-pull output that the leakage of
+# that sign turns on, gives that leakage in A; every other transistor gives
+# always. A role with more than one of these stops.
+proc sizing::core::margin_rule {design name} {
+    foreach device [dict get $design devices] {
+        if {[dict get $device name] ne $name} continue
+        if {[dict get $device kind] ne "mos"} {
+            error "sizing: $name is not a transistor"
+        }
+        set role [dict get $device role]
+        set rules {}
+        if {[regexp {filter resistor|as a resistor} $role]} {
+            lappend rules resistor
+        }
+        if {[regexp {filter capacitor|as a capacitor} $role]} {
+            lappend rules capacitor
+        }
+        foreach {sign leak} {+ 1e-9 - -1e-9} {
+            if {[string first "held at ${sign}1 nA" $role] >= 0} {
+                lappend rules $leak
+            }
+        }
+        if {[llength $rules] == 0 && [string match {*filter*} $role]} {
+            error "sizing: the role of $name names a filter but neither a resistor nor a capacitor: $role"
+        }
+        if {[llength $rules] > 1} {
+            error "sizing: the role of $name gives more than one margin rule: $role"
+        }
+        return [expr {[llength $rules] == 0 ? "always" : [lindex $rules 0]}]
+    }
+    error "sizing: no device $name in the design"
+}
+
+# Whether a transistor is held to the saturation margin at a leakage into
+# AIN in A
+proc sizing::core::held {design name leak} {
+    set rule [margin_rule $design $name]
+    if {$rule eq "always"} {
+        return 1
+    }
+    if {$rule in {resistor capacitor}} {
+        return 0
+    }
+    return [expr {$leak != 0 && $leak * $rule > 0}]
+}
+
 # gm1 in S for a rise time, from the reference's t_r = 2.2 (CL + Cf + Cc +
 # drains) / (mu0 gm1) with mu0 = Cf / (Cf + CD + Cin), CD 5 pF and 50 fF of drains
 proc sizing::core::rise_gm {rise load compensation input} {

@@ -5,8 +5,10 @@ namespace eval sizing::evaluate {
     variable tolerance 0.005
     variable state_tolerance 0.02
     # Spans of the long transients in s: the settle bench's is at least 20
-    # Rf Cf, the start-up bench's the time that AOUT is allowed to settle in
-    variable spans {settle 2e-3 startup 500e-3}
+    # Rf Cf, and 20 ms, because at 1 nA into AIN the servo's slow loop put
+    # its extreme at 2.8 ms at tt, past a 2 ms span; the start-up bench's
+    # is the time that AOUT is allowed to settle in
+    variable spans {settle 20e-3 startup 500e-3}
 }
 
 # Name of a corner, or of a corner with a load
@@ -52,6 +54,7 @@ proc sizing::evaluate::printed {kind} {
         vref {allowed}
         settle {base amplitude undershoot excursion_at final}
         deficit {amplitude extrapolated deficit}
+        window {}
     } $kind]
 }
 
@@ -67,8 +70,9 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
         set loads $sizing::benches::loads
     }
     set margins {}
+    # The transistors held to the saturation margin at this leakage
     dict for {name type} [sizing::core::transistors $design] {
-        if {[sizing::core::amplifying $design $name]} {
+        if {[sizing::core::held $design $name $leak]} {
             lappend margins margin_[string tolower $name]
         }
     }
@@ -126,11 +130,15 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
                 if {$kind eq "noise" && [dict exists $design feedback]} {
                     lappend names enc_feedback
                 }
+                set finish [list sizing::evaluate::read_bench $names]
+                if {$kind eq "window"} {
+                    set finish [list sizing::window::read $names]
+                }
                 lappend jobs [dict create name $name quiet 1 corner [dict get $corner name] \
                     kind $kind load $load \
                     deck [sizing::benches::deck $kind $design $corner $job_settings] \
                     folder [file join $folder $name] \
-                    finish [list sizing::evaluate::read_bench $names]]
+                    finish $finish]
             }
         }
     }
@@ -163,6 +171,8 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
             dict set results $corner loop [dict get $job load] $bench
         } elseif {$kind eq "vref"} {
             dict set results $corner vref [dict get $job load] [dict get $bench allowed]
+        } elseif {$kind eq "window"} {
+            dict set results $corner window [dict get $bench window]
         } elseif {$kind eq "noise"} {
             foreach name {supply_current charge_gain enc enc_feedback} {
                 if {[dict exists $bench $name]} {

@@ -19,12 +19,12 @@ proc sizing::feedback::mos {name type d g s b w l role} {
 }
 
 # A chain of equal series resistors from one node to another
-proc sizing::feedback::resistors {prefix from to count w l role} {
+proc sizing::feedback::resistors {prefix from to count w l role {kind rhigh}} {
     set devices {}
     set previous $from
     for {set i 1} {$i <= $count} {incr i} {
-        set next [expr {$i == $count ? $to : "[string tolower $prefix]$i"}]
-        lappend devices [sizing::core::res $prefix$i $previous $next rhigh $w $l "feedback: $role"]
+        set next [expr {$i == $count ? $to : "fb_[string tolower $prefix]$i"}]
+        lappend devices [sizing::core::res $prefix$i $previous $next $kind $w $l "feedback: $role"]
         set previous $next
     }
     return $devices
@@ -40,6 +40,66 @@ proc sizing::feedback::nchain {prefix from to gate count l role} {
         set previous $next
     }
     return $devices
+}
+
+# The rest reference VREST of the servo, fb_vrest, from one of the
+# candidates that the study compares. Neither follows VDD. N2 sits at the
+# booster M6's gate-source voltage, which falls from ss -20 C to ff 85 C,
+# and AOUT's lowest rest point with M3 in saturation falls with it, while
+# the highest falls with VDD.
+namespace eval sizing::feedback {
+    variable references {
+        replica {title "a replica of N2 from VREF: an nMOS sink mirrored from VL draws about 0.5 uA through a pMOS diode on VREF, whose half-size mirror drives about 0.25 uA from VREF into rppd and an nMOS diode near M6's current density, returned to VSS"}
+        replica_vh {title "a replica of N2 fed from VDD: a cascoded pMOS source, a sixteenth of M5 and M4, drives about 2 uA into rppd and a copy of M6, returned to VSS"}
+    }
+    variable rest_reference replica
+    # The feedback's own noise in e: the plan's 100 e with 10 % to spare
+    variable own_noise_limit 90
+}
+
+# The devices of a rest reference
+proc sizing::feedback::rest {reference} {
+    set p sg13_lv_pmos
+    set n sg13_lv_nmos
+    switch -- $reference {
+        replica {
+            # Both pMOS sit on VREF, and the reference draws under 1 uA from
+            # it; VDD reaches VREST only through RK's gate, which is
+            # referred to VSS. RD sits near N2, and the rppd chain adds a
+            # drop whose current rises by about a fifth from ss -20 C to ff
+            # 85 C, as M3's VDSsat does.
+            set devices [list \
+                [mos RK $n fb_rp vl VSS VSS 0.834 4 "rest sink, a thirteenth of MR1"] \
+                [mos RP $p fb_rp fb_rp VREF VREF 2 4 "rest mirror diode on VREF"] \
+                [mos RS $p fb_vrest fb_rp VREF VREF 1 4 "rest source on VREF, half of the diode"]]
+            lappend devices {*}[resistors RR fb_vrest fb_rd 6 0.5 240 "rest resistor" rppd]
+            lappend devices [mos RD $n fb_rd fb_rd VSS VSS 0.15 3 "rest diode, near M6's current density"]
+            return $devices
+        }
+        replica_vh {
+            # The source's gates are those of M5 and M4, so its current
+            # follows the load's, and VDD reaches its drain only through
+            # the cascode
+            set devices [list \
+                [mos RS1 $p fb_rs vhf VDD VDD 5.75 2 "rest source, a sixteenth of M5"] \
+                [mos RS2 $p fb_vrest vcp fb_rs VDD 4.72 0.5 "rest source cascode, a sixteenth of M4"]]
+            lappend devices {*}[resistors RR fb_vrest fb_rd 2 0.5 94 "rest resistor" rppd]
+            lappend devices [mos RD $n fb_rd fb_rd VSS VSS 0.67 1 "rest diode, a copy of M6"]
+            return $devices
+        }
+        default {
+            error "sizing: no rest reference $reference"
+        }
+    }
+}
+
+# A design of the core with the servo on a given rest reference
+proc sizing::feedback::with_reference {design reference} {
+    dict lappend design devices {*}[servo $reference]
+    dict set design feedback servo
+    dict set design holds [dict get $sizing::feedback::holds servo]
+    dict set design name "[dict get $design name]_servo_$reference"
+    return $design
 }
 
 # Candidate: Mf, a chain of narrow nMOS from AIN to AOUT whose gate a
@@ -68,13 +128,15 @@ proc sizing::feedback::nchain {prefix from to gate count l role} {
 # diode's current, so MH has ten fingers: with one, H reached the bottom of
 # its range at 85 C and AOUT fell to 0.58 V at +1 nA. CG is 12 pF: at 9 pF
 # the source's loop undershot by 6.2 % at -1 nA, ff 85 C and 1.32 V.
-# VREST divides VDD, and the replica passes its ripple to Mf's gate: with
-# the feedback in place the supply rejection is 9.3 dB at ff -20 C, and
-# 36.4 dB with the divider alone on a quiet supply. A low-pass of six pMOS
-# and 5 pF between the replica and Mf's gate gave 35.5 dB there, but the
-# undershoot after a pulse then rose to 30 % to 90 % at most corners, so it
-# is not in the design, and the rejection stays unmet.
-proc sizing::feedback::servo {} {
+# VREST comes from one of the rest references above. A divider of VDD,
+# the first design's, passed VDD's ripple through the replica to Mf's
+# gate: with the feedback in place the supply rejection was 9.3 dB at ff
+# -20 C.
+proc sizing::feedback::servo {{reference {}}} {
+    variable rest_reference
+    if {$reference eq ""} {
+        set reference $rest_reference
+    }
     set p sg13_lv_pmos
     set n sg13_lv_nmos
     set devices [list \
@@ -83,19 +145,17 @@ proc sizing::feedback::servo {} {
         [mos FBN1 $p fb_vnb fb_vpb VDD VDD 10 2 "bias to the nMOS diode"] \
         [mos FBN $n fb_vnb fb_vnb VSS VSS 1.5 20 "nMOS bias diode"]]
 
-    # Rest reference: 11/19 of VDD
-    lappend devices {*}[resistors RT VDD fb_vrest 8 0.5 50 "rest reference, upper"]
-    lappend devices {*}[resistors RB fb_vrest VSS 11 0.5 50 "rest reference, lower"]
+    # Rest reference
+    lappend devices {*}[rest $reference]
 
     # Signal feedback and its replica
     lappend devices [mos FS $p fb_vgf fb_vpb VDD VDD 2 2 "replica current"]
     lappend devices [sizing::core::mos FR $n fb_vgf fb_vgf fb_vrest VSS 1.8 20 12 "feedback: replica of Mf, twelve fingers as narrow as Mf's"]
-    lappend devices {*}[nchain F AIN AOUT fb_vgf 8 20 "signal feedback Mf"]
+    lappend devices {*}[nchain F AIN AOUT fb_vgf 8 20 "signal feedback Mf, as a resistor"]
 
     # Error branches on a follower of VREST
     lappend devices \
-        [mos XS2 $n fb_xp fb_vnb fb_xs VSS 0.15 40 "error follower current"] \
-        [mos XS3 $n fb_xs fb_vnb VSS VSS 0.15 40 "error follower current"] \
+        [mos XS2 $n fb_xp fb_vnb VSS VSS 0.15 80 "error follower current"] \
         [sizing::core::mos XF2 $n VDD fb_vrest fb_xp VSS 30 30 200 "feedback: error follower"] \
         [mos A1 $n fb_g AOUT fb_xp VSS 0.15 30 "AOUT branch into G"] \
         [mos A2 $n fb_da AOUT fb_xp VSS 0.15 30 "AOUT branch for H"] \
@@ -103,8 +163,8 @@ proc sizing::feedback::servo {} {
         [mos B2 $n fb_h fb_vrest fb_xp VSS 0.15 30 "reference branch into H"] \
         [sizing::core::mos DA $p fb_da fb_da VDD VDD 1.05 100 7 "feedback: AOUT branch diode"] \
         [sizing::core::mos DB $p fb_db fb_db VDD VDD 1.2 100 8 "feedback: reference branch diode"] \
-        [sizing::core::mos UG $p fb_g fb_db VDD VDD 1.35 100 9 "feedback: 9/8 of the reference branch into G"] \
-        [sizing::core::mos UH $p fb_h fb_da VDD VDD 1.2 100 8 "feedback: 8/7 of the AOUT branch into H"] \
+        [sizing::core::mos UG $p fb_g fb_db VDD VDD 1.35 100 9 "feedback: 9/8 of the reference branch into G, held at -1 nA"] \
+        [sizing::core::mos UH $p fb_h fb_da VDD VDD 1.2 100 8 "feedback: 8/7 of the AOUT branch into H, held at +1 nA"] \
         [sizing::core::mim CG fb_g VDD 12e-12 "feedback: integrator G"] \
         [sizing::core::mim CH fb_h VDD 6e-12 "feedback: integrator H"]
 
@@ -116,7 +176,7 @@ proc sizing::feedback::servo {} {
         [sizing::core::mos MH $p fb_q fb_h VDD VDD 1.5 20 10 "feedback: sink current from H, ten fingers"] \
         [mos XS4 $n fb_y fb_vnb VSS VSS 1.5 20 "diode follower current"] \
         [sizing::core::mos XF3 $n VDD fb_vrest fb_y VSS 3 30 20 "feedback: diode follower, a tenth of the sink follower's fingers"] \
-        [mos DK $n fb_q fb_q fb_y VSS 0.15 40 "sink diode"] \
+        [mos DK $n fb_q fb_q fb_y VSS 0.15 40 "sink diode, held at +1 nA"] \
         [mos K $n AIN fb_q fb_x VSS 0.15 40 "sink from AIN"]
     return $devices
 }
@@ -219,7 +279,7 @@ proc sizing::feedback::with {design candidate} {
 # without leakage. A corner whose runs fail is kept with its reason,
 # because a candidate that rails is a finding of the study. Returns leak
 # to corner to figures.
-proc sizing::feedback::evaluate {candidate_design corners leaks folder workers spiceinit core_seeds} {
+proc sizing::feedback::evaluate {candidate_design corners leaks folder workers spiceinit core_seeds {kinds {cf pulse noise settle deficit}}} {
     set candidate [dict get $candidate_design feedback]
     set results {}
     set seeds {}
@@ -227,7 +287,6 @@ proc sizing::feedback::evaluate {candidate_design corners leaks folder workers s
     set ordered [concat [lmap leak $leaks {expr {$leak == 0 ? $leak : [continue]}}] \
         [lmap leak $leaks {expr {$leak != 0 ? $leak : [continue]}}]]
     foreach leak $ordered {
-        set kinds {cf pulse noise settle deficit}
         set runs [file join $folder $candidate [string map {" " _ + plus - minus} [leak_name $leak]]]
         foreach corner $corners {
             set name [dict get $corner name]
@@ -446,7 +505,7 @@ proc sizing::feedback::demands {results core} {
             if {$leak == 0} {
                 lappend checks rest $margin min [expr {$margin >= 50}] "[format %.1f $margin] mV of margin at $where"
                 set own [dict get $figures enc_feedback]
-                lappend checks noise $own max [expr {$own <= 100}] "[format %.0f $own] e at $where"
+                lappend checks noise $own max [expr {$own <= $sizing::feedback::own_noise_limit}] "[format %.1f $own] e at $where"
                 if {[dict exists $figures startup failed]} {
                     dict lappend failed startup "$where: [dict get $figures startup failed]"
                 } else {
@@ -539,13 +598,13 @@ proc sizing::feedback::core_figures {results} {
 # Every bench of a design with its feedback at each corner, with no
 # leakage and 1 nA into and out of AIN, in a folder of the runs named by
 # kind. Core is corner to the core's figures under the analysis-only servo.
-proc sizing::feedback::run {candidate_design corners core run kind} {
+proc sizing::feedback::run {candidate_design corners core run kind {kinds {cf pulse noise settle deficit}}} {
     set seeds {}
     dict for {corner figures} $core {
         dict set seeds $corner [dict get $figures nodeset]
     }
     return [evaluate $candidate_design $corners {0 1e-9 -1e-9} \
-        [file join [dict get $run folder] feedback $kind] [dict get $run workers] [dict get $run spiceinit] $seeds]
+        [file join [dict get $run folder] feedback $kind] [dict get $run workers] [dict get $run spiceinit] $seeds $kinds]
 }
 
 # Study every candidate with the chosen core at four corners and three
@@ -577,11 +636,151 @@ proc sizing::feedback::study {core crossings run} {
         chosen $chosen core_figures $core_figures]
 }
 
+# Each rest reference of the servo with the chosen core at every corner
+# and crossing, with no leakage and 1 nA either way: where AOUT rests, the
+# window that the held transistors leave it, and the supply rejection.
+# Chooses the reference whose rest point lies inside its window at the
+# most corners and leakages, then the one of the higher least rejection.
+proc sizing::feedback::compare_references {study design crossings run} {
+    variable references
+    set results {}
+    set verdicts {}
+    foreach reference [dict keys $references] {
+        puts "comparing the rest reference $reference at [llength $crossings] corners"
+        set candidate [with_reference $design $reference]
+        dict set results $reference [run $candidate $crossings [dict get $study core_figures] $run \
+            reference_$reference {noise psrr window}]
+        dict set verdicts $reference [reference_verdict [dict get $results $reference]]
+        puts "  $reference rests inside its window at [dict get $verdicts $reference inside] of [dict get $verdicts $reference cases]"
+    }
+    set chosen [choose_reference $verdicts]
+    puts "chose the rest reference $chosen"
+    return [dict create results $results verdicts $verdicts chosen $chosen]
+}
+
+# The verdict of a reference's run: the count of corners and leakages
+# whose rest lies inside its window, the count of all of them, the cases
+# outside with the least margin at the rest, and the least supply
+# rejection at no leakage with its corner. A failed corner counts as outside.
+proc sizing::feedback::reference_verdict {results} {
+    set inside 0
+    set cases 0
+    set outside {}
+    set rejections {}
+    dict for {leak corners} $results {
+        dict for {corner figures} $corners {
+            incr cases
+            set where "$corner, [leak_name $leak]"
+            if {[dict exists $figures failed]} {
+                lappend outside "$where: failed"
+                continue
+            }
+            set window [dict get $figures window]
+            if {[dict get $window inside]} {
+                incr inside
+            } else {
+                lappend outside "$where: [format %.0f [dict get $window least]] mV ([dict get $window least_device])"
+            }
+            if {$leak == 0} {
+                dict set rejections $corner [dict get $figures psrr rejection]
+            }
+        }
+    }
+    set rejection ""
+    set rejection_at ""
+    if {[dict size $rejections] > 0} {
+        set rejection_at [sizing::report::worst $rejections min]
+        set rejection [dict get $rejections $rejection_at]
+    }
+    return [dict create inside $inside cases $cases outside $outside rejection $rejection rejection_at $rejection_at]
+}
+
+# The reference of the most cases inside their windows, then of the
+# higher least rejection, the first listed on a tie
+proc sizing::feedback::choose_reference {verdicts} {
+    set chosen ""
+    dict for {reference verdict} $verdicts {
+        set rejection [expr {[dict get $verdict rejection] eq "" ? -1e9 : [dict get $verdict rejection]}]
+        if {$chosen eq "" || [dict get $verdict inside] > $best_inside
+                || ([dict get $verdict inside] == $best_inside && $rejection > $best_rejection)} {
+            set chosen $reference
+            set best_inside [dict get $verdict inside]
+            set best_rejection $rejection
+        }
+    }
+    if {$chosen eq ""} {
+        error "sizing: no rest reference to choose from"
+    }
+    return $chosen
+}
+
+# Table of the references' verdicts
+proc sizing::feedback::reference_table {comparison} {
+    variable references
+    set rows {}
+    dict for {reference verdict} [dict get $comparison verdicts] {
+        set outside [expr {[llength [dict get $verdict outside]] == 0 ? "none" : [join [dict get $verdict outside] {; }]}]
+        set rejection [expr {[dict get $verdict rejection] eq "" ? "not evaluated" : "[format %.1f [dict get $verdict rejection]] at [dict get $verdict rejection_at]"}]
+        lappend rows [list $reference [dict get $references $reference title] \
+            "[dict get $verdict inside] of [dict get $verdict cases]" $outside $rejection]
+    }
+    return [sizing::report::table {Reference Circuit {Rest inside its window} {Outside: least margin at the rest} {Least rejection (dB)}} $rows]
+}
+
+# Table of a run's window of AOUT at each corner and leakage
+proc sizing::feedback::window_table {results} {
+    set rows {}
+    dict for {leak corners} $results {
+        dict for {corner figures} $corners {
+            if {[dict exists $figures failed]} {
+                lappend rows [list $corner [leak_name $leak] "failed: [dict get $figures failed]" "" "" "" ""]
+                continue
+            }
+            set window [dict get $figures window]
+            if {[dict get $window empty]} {
+                set range "none"
+                set below ""
+                set above ""
+            } else {
+                set range "[format %.3f [dict get $window low]] to [format %.3f [dict get $window high]]"
+                set below [dict get $window low_by]
+                set above [dict get $window high_by]
+            }
+            lappend rows [list $corner [leak_name $leak] $range $below $above \
+                [format %.3f [dict get $window rest]] \
+                "[expr {[dict get $window inside] ? "inside" : "outside"}], [format %.0f [dict get $window least]] mV ([dict get $window least_device])"]
+        }
+    }
+    return [sizing::report::table {Corner Leakage {Window of AOUT (V)} {Ended below by} {Ended above by} {AOUT at rest (V)} {Rest point, least margin}} $rows]
+}
+
+# The transistors of a design that the saturation margin does not hold
+# everywhere: those that serve as resistors or capacitors, and the halves
+# of the push-pull output held only at the leakage that turns them on
+proc sizing::feedback::margin_roles {design} {
+    set groups {}
+    dict for {name type} [sizing::core::transistors $design] {
+        set rule [sizing::core::margin_rule $design $name]
+        if {$rule eq "always"} continue
+        if {$rule ni {resistor capacitor}} {
+            set rule "held at [leak_name $rule] only"
+        } else {
+            set rule "serves as a $rule"
+        }
+        dict lappend groups $rule $name
+    }
+    set rows {}
+    dict for {rule names} $groups {
+        lappend rows [list $rule [join $names {, }]]
+    }
+    return [sizing::report::table {{Saturation margin} Transistors} $rows]
+}
+
 # The chosen design's run at every corner and crossing, added to the study
 # with its verdicts against the demands
 proc sizing::feedback::full {study design crossings run} {
     puts "running the chosen design [dict get $design name] at [llength $crossings] corners"
-    set full [run $design $crossings [dict get $study core_figures] $run full]
+    set full [run $design $crossings [dict get $study core_figures] $run full {cf pulse noise settle deficit window}]
     dict set study full $full
     dict set study full_verdicts [demands $full [dict get $study core_figures]]
     return $study
@@ -699,7 +898,7 @@ proc sizing::feedback::demand_table {verdicts} {
 
 # The report's section of the DC feedback, from the study and the targets
 # with the chosen candidate in place
-proc sizing::feedback::section {study targets} {
+proc sizing::feedback::section {study targets {references {}}} {
     variable candidates
     set study_names [dict get $study study_names]
     set feedback_verdicts [dict get $study verdicts]
@@ -715,9 +914,23 @@ proc sizing::feedback::section {study targets} {
         }
         lappend candidate_rows $row
     }
-    set candidate_table [sizing::report::table {Candidate {Capacitors (um2)} {Rest point, 50 mV margin} {1 nA both ways: margin, efficiency, rise time} {Own noise <= 100 e} {Ballistic deficit <= 0.3 %} {Undershoot <= 5 %} {Start-up}} $candidate_rows]
+    set candidate_table [sizing::report::table {Candidate {Capacitors (um2)} {Rest point, 50 mV margin} {1 nA both ways: margin, efficiency, rise time} {Own noise <= 90 e} {Ballistic deficit <= 0.3 %} {Undershoot <= 5 %} {Start-up}} $candidate_rows]
     set chosen_feedback_table [demand_table [dict get $study full_verdicts]]
     set corner_feedback_table [corner_table [dict get $study full] [dict get $study core_figures]]
+    set window_text ""
+    set windowed 0
+    dict for {leak corners} [dict get $study full] {
+        dict for {corner figures} $corners {
+            set windowed [expr {$windowed || [dict exists $figures window]}]
+        }
+    }
+    if {$windowed} {
+        set window_text "\n\nThe window of AOUT at every corner, crossing and leakage, from the window bench of the design's run: an ideal source holds VREST at its operating point and two DC sweeps move it down and up in steps of [expr {$sizing::window::step * 1e3}] mV, and the window is the run of points, around the rest where it lies in one, at which every held transistor keeps $sizing::window::margin mV above VDSsat. Each edge names the transistors that leave the margin at the next point, or the sweep where it ended first.\n\n[window_table [dict get $study full]]\n\nThe transistors that the saturation margin does not hold at every leakage:\n\n[margin_roles [dict get $targets design]]"
+    }
+    set reference_text ""
+    if {[dict size $references] > 0} {
+        set reference_text "\n\n### The rest reference\n\nThe servo's rest reference VREST follows neither VDD nor a fixed fraction of it: N2 sits at the booster M6's gate-source voltage, so AOUT's lowest rest point with M3 in saturation falls from ss -20 C to ff 85 C, and VREST must fall with it. The study compares [llength [dict keys $sizing::feedback::references]] references, each in the servo with the chosen core at every corner and crossing, with no leakage and 1 nA either way, by the operating point, the noise bench's margins, the window bench and the supply rejection bench. It chooses the reference whose rest point lies inside its window at the most corners and leakages, then the one of the higher least rejection.\n\n[reference_table $references]\n\nThe [dict get $references chosen] reference is chosen, and the block's netlist holds it."
+    }
 
     # Each candidate's transistor currents below 1 nA at ff_hot, from the study
     set current_rows {}
@@ -756,7 +969,7 @@ proc sizing::feedback::section {study targets} {
 
     return [subst {## DC feedback
 
-The DC feedback sets AOUT's rest point and carries the DC current at AIN. The script studies the plan's three candidates: [join [lmap {name info} $sizing::feedback::candidates {string cat "`$name`, " [dict get $info title]}] {; }]. The first two are hand-written netlists in `sizing/feedback/`, the third is drawn by `sizing/lib/feedback.tcl`. Each is simulated with the chosen core at [join $study_names {, }], with no leakage and with 1 nA into AIN and out of it (`Ileak`), in place of the analysis-only servo. Its rest point is a fraction of VDD from a resistor divider, 11/19 in the servo (the fraction that keeps M3 and M4 in saturation at 1.08 V).
+The DC feedback sets AOUT's rest point and carries the DC current at AIN. The script studies the plan's three candidates: [join [lmap {name info} $sizing::feedback::candidates {string cat "`$name`, " [dict get $info title]}] {; }]. The first two are hand-written netlists in `sizing/feedback/`, the third is drawn by `sizing/lib/feedback.tcl`. Each is simulated with the chosen core at [join $study_names {, }], with no leakage and with 1 nA into AIN and out of it (`Ileak`), in place of the analysis-only servo. The servo's rest point is the rest reference VREST that the section below compares and chooses.
 
 Newton from nothing, and from the core's own nodes, found railed points of the servo at some corners. At ss_cold_low it found a point with the bias off and AOUT near 0.31 V even from the start-up's last point, while the start-up from zero supplies ends at the rest and holds it for 5 s. So the rest point without leakage is the one that the start-up reaches: the release bench holds AOUT at the start-up's last value through 1 mS, in which Newton converges, and a DC sweep takes that conductance to zero. The operating point is then taken twice from the sweep's last point, the second time from every node of the first. Each operating point with leakage continues from it by a DC sweep of the leakage. The benches add to the core's:
 
@@ -773,7 +986,7 @@ The $chosen_feedback candidate is chosen. The choice ranks the candidates first 
 
 $chosen_feedback_table
 
-$corner_feedback_table
+$corner_feedback_table$window_text$reference_text
 
 Each candidate's transistor currents below 1 nA at ff_hot (85 C) with no leakage, from the study:
 
