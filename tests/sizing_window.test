@@ -73,9 +73,16 @@ test sizing_window-2.3 {a rest outside every window gets the widest one, whichev
 } -result {0 0.57 0.59 40 0 0.61 0.63 40}
 
 test sizing_window-2.4 {no point inside the margin leaves the window empty} -body {
-    set window [sizing::window::edges [sizing::window::points [bench {{0.60 40 90}} {{0.60 40 90} {0.61 30 90}}]] 0.6]
-    list [dict get $window empty] [dict get $window inside] [dict get $window least]
-} -result {1 0 40}
+    set window [sizing::window::edges [sizing::window::points [bench {{0.60 40 90}} {{0.60 40 90} {0.61 60 30}}]] 0.6]
+    list [dict get $window empty] [dict get $window inside] [dict get $window least] [dict get $window apart]
+} -result {1 0 40 {}}
+
+test sizing_window-2.5 {a device below the margin at every point bounds no window and is listed apart} -body {
+    set window [sizing::window::edges [sizing::window::points [bench \
+        {{0.60 80 40} {0.59 49 45} {0.58 40 49}} {{0.60 80 40} {0.61 90 30}}]] 0.6]
+    list [dict get $window apart] [dict get $window low] [dict get $window high] [dict get $window low_by] \
+        [dict get $window inside] [dict get $window least_device]
+} -result {M4 0.60 0.61 M3 1 M4}
 
 # A design of roles for the margin's rules
 set design [dict create devices [list \

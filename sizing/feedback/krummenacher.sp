@@ -5,11 +5,8 @@ XRR1 VDD vr VSS rhigh w=1u l=400u
 XRR2 vr ra VSS rhigh w=1u l=340u
 XMRD ra ra VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
-* tail from VLF
-XMT1 tail VLF t1 VSS sg13_lv_nmos w=0.15u l=60u ng=1
-XMT2 t1 VLF t2 VSS sg13_lv_nmos w=0.15u l=60u ng=1
-XMT3 t2 VLF t3 VSS sg13_lv_nmos w=0.15u l=60u ng=1
-XMT4 t3 VLF VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1
+* tail from VLF, one long device
+XMT1 tail VLF VSS VSS sg13_lv_nmos w=0.15u l=240u ng=1
 
 * pair
 XMA dm AOUT tail VSS sg13_lv_nmos w=2u l=2u ng=1

@@ -28,7 +28,7 @@ XMSA ga VLF VSS VSS sg13_lv_nmos w=0.15u l=30u ng=1
 XMBB gb gb x x sg13_lv_pmos w=37.5u l=10u ng=1
 XMSB gb VLF VSS VSS sg13_lv_nmos w=0.15u l=30u ng=1
 
-* MOS resistor
+* the MOS resistor, used as a resistor
 XMRA AIN ga x r2 sg13_lv_pmos w=0.15u l=40u ng=1
 XMRB x gb AIN x sg13_lv_pmos w=0.15u l=40u ng=1
 .ends level_shifted

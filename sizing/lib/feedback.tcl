@@ -733,7 +733,7 @@ proc sizing::feedback::window_table {results} {
     dict for {leak corners} $results {
         dict for {corner figures} $corners {
             if {[dict exists $figures failed]} {
-                lappend rows [list $corner [leak_name $leak] "failed: [dict get $figures failed]" "" "" "" ""]
+                lappend rows [list $corner [leak_name $leak] "failed: [dict get $figures failed]" "" "" "" "" ""]
                 continue
             }
             set window [dict get $figures window]
@@ -746,12 +746,13 @@ proc sizing::feedback::window_table {results} {
                 set below [dict get $window low_by]
                 set above [dict get $window high_by]
             }
+            set apart [expr {[llength [dict get $window apart]] == 0 ? "none" : [join [dict get $window apart] {, }]}]
             lappend rows [list $corner [leak_name $leak] $range $below $above \
                 [format %.3f [dict get $window rest]] \
-                "[expr {[dict get $window inside] ? "inside" : "outside"}], [format %.0f [dict get $window least]] mV ([dict get $window least_device])"]
+                "[expr {[dict get $window inside] ? "inside" : "outside"}], [format %.0f [dict get $window least]] mV ([dict get $window least_device])" $apart]
         }
     }
-    return [sizing::report::table {Corner Leakage {Window of AOUT (V)} {Ended below by} {Ended above by} {AOUT at rest (V)} {Rest point, least margin}} $rows]
+    return [sizing::report::table {Corner Leakage {Window of AOUT (V)} {Ended below by} {Ended above by} {AOUT at rest (V)} {Rest point, least margin} {Below the margin at every point}} $rows]
 }
 
 # The transistors of a design that the saturation margin does not hold
@@ -925,7 +926,7 @@ proc sizing::feedback::section {study targets {references {}}} {
         }
     }
     if {$windowed} {
-        set window_text "\n\nThe window of AOUT at every corner, crossing and leakage, from the window bench of the design's run: an ideal source holds VREST at its operating point and two DC sweeps move it down and up in steps of [expr {$sizing::window::step * 1e3}] mV, and the window is the run of points, around the rest where it lies in one, at which every held transistor keeps $sizing::window::margin mV above VDSsat. Each edge names the transistors that leave the margin at the next point, or the sweep where it ended first.\n\n[window_table [dict get $study full]]\n\nThe transistors that the saturation margin does not hold at every leakage:\n\n[margin_roles [dict get $targets design]]"
+        set window_text "\n\nThe window of AOUT at every corner, crossing and leakage, from the window bench of the design's run: an ideal source holds VREST at its operating point and two DC sweeps move it down and up in steps of [expr {$sizing::window::step * 1e3}] mV, and the window is the run of points, around the rest where it lies in one, at which every held transistor keeps $sizing::window::margin mV above VDSsat, leaving out those below it at every point of the sweeps, which no rest point mends and which the last column names. Each edge names the transistors that leave the margin at the next point, or the sweep where it ended first.\n\n[window_table [dict get $study full]]\n\nThe transistors that the saturation margin does not hold at every leakage:\n\n[margin_roles [dict get $targets design]]"
     }
     set reference_text ""
     if {[dict size $references] > 0} {

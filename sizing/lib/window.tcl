@@ -105,30 +105,46 @@ proc sizing::window::points {output} {
     return $all
 }
 
-# The devices below the margin at a point
-proc sizing::window::failing {point} {
+# The devices below the margin at a point, leaving out those given
+proc sizing::window::failing {point {apart {}}} {
     variable margin
     set names {}
     dict for {name value} [dict get $point margins] {
-        if {$value < $margin} {
+        if {$value < $margin && $name ni $apart} {
             lappend names $name
         }
     }
     return $names
 }
 
+# The devices below the margin at every point of the sweeps: no rest point
+# mends them, so they bound no window and are listed apart
+proc sizing::window::everywhere {points} {
+    set names [failing [lindex $points 0]]
+    foreach point [lrange $points 1 end] {
+        set below [failing $point]
+        set names [lmap name $names {expr {$name in $below ? $name : [continue]}}]
+    }
+    return $names
+}
+
 # The window of a bench's points and the rest point of AOUT: the run of
 # adjacent points at which every held device keeps the margin that holds
-# the rest point, or the widest run where none does. Returns low, high,
-# the devices that end the window below and above (or "sweep" where the
-# sweep ended first), whether the rest lies inside, and the least margin
-# at the rest with its device. A window that no point holds is empty.
+# the rest point, or the widest run where none does, leaving out the
+# devices below the margin at every point. Returns low, high, the devices
+# that end the window below and above (or "sweep" where the sweep ended
+# first), whether the rest lies inside, the least margin at the rest with
+# its device, and the devices left out. A window that no point holds is
+# empty. The devices left out miss the margin at the rest too, which the
+# least margin at the rest shows; the window shows how well the rest
+# reference tracks the others.
 proc sizing::window::edges {points rest} {
+    set apart [everywhere $points]
     set runs {}
     set start -1
     set count [llength $points]
     for {set i 0} {$i <= $count} {incr i} {
-        set passing [expr {$i < $count && [llength [failing [lindex $points $i]]] == 0}]
+        set passing [expr {$i < $count && [llength [failing [lindex $points $i] $apart]] == 0}]
         if {$passing && $start < 0} {
             set start $i
         } elseif {!$passing && $start >= 0} {
@@ -146,7 +162,7 @@ proc sizing::window::edges {points rest} {
     set margins [dict get [lindex $points $nearest] margins]
     set least [sizing::report::worst $margins min]
     set result [dict create rest $rest least [dict get $margins $least] least_device $least \
-        empty 1 inside 0 low "" high "" low_by "" high_by ""]
+        empty 1 inside 0 low "" high "" low_by "" high_by "" apart $apart]
     set chosen {}
     foreach run $runs {
         lassign $run first last
@@ -167,8 +183,8 @@ proc sizing::window::edges {points rest} {
     dict set result empty 0
     dict set result low [dict get [lindex $points $first] aout]
     dict set result high [dict get [lindex $points $last] aout]
-    dict set result low_by [expr {$first == 0 ? "sweep" : [join [failing [lindex $points $first-1]] ,]}]
-    dict set result high_by [expr {$last == $count - 1 ? "sweep" : [join [failing [lindex $points $last+1]] ,]}]
+    dict set result low_by [expr {$first == 0 ? "sweep" : [join [failing [lindex $points $first-1] $apart] ,]}]
+    dict set result high_by [expr {$last == $count - 1 ? "sweep" : [join [failing [lindex $points $last+1] $apart] ,]}]
     return $result
 }
 
