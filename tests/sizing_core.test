@@ -150,4 +150,20 @@ test sizing_core-5.1 {the efficiency is the step over Q / Cf, and a zero Cf stop
         [catch {sizing::evaluate::efficiency 0.0198 0 4e-15} message] $message
 } -result {99.000 1 {sizing: the efficiency needs a positive Cf and charge, not 0 and 4e-15}}
 
+test sizing_core-6.1 {a finger wider than the tables' width is split by the least whole number, keeping a device's units} -body {
+    lmap {w ng} {10.0 1 10.01 1 40.0 4 40.04 4 91.08 4 0.15 1} {
+        dict get [sizing::core::mos M sg13_lv_pmos d g s b $w 1 $ng "load source"] ng
+    }
+} -result {1 2 4 8 12 1}
+
+test sizing_core-6.2 {the widest finger is the width of the sizing tables' devices} -body {
+    expr {$sizing::core::finger == $sizing::sweep::width}
+} -result 1
+
+test sizing_core-6.3 {a device without a whole positive number of fingers stops} -body {
+    lmap ng {0 -2 1.5 {} x} {
+        list [catch {sizing::core::mos M sg13_lv_nmos d g s b 5 1 $ng "bias source"} message] $message
+    }
+} -result {{1 {sizing: M needs a whole number of fingers, not 0}} {1 {sizing: M needs a whole number of fingers, not -2}} {1 {sizing: M needs a whole number of fingers, not 1.5}} {1 {sizing: M needs a whole number of fingers, not }} {1 {sizing: M needs a whole number of fingers, not x}}}
+
 cleanupTests

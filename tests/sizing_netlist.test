@@ -109,6 +109,17 @@ test sizing_netlist-2.1 {the block's netlist is the regulated core with the serv
     list [dict get $netlist name] [file tail [dict get $netlist included]] [llength [dict get $netlist devices]] $kinds $feedback $filters
 } -result {regulated_servo sizes.spice 75 {mos 65 mim 4 res 6} 44 15}
 
+test sizing_netlist-2.3 {no transistor of the block's netlist has a finger wider than the sizing tables' devices} -body {
+    set wide {}
+    foreach device [dict get [sizing::netlist::parse $block] devices] {
+        if {[dict get $device kind] ne "mos"} continue
+        if {[dict get $device w] / [dict get $device ng] > $sizing::core::finger + 1e-9} {
+            lappend wide [dict get $device name] [format %.2f [expr {[dict get $device w] / [dict get $device ng]}]]
+        }
+    }
+    set wide
+} -result {}
+
 test sizing_netlist-2.2 {the block's netlist holds the devices, nodes, sizes and saturation margin rules that the study's procedures typed for the chosen design} -body {
     set corners [sizing::corners::read [file join $root signoff csa.limits.toml]]
     set chosen [sizing::reproduce::chosen [file join $root blocks csa sizes.spice]]

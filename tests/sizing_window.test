@@ -84,6 +84,30 @@ test sizing_window-2.5 {a device below the margin at every point bounds no windo
         [dict get $window inside] [dict get $window least_device]
 } -result {M4 0.60 0.61 M3 1 M4}
 
+test sizing_window-2.6 {a device whose margin VREST moves by less than the flat spread bounds no window, though it meets the margin at some point} -body {
+    set results {}
+    foreach {down up} {
+        {{0.60 80 45} {0.59 70 54.9} {0.58 40 45}} {{0.60 80 45} {0.61 90 46}}
+        {{0.60 80 45} {0.59 70 55.1} {0.58 40 45}} {{0.60 80 45} {0.61 90 46}}
+    } {
+        set window [sizing::window::edges [sizing::window::points [bench $down $up]] 0.6]
+        lappend results [dict get $window apart] [dict get $window empty] [dict get $window low] [dict get $window high]
+    }
+    set results
+} -result {M4 0 0.59 0.61 {} 0 0.59 0.59}
+
+test sizing_window-2.7 {the flat spread is taken as the greatest less the least margin, whichever comes first} -body {
+    set results {}
+    foreach {down up} {
+        {{0.60 80 49} {0.59 70 40}} {{0.60 80 49} {0.61 90 50.1}}
+        {{0.60 80 49} {0.59 70 50.1}} {{0.60 80 49} {0.61 90 40}}
+    } {
+        set window [sizing::window::edges [sizing::window::points [bench $down $up]] 0.6]
+        lappend results [dict get $window apart]
+    }
+    set results
+} -result {{} {}}
+
 # A design of roles for the margin's rules
 set design [dict create devices [list \
     [sizing::core::mos M3 sg13_lv_nmos AOUT g3 n2 VSS 1 1 1 "folded cascode"] \

@@ -6,6 +6,12 @@ namespace eval sizing::core {
     variable rest 0.62
     variable mim_area 1.5e-15
     variable mim_edge 40e-18
+    # The widest finger in um: the width of the sizing tables' devices. The
+    # kit's sg13_lv_pmos gives less current per width as one finger widens
+    # past about 15 um (at L 1 um, tt, 27 C, 0.6 V on gate and drain it
+    # carries 2.56 uA/um at 10 um, 2.13 at 20 um and 0.49 at 40 um), so no
+    # finger is drawn wider than the tables hold
+    variable finger 10
 }
 
 # Side in um of a square cap_cmim of a given capacitance
@@ -21,10 +27,32 @@ proc sizing::core::mim_side {capacitance} {
     return [expr {(-$b + sqrt($b * $b + 4.0 * $a * $capacitance)) / (2.0 * $a)}]
 }
 
-# One MOS device of a design
+# One MOS device of a design, drawn with the fingers that the study gives.
+# Where a finger would be wider than the tables' width, the fingers are
+# multiplied by the least whole number that brings each under it, so that a
+# device of units keeps its units
 proc sizing::core::mos {name type d g s b w l ng role} {
+    variable finger
+    check_fingers $name $ng
+    set split [expr {int(ceil(double($w) / $ng / $finger - 1e-9))}]
+    if {$split > 1} {
+        set ng [expr {$ng * $split}]
+    }
+    return [drawn $name $type $d $g $s $b $w $l $ng $role]
+}
+
+# One MOS device as a netlist draws it, its fingers as they stand
+proc sizing::core::drawn {name type d g s b w l ng role} {
+    check_fingers $name $ng
     return [dict create name $name kind mos type $type d $d g $g s $s b $b \
         w $w l $l ng $ng role $role]
+}
+
+# Stop on a count of fingers that is not a whole positive number
+proc sizing::core::check_fingers {name ng} {
+    if {![string is integer -strict $ng] || $ng < 1} {
+        error "sizing: $name needs a whole number of fingers, not $ng"
+    }
 }
 
 # One cap_cmim of a design

@@ -5,10 +5,12 @@ namespace eval sizing::evaluate {
     variable tolerance 0.005
     variable state_tolerance 0.02
     # Spans of the long transients in s: the settle bench's is at least 20
-    # Rf Cf, and 20 ms, because at 1 nA into AIN the servo's slow loop put
-    # its extreme at 2.8 ms at tt, past a 2 ms span; the start-up bench's
-    # is the time that AOUT is allowed to settle in
-    variable spans {settle 20e-3 startup 500e-3}
+    # Rf Cf, and 80 ms, because at 1 nA into AIN the servo's slow loop put
+    # its extreme at 2.8 ms at tt, past a 2 ms span, and at ss_hot with
+    # +1 nA it was still near its extreme at the end of a 20 ms span, while
+    # runs of 80 ms put the extreme between 13 and 20 ms and the undershoot
+    # at half of it or less by 40 ms; the start-up bench's is the time that AOUT is allowed to settle in
+    variable spans {settle 80e-3 startup 500e-3}
 }
 
 # Name of a corner, or of a corner with a load

@@ -141,7 +141,7 @@ proc sizing::netlist::parse {{path {}} {sizes {}}} {
                 if {![string is integer -strict $ng] || $ng < 1} {
                     error "sizing: $name of $path has $ng fingers"
                 }
-                lappend result [sizing::core::mos $name $type $drain $gate $source $bulk $w $l $ng $device_role]
+                lappend result [sizing::core::drawn $name $type $drain $gate $source $bulk $w $l $ng $device_role]
             }
             res {
                 lappend result [sizing::core::res $name $plus $minus $type $w $l $device_role]

@@ -12,6 +12,9 @@ namespace eval sizing::window {
     variable floor 0.3
     variable headroom 0.1
     variable margin 50
+    # The spread in mV under which a device's margin counts as not moved
+    # by VREST over the sweeps
+    variable flat 10
 }
 
 # The settings of the window bench of a design at a corner and leakage,
@@ -117,13 +120,29 @@ proc sizing::window::failing {point {apart {}}} {
     return $names
 }
 
-# The devices below the margin at every point of the sweeps: no rest point
-# mends them, so they bound no window and are listed apart
+# The devices that bound no window: those below the margin at every point
+# of the sweeps, and those below it at some point whose margin moves by
+# less than the flat spread over the sweeps, which VREST does not move.
+# No rest point mends them, so they are listed apart.
 proc sizing::window::everywhere {points} {
+    variable flat
     set names [failing [lindex $points 0]]
     foreach point [lrange $points 1 end] {
         set below [failing $point]
         set names [lmap name $names {expr {$name in $below ? $name : [continue]}}]
+    }
+    set failed {}
+    foreach point $points {
+        foreach name [failing $point] {
+            if {$name ni $failed} {lappend failed $name}
+        }
+    }
+    foreach name $failed {
+        if {$name in $names} continue
+        set values [lmap point $points {dict get $point margins $name}]
+        if {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values] < $flat} {
+            lappend names $name
+        }
     }
     return $names
 }
@@ -131,12 +150,12 @@ proc sizing::window::everywhere {points} {
 # The window of a bench's points and the rest point of AOUT: the run of
 # adjacent points at which every held device keeps the margin that holds
 # the rest point, or the widest run where none does, leaving out the
-# devices below the margin at every point. Returns low, high, the devices
+# devices that no rest point mends (everywhere above). Returns low, high, the devices
 # that end the window below and above (or "sweep" where the sweep ended
 # first), whether the rest lies inside, the least margin at the rest with
 # its device, and the devices left out. A window that no point holds is
-# empty. The devices left out miss the margin at the rest too, which the
-# least margin at the rest shows; the window shows how well the rest
+# empty. Where a device left out misses the margin at the rest, the least
+# margin at the rest shows it; the window shows how well the rest
 # reference tracks the others.
 proc sizing::window::edges {points rest} {
     set apart [everywhere $points]
