@@ -26,20 +26,18 @@ The project at present holds its skeleton, CI, the mos_fingers primitive,
 the sizing study, which sizes the core and its DC feedback on the schematic,
 and the preamplifier's hand-written netlist ``blocks/csa/csa.spice``, which
 the study runs as its chosen design. Figures in the Status column come from
-the sizing report written at commit 43a319a, with the chosen servo feedback
-in place unless a status says otherwise. Every table of that report equals
-the one of the report written at b5cfbc3, from which the figures were first
-taken. The study sizes the core at the seven corners and at six
+the sizing report written at commit 660de79, with the chosen servo feedback
+and its rest reference from VREF in place unless a status says otherwise. The study sizes the core at the seven corners and at six
 crossings, with an analysis-only DC servo in place of the DC feedback. The
 crossings are mos_ss at -20 C and mos_ff at 85 C, each at 1.08 V and 1.32 V,
 mos_ff at 85 C with cap_wcs and res_wcs, and mos_ss at -20 C with cap_bcs and
 res_bcs. Two alternatives were sized. One is a short M3 with a regulated
 cascode (booster M6 and M7), and the other a long M3 on its own VCN bias with
 more current and a compensation capacitor at AOUT. The regulated cascode was
-chosen, because it meets 6 of the 8 sizing targets against 2 for the long M3.
+chosen, because it meets 7 of the 8 sizing targets against 2 for the long M3.
 The DC feedback study then runs the plan's three candidates with the chosen
 core, chooses the servo and puts it in place of the analysis-only servo at
-every corner and crossing. With the servo in place the design meets 5 of the
+every corner and crossing. With the servo in place the design meets 6 of the
 8 targets. A figure of the core without its feedback, under the analysis-only
 servo, is labelled as such. The whole study runs outside CI, and CI repeats
 the chosen design at tt against the report (DR27). Most covering tests are
@@ -226,7 +224,7 @@ Findings of the reviews
      - VREST was 11/19 of VDD from a resistor divider, and the servo's replica put it on the gate of the signal feedback chain, whose current Cf integrates. With the servo in place the rejection was 14.07 dB at tt and 9.29 dB at ff_cold, least at 10 kHz and falling about as 1/f below it, against 34 to 38 dB for the core under the analysis-only servo. With the divider fed from VREF it was 36.65 and 36.37 dB, and with every servo tie on VREF 35.07 and 34.61 dB, which is the core's own floor.
      - VREST never follows VDD. It is set by IBIAS into an element returned to VSS, or taken from VREF at a constant current of at most 1 uA. The core's own rejection is raised to the 36 dB target.
      - The sizing study's rejection target with the feedback in place at every corner and crossing, then the locked supply_rejection rows. These come with the DC feedback repair and the psrr bench.
-     - Not built yet. VREST is still 11/19 of VDD, and with the servo in place the sizing report gives a least rejection of 9.3 dB at ff_cold (14.1 dB at tt), with the target recorded as unmet. The new VREST comes with the first part of the DC feedback repair, and the supply_rejection rows with the psrr bench.
+     - Built. VREST is taken from VREF by a replica of N2: an nMOS sink mirrored from VL draws about 0.5 uA through a pMOS diode on VREF, whose half-size mirror drives about 0.25 uA from VREF into rppd and an nMOS diode returned to VSS, so VDD does not reach it. The sizing report written at 660de79 compares it with a replica of N2 fed from VDD at every corner, crossing and leakage, and chooses it because its rest point lies inside its window at 39 of 39 corners and leakages against 0 of 39 (the rival's least rejection is 38.4 dB, its own 37.4 dB). With the servo in place the least rejection is 37.39 dB at ff_hot_low and 38.9 dB at tt, above the sizing target of 36 dB. The core under the analysis-only servo gives at least 36.0 dB, at ff_hot_low. The core's own floor rose from 34.09 dB when the study stopped drawing fingers wider than its tables' 10 um devices: M4, M5, M7, MH3, FLC and FHC had fingers of 14 to 56 um, where the kit's sg13_lv_pmos carries less current per width than the tables hold. The locked supply_rejection rows come with the psrr bench.
    * - DR25
      - The chosen design has no netlist of its own.
      - serious
@@ -254,7 +252,7 @@ Findings of the reviews
      - At ss_cold_low M3 had 51 mV of margin with AOUT at 0.619 V, and at ff_hot_low M4 had 38 mV at 0.641 V, so with 50 mV margins AOUT must lie between about 0.618 and 0.629 V. The servo puts AOUT 1 to 16 mV above VREST, and 1 nA moves it 7 mV down or 3 mV up, so VREST must be at least 0.624 V at ss_cold_low and at most 0.610 V at ff_hot_low. N2 sits at M6's gate-source voltage, 0.451 V at ss -20 C and 0.306 V at ff 85 C. A constant VREST fails, and so does one taken down from VREF by a pMOS diode. With an ideal VREST each corner's own window is wide (117 mV at ss_cold_low, 144 mV at ff_hot_low), while widening the common window cost more than it gave.
      - VREST tracks the core's headroom from corner to corner, and the study prints every corner's window with the rest point inside it. The servo's gate source FS, which narrows the ss_cold_low window to 32 mV, is held to the margin like every source.
      - The saturation target at ss_cold_low and ff_hot_low at zero leakage and at 1 nA of either sign. It comes with the DC feedback repair.
-     - Not built yet. VREST is a fixed fraction of VDD, and the report prints no window. With the servo in place the sizing report gives a least margin of 38.46 mV at ff_hot_low (M4, AOUT at 0.641 V), 36 mV there with -1 nA, and 51 mV at ss_cold_low with +1 nA (M3, AOUT at 0.619 V). The tracking VREST comes with the first part of the DC feedback repair.
+     - Built in part. VREST follows M6's gate-source voltage through its replica of N2 (DR24), and AOUT rests at 0.643 V at ss_cold_low and 0.547 V at ff_hot_low without leakage. The sizing report written at 660de79 prints AOUT's window at every corner, crossing and leakage from a window bench that holds VREST by an analysis-only source and sweeps it: 0.590 to 0.648 V at ss_cold_low and 0.472 to 0.627 V at ff_hot_low without leakage, with the rest point inside its window at all 39 corners and leakages. Inside the window every held transistor keeps 50 mV above VDSsat except the servo's picoamp devices FBP, FBN, FR, DA, DB and DK, which miss it at every point of the sweeps at tt_hot, ss_hot and the ff 85 C corners because their currents lie near their leakage (DR29); the least of them is -71 mV, DA's at ff_hot_low with +1 nA. The least margin of every other transistor at the rest is 60 mV, FS's at ss_cold_low. FS is held like every source, and the off half of the push-pull output (UG, UH) and the sink diode DK are held at the leakage sign that turns them on. The saturation target with the feedback stays unmet, at -61.6 mV at ff_hot_low, and is listed in ``signoff/pending``.
    * - DR29
      - Leakage of lv devices swamps a picoamp mirror at ff 85 C.
      - serious
