@@ -231,7 +231,7 @@ Findings of the reviews
      - The study draws the chosen core and servo from Tcl procedures into generated decks, and ``blocks/csa/`` holds only the sizes. A hand-written netlist for signoff would be a second copy that can drift from what the study reports.
      - ``blocks/csa/csa.spice`` is the one netlist of the chosen design, and the study's runs of it include that file.
      - A test that the study's chosen-design decks include it, and the tt reproduction of the committed report.
-     - Written. ``blocks/csa/csa.spice`` is the subcircuit ``csa`` with the ports AIN AOUT VDD VREF VSS IBIAS, hand-written, of 85 kit devices (62 MOS, 19 rhigh, 4 cap_cmim), each sized by a parameter of ``blocks/csa/sizes.spice``. The sizing study draws the rivals and the candidates from its Tcl procedures, and from the choice of the feedback onward its runs of the chosen design and its targets include the netlist; the loop bench alone makes a copy of the subcircuit at run time with the input FET's gate on a probe port. ``tests/sizing_netlist.test`` checks that every bench deck of the chosen design includes the file and types no subcircuit of its own, that every run of the tt reproduction with the feedback includes it, and that its devices, nodes and sizes are those that the Tcl procedures type. The tt reproduction with the netlist matches the committed report within every tolerance, and the report written at 43a319a by ``make sizing-doc`` has every table of the one written at b5cfbc3 unchanged. ``netgen`` 1.5.321 compared the netlist with the subcircuit that the procedures typed, device by device without series or parallel merging and with sizes to a part in a million: the circuits match uniquely, 85 devices and 63 nets on each side. The VREST divider of VDD (DR24) is in the netlist as it was in the study.
+     - Written. ``blocks/csa/csa.spice`` is the subcircuit ``csa`` with the ports AIN AOUT VDD VREF VSS IBIAS, hand-written, of 85 kit devices (62 MOS, 19 rhigh, 4 cap_cmim), each sized by a parameter of ``blocks/csa/sizes.spice``. The sizing study draws the rivals and the candidates from its Tcl procedures, and from the choice of the feedback onward its runs of the chosen design and its targets include the netlist; the loop bench alone makes a copy of the subcircuit at run time with the input FET's gate on a probe port. ``tests/sizing_netlist.test`` checks that every bench deck of the chosen design includes the file and types no subcircuit of its own, that every run of the tt reproduction with the feedback includes it, and that its devices, nodes and sizes are those that the Tcl procedures type. The tt reproduction with the netlist matches the committed report within every tolerance, and the report written at 43a319a by ``make sizing-doc`` has every table of the one written at b5cfbc3 unchanged. ``netgen`` 1.5.321 compared the netlist with the subcircuit that the procedures typed, device by device without series or parallel merging and with sizes to a part in a million: the circuits match uniquely, 85 devices and 63 nets on each side. That comparison was of the netlist as it then stood, with the VREST divider of VDD. The netlist now takes VREST from its replica of N2 on VREF (DR24) and holds 75 kit devices (65 MOS, 6 rppd, 4 cap_cmim), and no finger is wider than 10 um; ``tests/sizing_netlist.test`` holds it to the Tcl procedures as before, and netgen was not run again.
    * - DR26
      - The servo's start-up at the cold corners outlasts its bench.
      - serious
@@ -252,7 +252,7 @@ Findings of the reviews
      - At ss_cold_low M3 had 51 mV of margin with AOUT at 0.619 V, and at ff_hot_low M4 had 38 mV at 0.641 V, so with 50 mV margins AOUT must lie between about 0.618 and 0.629 V. The servo puts AOUT 1 to 16 mV above VREST, and 1 nA moves it 7 mV down or 3 mV up, so VREST must be at least 0.624 V at ss_cold_low and at most 0.610 V at ff_hot_low. N2 sits at M6's gate-source voltage, 0.451 V at ss -20 C and 0.306 V at ff 85 C. A constant VREST fails, and so does one taken down from VREF by a pMOS diode. With an ideal VREST each corner's own window is wide (117 mV at ss_cold_low, 144 mV at ff_hot_low), while widening the common window cost more than it gave.
      - VREST tracks the core's headroom from corner to corner, and the study prints every corner's window with the rest point inside it. The servo's gate source FS, which narrows the ss_cold_low window to 32 mV, is held to the margin like every source.
      - The saturation target at ss_cold_low and ff_hot_low at zero leakage and at 1 nA of either sign. It comes with the DC feedback repair.
-     - Built in part. VREST follows M6's gate-source voltage through its replica of N2 (DR24), and AOUT rests at 0.643 V at ss_cold_low and 0.547 V at ff_hot_low without leakage. The sizing report written at 660de79 prints AOUT's window at every corner, crossing and leakage from a window bench that holds VREST by an analysis-only source and sweeps it: 0.590 to 0.648 V at ss_cold_low and 0.472 to 0.627 V at ff_hot_low without leakage, with the rest point inside its window at all 39 corners and leakages. Inside the window every held transistor keeps 50 mV above VDSsat except the servo's picoamp devices FBP, FBN, FR, DA, DB and DK, which miss it at every point of the sweeps at tt_hot, ss_hot and the ff 85 C corners because their currents lie near their leakage (DR29); the least of them is -71 mV, DA's at ff_hot_low with +1 nA. The least margin of every other transistor at the rest is 60 mV, FS's at ss_cold_low. FS is held like every source, and the off half of the push-pull output (UG, UH) and the sink diode DK are held at the leakage sign that turns them on. The saturation target with the feedback stays unmet, at -61.6 mV at ff_hot_low, and is listed in ``signoff/pending``.
+     - Built in part. VREST follows M6's gate-source voltage through its replica of N2 (DR24), and AOUT rests at 0.643 V at ss_cold_low and 0.547 V at ff_hot_low without leakage. The sizing report written at 660de79 prints AOUT's window at every corner, crossing and leakage from a window bench that holds VREST by an analysis-only source and sweeps it: 0.590 to 0.648 V at ss_cold_low and 0.472 to 0.627 V at ff_hot_low without leakage, with the rest point inside its window at all 39 corners and leakages. Inside the window every held transistor keeps 50 mV above VDSsat except the servo's picoamp devices FBP, FBN, FR, DA, DB and DK, which miss it at every point of the sweeps at tt_hot, ss_hot and the ff 85 C corners because their currents lie near their leakage (DR29); the least of them is -71 mV, DA's at ff_hot_low with +1 nA. Every other held transistor keeps at least 50 mV at every rest point, since each rest lies inside its window, and where the report names one of them as the least it is 60 mV, FS's at ss_cold_low. FS is held like every source, and the off half of the push-pull output (UG, UH) and the sink diode DK are held at the leakage sign that turns them on. The saturation target with the feedback stays unmet, at -61.6 mV at ff_hot_low, and is listed in ``signoff/pending``.
    * - DR29
      - Leakage of lv devices swamps a picoamp mirror at ff 85 C.
      - serious
@@ -273,7 +273,7 @@ Findings of the reviews
      - With M3 at 0.13 um the study predicts 99.63 to 99.74 % against the 97 % efficiency row, because the booster holds the gain.
      - The entry stays and is listed with its predicted figure. The new patch that the review proposed is not taken, because a fault that is not caught stays as given and the design is not weakened. A fault of the project's own that the gain depends on (the booster removed) may stand beside it.
      - The fault's figure in ``signoff/pending``, and the faults run once the layout exists.
-     - ``signoff/pending`` lists the entry under ``unbuilt:fault:cascode_length_efficiency`` with the figure of the report written at 43a319a, 99.63 to 99.74 % at the seven corners, while the report written at 660de79 predicts 99.66 to 99.76 % (DR10). The fault entry is not added yet, and no fault with the booster removed exists. The faults run comes with the preamplifier layout.
+     - ``signoff/pending`` lists the entry under ``unbuilt:fault:cascode_length_efficiency`` with its predicted 99.66 to 99.76 % at the seven corners (DR10). The fault entry is not added yet, and no fault with the booster removed exists. The faults run comes with the preamplifier layout.
    * - DR32
      - The capacitors alone fill the area row.
      - minor
@@ -383,14 +383,14 @@ Status of the cases
    * - 1, phase margin at a light load
      - Holds
      - With the servo in place, the sizing study holds at least 60 deg at
-       CD 0 and 5 pF, each at CL 0 and 0.5 pF (least 61.78 deg, see DR14).
+       CD 0 and 5 pF, each at CL 0 and 0.5 pF (least 63.68 deg, see DR14).
        The loop runs are not built yet, listed in ``signoff/pending`` under
        ``unbuilt:csa:schematic``.
    * - 2, polarity of the leakage
      - Holds
      - The sizing study's chosen servo carries 1 nA of either sign at
-       every corner and crossing, with 36 mV of margin at ff_hot_low and
-       -1 nA against 50 mV (see DR15). The leakage and pulse benches come
+       every corner and crossing. With +1 nA the servo's picoamp diode DA
+       has -71 mV of margin at ff_hot_low against 50 mV (see DR15, DR29). The leakage and pulse benches come
        with the preamplifier netlist. Listed in ``signoff/pending`` under
        ``unbuilt:sizing:script`` and ``unbuilt:csa:schematic``.
    * - 3, noise on VREF
@@ -401,9 +401,9 @@ Status of the cases
        ``unbuilt:view:datasheet``.
    * - 4, ringing of the slow loop
      - Holds
-     - The sizing study's settle bench follows the step for 2 ms at every
-       corner and crossing. The servo undershoots by at most 4.74 %, but
-       extremes in the last tenth of the span fail the demand (see DR17 and
+     - The sizing study's settle bench follows the step for 80 ms at every
+       corner and crossing. The servo undershoots by at most 4.57 %, and
+       every extreme lies in the first nine tenths of the span (see DR17 and
        DR20). The settle bench of the preamplifier comes with the
        preamplifier netlist.
        Listed in ``signoff/pending`` under ``unbuilt:sizing:script`` and
