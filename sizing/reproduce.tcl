@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle reproduce netlist window} {
+foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle reproduce netlist window starts} {
     source [file join $here lib $library.tcl]
 }
 
@@ -38,6 +38,8 @@ sizing::runner::script {
     set block [sizing::netlist::design $design [dict get $chosen candidate] {} $committed]
     set full [sizing::feedback::run $block [list $corner] $core_figures $run full]
     set targets [sizing::feedback::targets $block $full [list $corner] $run]
+    set starts [sizing::starts::run $block [list $corner] $full [file join [dict get $run folder] starts] \
+        [dict get $run workers] [dict get $run spiceinit]]
 
     # The sizes that the study's procedures give, for the comparison with
     # the sizes file, and the report
@@ -53,5 +55,6 @@ This page is written by `tclsh sizing/reproduce.tcl` at commit [sizing::report::
         "## The chosen design at $corner_name\n\n[sizing::study::sizes_table $design]" \
         "### The core under the analysis-only servo\n\n[dict get $tables core]\n\n[dict get $tables loop]\n\n[dict get $tables vref]" \
         "### The DC feedback\n\n[sizing::feedback::demand_table [sizing::feedback::demands $full $core_figures]]\n\n[sizing::feedback::corner_table $full $core_figures]" \
-        "### The targets with the DC feedback\n\n[dict get $target_tables targets]\n\n[dict get $target_tables design]"]
+        "### The targets with the DC feedback\n\n[dict get $target_tables targets]\n\n[dict get $target_tables design]" \
+        [sizing::starts::section $starts $full]]
 }

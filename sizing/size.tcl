@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle netlist window} {
+foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle netlist window starts} {
     source [file join $here lib $library.tcl]
 }
 
@@ -50,6 +50,13 @@ sizing::runner::script {
     set design [sizing::netlist::design [dict get $core design] [dict get $feedback chosen] {} $sizes]
     set feedback [sizing::feedback::full $feedback $design $crossings $run]
     set targets [sizing::feedback::targets $design [dict get $feedback full] $crossings $run]
+    set starts [sizing::starts::run $design $crossings [dict get $feedback full] \
+        [file join [dict get $run folder] starts] [dict get $run workers] [dict get $run spiceinit]]
+    set samples [sizing::starts::samples [lsearch -inline -index 1 $corners tt]]
+    set sample_rests [sizing::starts::sample_rests $design $samples [file join [dict get $run folder] samples] \
+        [dict get $run workers] [dict get $run spiceinit]]
+    set sample_starts [sizing::starts::run $design $samples $sample_rests [file join [dict get $run folder] samples] \
+        [dict get $run workers] [dict get $run spiceinit]]
 
     # Report. A file or commit that changed while the study ran refuses
     # the committed report too.
@@ -64,5 +71,6 @@ sizing::runner::script {
         $reference [sizing::sweep::section $corners] $starting \
         [sizing::study::section $core $folder $corners] \
         [sizing::feedback::section $feedback $targets $references] \
+        [sizing::starts::section $starts [dict get $feedback full] $sample_starts $sample_rests] \
         [sizing::study::fault_section $faults]]
 }

@@ -197,7 +197,7 @@ test sizing_netlist-3.2 {a file without a MOS gate on AIN gives no copy for the 
 test sizing_netlist-4.1 {every bench of the chosen design includes the block's netlist and types no subcircuit of its own} -body {
     set design [sizing::netlist::design [small_core regulated] servo]
     set result {}
-    foreach kind {op cf pulse noise psrr vref loop settle deficit startup release sweep} {
+    foreach kind {op cf pulse noise psrr vref loop settle deficit startup release sweep start ramp} {
         set deck [sizing::benches::deck $kind $design $tt [every_setting]]
         set subckts [regexp -all -inline -line {^\.subckt \S+} $deck]
         lappend result [list $kind [expr {[string first ".include $block\n" $deck] >= 0}] \
@@ -215,7 +215,9 @@ settle 1 0 {} {{Xcore ain aout vdd vref 0 ibias csa}}
 deficit 1 0 {} {{Xcore ain aout vdd vref 0 ibias csa}}
 startup 1 0 {} {{Xcore ain aout vdd vref 0 ibias csa}}
 release 1 0 {} {{Xcore ain aout vdd vref 0 ibias csa}}
-sweep 1 0 {} {{Xcore ain aout vdd vref 0 ibias csa}}}
+sweep 1 0 {} {{Xcore ain aout vdd vref 0 ibias csa}}
+start 1 0 {} {{Xcore ain aout vdd vref 0 ibias csa}}
+ramp 1 0 {} {{Xcore ain aout vdd vref 0 ibias csa}}}
 
 test sizing_netlist-4.2 {a rival's bench still types the study's own subcircuit csa_core} -body {
     set design [dict create name ideal rest 0.62 feedback servo holds {} \

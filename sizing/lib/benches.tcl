@@ -86,7 +86,8 @@ proc sizing::benches::nodeset {output} {
         regexp {^(v\([^)]*\))\[.*\]$} $name -> name
         if {[string match *#* $name] || [string match i(* $name]
                 || [string match @* $name] || [string match margin_* $name]
-                || [string match *_dc $name] || [string match id_* $name] || $name eq "supply_current"
+                || [string match *_dc $name] || [string match id_* $name] || [string match start_* $name]
+                || $name eq "supply_current"
                 || $name in {coarse fine low high}} continue
         if {![string is double -strict $value]} continue
         if {![regexp {^v\((.*)\)$} $name -> node]} {
@@ -181,8 +182,8 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
         }
         lappend replacements @PINS@ [join $pins \n]
     }
-    # The sweep, start-up and release benches print the last point of every node of a node set
-    if {$kind in {sweep startup release}} {
+    # The sweep, start-up, release and ramp benches print the last point of every node of a node set
+    if {$kind in {sweep startup release ramp}} {
         set last {}
         set names [expr {[dict exists $settings names] ? [dict get $settings names] : ""}]
         foreach line [split $names \n] {

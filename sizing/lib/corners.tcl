@@ -78,7 +78,9 @@ proc sizing::corners::crossings {} {
     }
 }
 
-# Model sections and settings of a corner, as the first lines of a deck
+# Model sections and settings of a corner, as the first lines of a deck. A
+# corner with a seed is one mismatch sample: the kit's section of its
+# process with mismatch, and the seed of ngspice's random numbers.
 proc sizing::corners::header {corner} {
     set models {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models}
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
@@ -88,10 +90,19 @@ proc sizing::corners::header {corner} {
             error "sizing: corner [dict get $corner name] has a passive corner $value"
         }
     }
+    set section [library [dict get $corner process]]
+    set seed {}
+    if {[dict exists $corner seed]} {
+        if {![string is integer -strict [dict get $corner seed]] || [dict get $corner seed] < 1} {
+            error "sizing: corner [dict get $corner name] has a seed [dict get $corner seed], not a positive whole number"
+        }
+        append section _mismatch
+        set seed "\n.option seed=[dict get $corner seed]"
+    }
     return [join [list \
-        ".lib $models/cornerMOSlv.lib [library [dict get $corner process]]" \
+        ".lib $models/cornerMOSlv.lib $section" \
         ".lib $models/cornerRES.lib res_$res" \
         ".lib $models/cornerCAP.lib cap_$cap" \
         ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd]"] \n]
+        ".param vdd=[dict get $corner vdd]$seed"] \n]
 }

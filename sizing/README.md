@@ -7,7 +7,7 @@ The sizing study sizes the preamplifier from tables of the kit's devices. `make 
 | `sweep_devices.tcl` | runs `device_sweep.sp` for sg13_lv_nmos and sg13_lv_pmos at every length and locked corner, one ngspice run a folder and one worker a core, and writes the tables to `build/sizing/tables/` |
 | `size.tcl` | the study's main: the reference's numbers, the plan's starting sizes, the core's two alternatives, the spec faults, the DC feedback and the targets with it in place, each from its library, then the sizes file and one section of the report from each part |
 | `reproduce.tcl` | builds the core that a sizes file records and runs it at tt, then the block's netlist with the DC feedback and the targets at tt, and writes `build/sizing/reproduce/sizing.md` and the sizes file that the procedures give |
-| `benches/` | the ngspice decks of the core: operating point, loop gain by double injection, Cf, pulse, ENC, supply rejection and allowed VREF noise, and for the DC feedback the settle, deficit, start-up and leakage-sweep decks and the window deck, which holds VREST by an analysis-only source and sweeps it down and up to find the window of AOUT; `servo.inc` holds the analysis-only servo of a core without its feedback |
+| `benches/` | the ngspice decks of the core: operating point, loop gain by double injection, Cf, pulse, ENC, supply rejection and allowed VREF noise, and for the DC feedback the settle, deficit, start-up and leakage-sweep decks and the window deck, which holds VREST by an analysis-only source and sweeps it down and up to find the window of AOUT; the start deck, which prints the operating point that ngspice finds from a given start, and the ramp deck, which ramps the supplies and bias from zero over a given span and prints every node's last point; `servo.inc` holds the analysis-only servo of a core without its feedback |
 | `feedback/` | hand-written netlists of two DC feedback candidates, the level-shifted MOS resistor and the Krummenacher feedback |
 | `lib/reference.tcl` | the equations and parameters of the reference (efficiency, Hurwitz bound, rd, gm), and the report's section of its numbers |
 | `lib/tables.tcl` | reads a table and looks up an operating point by current density, gm/ID or VGS, or the width for a current at a gm/ID |
@@ -16,6 +16,7 @@ The sizing study sizes the preamplifier from tables of the kit's devices. `make 
 | `lib/evaluate.tcl` | runs every bench of a design at every corner and checks that each found the same operating point |
 | `lib/feedback.tcl`, `lib/settle.tcl`, `lib/window.tcl` | the DC feedback's candidates, their study over corners and leakage, the six demands and the choice, the two rest references of the chosen servo (a replica of N2 fed from VREF and one fed from VDD) and their comparison, the targets with the chosen one in place, the report's section of them, the settle, deficit and start-up readings, and the window of AOUT read from the window deck |
 | `lib/targets.tcl`, `lib/study.tcl` | the targets of the plan's sizing table, and the searches, choice, faults and reasons of the core's study with the report's sections of the sized core, the allowed noise on VREF and the fault predictions |
+| `lib/starts.tcl` | the operating point of the chosen design from four starts (ngspice's defaults, AOUT and N2 at VDD, the end of a 10 us and of a 10 ms supply ramp) at every corner, crossing and leakage and over 30 mismatch samples at tt, each judged against the rest point that the start-up reaches, with the way that ngspice found it, and the report's section of them |
 | `lib/netlist.tcl` | reads the block's netlist `blocks/csa/csa.spice` and its sizes as the chosen design, refusing any line that is not a kit device of the block's form, the deck lines that include it, and the copy of its subcircuit that the loop bench makes at run time with the input FET's gate on a probe port |
 | `lib/reproduce.tcl` | the tolerances of the figures at tt, their comparison with the committed report, and the chosen design that a sizes file records |
 | `lib/corners.tcl`, `lib/runner.tcl`, `lib/sweep.tcl`, `lib/benches.tcl`, `lib/report.tcl` | corners and crossings, the parallel runner and the scripts' error handling, the sweeps and the report's section of the device tables, the bench decks, and the report's tables, header and commit check |
