@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle netlist window starts} {
+foreach library {reference corners runner sweep tables folded report core benches evaluate targets study feedback settle netlist window starts leakage} {
     source [file join $here lib $library.tcl]
 }
 
@@ -57,6 +57,8 @@ sizing::runner::script {
         [dict get $run workers] [dict get $run spiceinit]]
     set sample_starts [sizing::starts::run $design $samples $sample_rests [file join [dict get $run folder] samples] \
         [dict get $run workers] [dict get $run spiceinit]]
+    set leakages [sizing::leakage::run $design $crossings [file join [dict get $run folder] leakage] \
+        [dict get $run workers] [dict get $run spiceinit]]
 
     # Report. A file or commit that changed while the study ran refuses
     # the committed report too.
@@ -72,5 +74,6 @@ sizing::runner::script {
         [sizing::study::section $core $folder $corners] \
         [sizing::feedback::section $feedback $targets $references] \
         [sizing::starts::section $starts [dict get $feedback full] $sample_starts $sample_rests] \
+        "### The feedback's currents against their leakage\n\n[sizing::leakage::section $design [dict get $feedback full] $leakages]" \
         [sizing::study::fault_section $faults]]
 }

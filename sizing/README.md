@@ -17,6 +17,7 @@ The sizing study sizes the preamplifier from tables of the kit's devices. `make 
 | `lib/feedback.tcl`, `lib/settle.tcl`, `lib/window.tcl` | the DC feedback's candidates, their study over corners and leakage, the six demands and the choice, the two rest references of the chosen servo (a replica of N2 fed from VREF and one fed from VDD) and their comparison, the targets with the chosen one in place, the report's section of them, the settle, deficit and start-up readings, and the window of AOUT read from the window deck |
 | `lib/targets.tcl`, `lib/study.tcl` | the targets of the plan's sizing table, and the searches, choice, faults and reasons of the core's study with the report's sections of the sized core, the allowed noise on VREF and the fault predictions |
 | `lib/starts.tcl` | the operating point of the chosen design from four starts (ngspice's defaults, AOUT and N2 at VDD, the end of a 10 us and of a 10 ms supply ramp) at every corner, crossing and leakage and over 30 mismatch samples at tt, each judged against the rest point that the start-up reaches, with the way that ngspice found it, and the report's section of them |
+| `lib/leakage.tcl` | a copy of each feedback transistor alone with its gate on its source and VDD across it, at ss_cold and ff_hot (`benches/leakage.sp`), and the report's table of the feedback's currents against that leakage |
 | `lib/netlist.tcl` | reads the block's netlist `blocks/csa/csa.spice` and its sizes as the chosen design, refusing any line that is not a kit device of the block's form, the deck lines that include it, and the copy of its subcircuit that the loop bench makes at run time with the input FET's gate on a probe port |
 | `lib/reproduce.tcl` | the tolerances of the figures at tt, their comparison with the committed report, and the chosen design that a sizes file records |
 | `lib/corners.tcl`, `lib/runner.tcl`, `lib/sweep.tcl`, `lib/benches.tcl`, `lib/report.tcl` | corners and crossings, the parallel runner and the scripts' error handling, the sweeps and the report's section of the device tables, the bench decks, and the report's tables, header and commit check |
