@@ -7,7 +7,7 @@ configure -verbose pe
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases sizing]
-foreach library {report study feedback reproduce} {
+foreach library {report study feedback reproduce starts} {
     source [file join $root sizing lib $library.tcl]
 }
 set reproduced_report [file join $root build sizing reproduce sizing.md]
@@ -163,5 +163,24 @@ test sizing_reproduce-3.2 {an unknown design, a choice off the study's list, a m
     }
     set result
 } -result {{sizing: sizes_unknown_design.spice names the design folded_servo, which the study does not have} {sizing: sizes_off_list.spice has cc_c=60f, which is none of the study's choices of compensation} {sizing: sizes_no_vcp.spice has no mc2_w in u} {sizing: no sizes file sizes_nowhere.spice}}
+
+test sizing_reproduce-4.1 {the starts at tt agree or differ as the committed report says} -body {
+    if {![file exists $reproduced_report]} {
+        error "$reproduced_report is missing: run make reproduce"
+    }
+    set committed [sizing::starts::verdicts [contents [file join $root doc sizing.md]] tt]
+    set reproduced [sizing::starts::verdicts [contents $reproduced_report] tt]
+    expr {$committed eq $reproduced ? "same" : "committed $committed, reproduced $reproduced"}
+} -result same
+
+test sizing_reproduce-4.2 {a start that differs, a row short of a cell, an unread cell and a missing section are told apart or stop} -body {
+    set row "| tt | no leakage | 0.604 V, 109.3 uA | 0.604 V, 109.3 uA, Newton; agrees | 0.310 V, 19.9 uA, pseudo-transient; differs: AOUT -294.0 mV | failed: no result | 0.604 V, 109.3 uA, gmin stepping; agrees |"
+    set text "### One operating point from every start\n\n$row\n\n## Next"
+    list [sizing::starts::verdicts $text tt] \
+        [catch {sizing::starts::verdicts [string map {"| failed: no result " ""} $text] tt} one] $one \
+        [catch {sizing::starts::verdicts [string map {"; agrees |" " |"} $text] tt} two] [string range $two 0 30] \
+        [catch {sizing::starts::verdicts "## Other\n$row" tt} three] $three \
+        [catch {sizing::starts::verdicts $text ss_cold} four] $four
+} -result {{{{no leakage} agrees differs failed agrees}} 1 {sizing: a row of the starts at tt has 6 cells, not 7} 1 {sizing: a start at tt reads '0.} 1 {sizing: the report has no section of the starts} 1 {sizing: the section of the starts has no row of ss_cold}}
 
 cleanupTests

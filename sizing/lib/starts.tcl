@@ -359,3 +359,35 @@ signoff's benches take the operating point that ngspice finds, so the study take
 
 $samples_text"
 }
+
+# The verdicts of one corner's starts in a report's section of the starts,
+# as leakage and the verdict of each start, row by row
+proc sizing::starts::verdicts {text corner} {
+    variable starts
+    if {![regexp {### One operating point from every start\n(.*?)(\n###|\n## |$)} $text -> section]} {
+        error "sizing: the report has no section of the starts"
+    }
+    set result {}
+    foreach line [split $section \n] {
+        if {[string first "| $corner | " $line] != 0} continue
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[llength $cells] != 3 + [llength $starts]} {
+            error "sizing: a row of the starts at $corner has [llength $cells] cells, not [expr {3 + [llength $starts]}]"
+        }
+        set row [list [lindex $cells 1]]
+        foreach cell [lrange $cells 3 end] {
+            if {[regexp {^failed} $cell]} {
+                lappend row failed
+            } elseif {[regexp {; (agrees|differs: .*)$} $cell -> verdict]} {
+                lappend row [expr {$verdict eq "agrees" ? "agrees" : "differs"}]
+            } else {
+                error "sizing: a start at $corner reads '$cell'"
+            }
+        }
+        lappend result $row
+    }
+    if {[llength $result] == 0} {
+        error "sizing: the section of the starts has no row of $corner"
+    }
+    return $result
+}
