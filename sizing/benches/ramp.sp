@@ -16,8 +16,11 @@ Cl aout 0 {cl}
 Cw xcore.n2 0 30f
 Ileak 0 ain dc {leak}
 .control
-* Gear integration with tighter tolerances, as the start-up bench runs
-option method=gear reltol=1e-4 abstol=1e-15
+* Gear integration with a tighter relative tolerance. The start-up bench's
+* abstol of 1e-15 stopped the 10 ms ramp at ss -20 C and 1.32 V within
+* 8 us (timestep too small on N2); at the default abstol every ramp of the
+* study ran, and the last AOUT of every other ramp moved by less than 1 mV
+option method=gear reltol=1e-4
 * uic skips the transient's own operating point, so every node and
 * capacitor starts at 0 V with the supplies
 set span = @SPAN@
