@@ -64,13 +64,10 @@ XMH3 vh vh VDD VDD sg13_lv_pmos w={mh3_w} l={mh3_l} ng={mh3_ng}
 * VCP diode
 XMC2 vcp vcp VDD VDD sg13_lv_pmos w={mc2_w} l={mc2_l} ng={mc2_ng}
 
-* VL filter resistor: six narrow nMOS in series from VL to VLF, gates on VLC
-XFL1 fl1 IBIAS vl VSS sg13_lv_nmos w={fl1_w} l={fl1_l} ng={fl1_ng}
-XFL2 fl2 IBIAS fl1 VSS sg13_lv_nmos w={fl2_w} l={fl2_l} ng={fl2_ng}
-XFL3 fl3 IBIAS fl2 VSS sg13_lv_nmos w={fl3_w} l={fl3_l} ng={fl3_ng}
-XFL4 fl4 IBIAS fl3 VSS sg13_lv_nmos w={fl4_w} l={fl4_l} ng={fl4_ng}
-XFL5 fl5 IBIAS fl4 VSS sg13_lv_nmos w={fl5_w} l={fl5_l} ng={fl5_ng}
-XFL6 vlf IBIAS fl5 VSS sg13_lv_nmos w={fl6_w} l={fl6_l} ng={fl6_ng}
+* VL filter resistor: three rhigh in series from VL to VLF
+XRFL1 vl rfl1 VSS rhigh w={rfl1_w} l={rfl1_l}
+XRFL2 rfl1 rfl2 VSS rhigh w={rfl2_w} l={rfl2_l}
+XRFL3 rfl2 vlf VSS rhigh w={rfl3_w} l={rfl3_l}
 * VL filter capacitor: an accumulated pMOS on VSS, gate on VLF
 XFLC VSS vlf VSS VSS sg13_lv_pmos w={flc_w} l={flc_l} ng={flc_ng}
 * VH filter resistor: seven narrow nMOS in series from VH to VHF, gates on VDD

@@ -143,9 +143,20 @@ proc sizing::core::bias {unit_n unit_p vcp_width filter_count filter_length filt
     }
     lappend devices [mos MC2 sg13_lv_pmos vcp vcp VDD VDD $vcp_width 2 1 "VCP diode"]
 
-    # Filters: the VL pass devices are driven from VLC, the VH ones from VDD,
-    # so neither filtered node has capacitance to the other supply
-    lappend devices {*}[chain FL sg13_lv_nmos vl vlf IBIAS VSS $filter_count $filter_length "VL filter resistor"]
+    # Filters. The VL filter resistor is three rhigh of 0.5/600 um in series,
+    # about 4.9 Mohm. A chain of narrow nMOS driven from VLC ran in weak
+    # inversion there, so the gate leakage of FLC and M2 through it set
+    # VLF up to about 10 mV below VL at ff 85 C, which cut M2's current by
+    # a tenth, and at -20 C Newton, gmin and source stepping found no
+    # operating point. Above about 10 Mohm that leakage moves M2's current
+    # again. The VH pass devices are driven from VDD, so the filtered node
+    # has no capacitance to the other supply.
+    set previous vl
+    foreach i {1 2 3} {
+        set next [expr {$i == 3 ? "vlf" : "rfl$i"}]
+        lappend devices [res RFL$i $previous $next rhigh 0.5 600 "VL filter resistor"]
+        set previous $next
+    }
     # An accumulated pMOS on VSS holds VL: its gate leaks a tenth of what an
     # inverted nMOS does at 85 C for the same capacitance, and the leakage
     # flows through the filter resistor

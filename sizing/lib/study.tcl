@@ -206,6 +206,9 @@ proc sizing::study::sizes_table {design} {
                 [sizing::sweep::short [dict get $device type]] \
                 [sizing::report::number [sizing::core::drawn_width [dict get $device w] [dict get $device ng]] 5] \
                 [sizing::report::number [dict get $device l]] [dict get $device ng]]
+        } elseif {[dict get $device kind] eq "res"} {
+            lappend size_rows [list [dict get $device name] [dict get $device role] [dict get $device type] \
+                [sizing::report::number [dict get $device w]] [sizing::report::number [dict get $device l]] ""]
         } else {
             lappend size_rows [list [dict get $device name] [dict get $device role] cap_cmim \
                 "[sizing::report::number [expr {[dict get $device c] * 1e15}] 3] fF" "" ""]
