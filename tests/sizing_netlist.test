@@ -53,7 +53,7 @@ test sizing_netlist-1.1 {a netlist of the block's form gives each device its siz
         lappend result $row
     }
     set result
-} -result {small_servo netlist_small_sizes.spice {M1 mos sg13_lv_pmos n2 AIN VREF VREF 20 0.5 2 {input FET}} {M2 mos sg13_lv_nmos AIN IBIAS VSS VSS 1.5 2 1 {feedback: sink from AIN}} {RF res rhigh n2 AOUT 0.5 50 {VL filter resistor}} {CF mim AIN AOUT 151.6 {feedback capacitor}}}
+} -result {small_servo netlist_small_sizes.spice {M1 mos sg13_lv_pmos n2 AIN VREF VREF 20 0.5 2 {input FET}} {M2 mos sg13_lv_nmos AIN IBIAS VSS VSS 1.5 2 1 {feedback: sink from AIN}} {RF res rhigh VSS n2 AOUT 0.5 50 {VL filter resistor}} {CF mim AIN AOUT 151.6 {feedback capacitor}}}
 
 test sizing_netlist-1.2 {a sizes file given in place of the included one gives the values} -body {
     set netlist [sizing::netlist::parse [file join $cases netlist_small.spice] [file join $cases netlist_small_sizes_wide.spice]]
@@ -107,7 +107,7 @@ test sizing_netlist-2.1 {the block's netlist is the regulated core with the serv
         incr filters [string match *filter* [dict get $device role]]
     }
     list [dict get $netlist name] [file tail [dict get $netlist included]] [llength [dict get $netlist devices]] $kinds $feedback $filters
-} -result {regulated_servo sizes.spice 72 {mos 59 mim 4 res 9} 44 12}
+} -result {regulated_servo sizes.spice 68 {mos 52 mim 4 res 12} 44 8}
 
 test sizing_netlist-2.3 {no transistor of the block's netlist has a finger wider than the sizing tables' devices} -body {
     set wide {}
@@ -187,7 +187,7 @@ test sizing_netlist-3.1 {the loop bench's copy differs from the netlist's subcir
         }
     }
     list [llength $original] [llength $copy] $differences
-} -result {134 134 {{.subckt csa_probed AIN AOUT VDD VREF VSS IBIAS G1} {XM1 n2 G1 VREF VREF sg13_lv_pmos w={m1_w} l={m1_l} ng={m1_ng}} {.ends csa_probed}}}
+} -result {130 130 {{.subckt csa_probed AIN AOUT VDD VREF VSS IBIAS G1} {XM1 n2 G1 VREF VREF sg13_lv_pmos w={m1_w} l={m1_l} ng={m1_ng}} {.ends csa_probed}}}
 
 test sizing_netlist-3.2 {a file without a MOS gate on AIN gives no copy for the loop bench} -body {
     catch {sizing::netlist::probed [file join $cases netlist_small_sizes.spice]} message

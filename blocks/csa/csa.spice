@@ -70,14 +70,10 @@ XRFL2 rfl1 rfl2 VSS rhigh w={rfl2_w} l={rfl2_l}
 XRFL3 rfl2 vlf VSS rhigh w={rfl3_w} l={rfl3_l}
 * VL filter capacitor: an accumulated pMOS on VSS, gate on VLF
 XFLC VSS vlf VSS VSS sg13_lv_pmos w={flc_w} l={flc_l} ng={flc_ng}
-* VH filter resistor: seven narrow nMOS in series from VH to VHF, gates on VDD
-XFH1 fh1 VDD vh VSS sg13_lv_nmos w={fh1_w} l={fh1_l} ng={fh1_ng}
-XFH2 fh2 VDD fh1 VSS sg13_lv_nmos w={fh2_w} l={fh2_l} ng={fh2_ng}
-XFH3 fh3 VDD fh2 VSS sg13_lv_nmos w={fh3_w} l={fh3_l} ng={fh3_ng}
-XFH4 fh4 VDD fh3 VSS sg13_lv_nmos w={fh4_w} l={fh4_l} ng={fh4_ng}
-XFH5 fh5 VDD fh4 VSS sg13_lv_nmos w={fh5_w} l={fh5_l} ng={fh5_ng}
-XFH6 fh6 VDD fh5 VSS sg13_lv_nmos w={fh6_w} l={fh6_l} ng={fh6_ng}
-XFH7 vhf VDD fh6 VSS sg13_lv_nmos w={fh7_w} l={fh7_l} ng={fh7_ng}
+* VH filter resistor: three rhigh in series from VH to VHF, bodies on VDD
+XRFH1 vh rfh1 VDD rhigh w={rfh1_w} l={rfh1_l}
+XRFH2 rfh1 rfh2 VDD rhigh w={rfh2_w} l={rfh2_l}
+XRFH3 rfh2 vhf VDD rhigh w={rfh3_w} l={rfh3_l}
 * VH filter capacitor: a pMOS on VDD, gate on VHF
 XFHC VDD vhf VDD VDD sg13_lv_pmos w={fhc_w} l={fhc_l} ng={fhc_ng}
 

@@ -61,8 +61,8 @@ proc sizing::core::mim {name plus minus capacitance role} {
 }
 
 # One rhigh or rppd resistor of a design, width and length in um
-proc sizing::core::res {name plus minus kind w l role} {
-    return [dict create name $name kind res plus $plus minus $minus type $kind w $w l $l role $role]
+proc sizing::core::res {name plus minus kind w l role {bulk VSS}} {
+    return [dict create name $name kind res plus $plus minus $minus b $bulk type $kind w $w l $l role $role]
 }
 
 # Width in um that carries a current at a current density in A per m
@@ -89,7 +89,7 @@ proc sizing::core::subckt {design {subckt_name csa_core}} {
                 lappend lines [format "X%s %s %s %s %s %s w=%.6gu l=%gu ng=%d" \
                     $name $d $g $s $b $type [drawn_width $w $ng] $l $ng]
             } elseif {$kind eq "res"} {
-                lappend lines "X$name $plus $minus VSS $type w=${w}e-6 l=${l}e-6"
+                lappend lines "X$name $plus $minus $b $type w=${w}e-6 l=${l}e-6"
             } else {
                 set side [format %.3f [mim_side $c]]
                 lappend lines "X$name $plus $minus cap_cmim w=${side}u l=${side}u"
@@ -114,22 +114,10 @@ proc sizing::core::transistors {design} {
     return $result
 }
 
-# A chain of narrow series devices from one node to another, as a filter resistor
-proc sizing::core::chain {prefix type from to gate bulk count length role} {
-    set devices {}
-    set previous $from
-    for {set i 1} {$i <= $count} {incr i} {
-        set next [expr {$i == $count ? $to : "[string tolower $prefix]$i"}]
-        lappend devices [mos $prefix$i $type $next $gate $previous $bulk 0.15 $length 1 $role]
-        set previous $next
-    }
-    return $devices
-}
-
 # The bias network that both designs share: IBIAS into a cascoded nMOS
 # reference, a cascoded leg into the pMOS diode of VH, a leg into the
 # diode of VCP, and RC filters on the gates of M2 and M5
-proc sizing::core::bias {unit_n unit_p vcp_width filter_count filter_length filter_capacitance cascode_width} {
+proc sizing::core::bias {unit_n unit_p vcp_width filter_capacitance cascode_width} {
     set devices {}
     dict with unit_n {
         lappend devices [mos MR1 sg13_lv_nmos vl vl VSS VSS $w $l 1 "reference diode, VL"]
@@ -143,28 +131,31 @@ proc sizing::core::bias {unit_n unit_p vcp_width filter_count filter_length filt
     }
     lappend devices [mos MC2 sg13_lv_pmos vcp vcp VDD VDD $vcp_width 2 1 "VCP diode"]
 
-    # Filters. The VL filter resistor is three rhigh of 0.5/600 um in series,
-    # about 4.9 Mohm. A chain of narrow nMOS driven from VLC ran in weak
-    # inversion there, so the gate leakage of FLC and M2 through it set
-    # VLF up to about 10 mV below VL at ff 85 C, which cut M2's current by
-    # a tenth, and at -20 C Newton, gmin and source stepping found no
-    # operating point. Above about 10 Mohm that leakage moves M2's current
-    # again. The VH pass devices are driven from VDD, so the filtered node
-    # has no capacitance to the other supply.
-    set previous vl
-    foreach i {1 2 3} {
-        set next [expr {$i == 3 ? "vlf" : "rfl$i"}]
-        lappend devices [res RFL$i $previous $next rhigh 0.5 600 "VL filter resistor"]
-        set previous $next
-    }
+    # Filters. Each filter resistor is three rhigh of 0.5/600 um in series,
+    # about 4.9 Mohm. Chains of narrow nMOS ran in weak inversion there, so
+    # the gate leakage of the filter capacitors through them set the
+    # filtered nodes off their sources: VLF up to about 10 mV below VL at
+    # ff 85 C, which cut M2's current by a tenth, and at -20 C Newton, gmin
+    # and source stepping found no operating point. Above about 10 Mohm
+    # that leakage moves M2's current again. The VH resistors' bodies are on
+    # VDD, so that VHF has no capacitance to VSS: with them on VSS the
+    # rejection at tt fell from 43 to 23 dB.
     # An accumulated pMOS on VSS holds VL: its gate leaks a tenth of what an
     # inverted nMOS does at 85 C for the same capacitance, and the leakage
     # flows through the filter resistor
-    lappend devices [mos FLC sg13_lv_pmos VSS vlf VSS VSS \
-        [expr {$filter_capacitance / 2.8e-15 / 10.0}] 10 10 "VL filter capacitor"]
-    lappend devices {*}[chain FH sg13_lv_nmos vh vhf VDD VSS [expr {$filter_count + 1}] $filter_length "VH filter resistor"]
-    lappend devices [mos FHC sg13_lv_pmos VDD vhf VDD VDD \
-        [expr {$filter_capacitance / 9e-15 / 10.0}] 10 2 "VH filter capacitor"]
+    foreach {prefix from to body capacitor} [list FL vl vlf VSS \
+            [mos FLC sg13_lv_pmos VSS vlf VSS VSS [expr {$filter_capacitance / 2.8e-15 / 10.0}] 10 10 "VL filter capacitor"] \
+            FH vh vhf VDD \
+            [mos FHC sg13_lv_pmos VDD vhf VDD VDD [expr {$filter_capacitance / 9e-15 / 10.0}] 10 2 "VH filter capacitor"]] {
+        set previous $from
+        foreach i {1 2 3} {
+            set next [expr {$i == 3 ? $to : "r[string tolower $prefix]$i"}]
+            lappend devices [res R$prefix$i $previous $next rhigh 0.5 600 \
+                "[expr {$prefix eq "FL" ? "VL" : "VH"}] filter resistor" $body]
+            set previous $next
+        }
+        lappend devices $capacitor
+    }
     return $devices
 }
 
@@ -348,7 +339,7 @@ proc sizing::core::regulated {folder corners choices} {
         [mim CF AIN AOUT $feedback "feedback capacitor"] \
         [mim CC AOUT VSS [dict get $choices compensation] "compensation capacitor"]]
     lappend devices {*}[bias [dict create w $reference l 2] [dict create w $w5 l 2] \
-        [dict get $choices vcp_width] 6 20 10e-12 10]
+        [dict get $choices vcp_width] 10e-12 10]
     return [dict create name regulated rest $rest devices $devices \
         currents [dict create input $input cascode $cascode_current sink $sink booster $booster_current] \
         rules [dict create n2 $n2 m2_density $m2_density m3_density $m3_density \
@@ -393,7 +384,7 @@ proc sizing::core::long_cascode {folder corners choices} {
         [mim CF AIN AOUT $feedback "feedback capacitor"] \
         [mim CC AOUT VSS [dict get $choices compensation] "compensation capacitor"]]
     lappend devices {*}[bias [dict create w $reference l 2] [dict create w $w5 l 2] \
-        [dict get $choices vcp_width] 6 20 10e-12 10]
+        [dict get $choices vcp_width] 10e-12 10]
     return [dict create name long_cascode rest $rest devices $devices \
         currents [dict create input $input cascode $cascode_current sink $sink] \
         rules [dict create n2 $n2 m2_density $m2_density m3_density $m3_density \

@@ -144,7 +144,7 @@ proc sizing::netlist::parse {{path {}} {sizes {}}} {
                 lappend result [sizing::core::drawn $name $type $drain $gate $source $bulk $w $l $ng $device_role]
             }
             res {
-                lappend result [sizing::core::res $name $plus $minus $type $w $l $device_role]
+                lappend result [sizing::core::res $name $plus $minus $type $w $l $device_role $bulk]
             }
             mim {
                 set c [expr {$sizing::core::mim_area * $w * $l + $sizing::core::mim_edge * 2 * ($w + $l)}]
