@@ -309,8 +309,10 @@ proc sizing::feedback::evaluate {candidate_design corners leaks folder workers s
             }
             # Without leakage Newton from the core's nodes found railed points
             # at some corners, and from that point's every node the rest
-            # point. At ss -20 C and 1.08 V both passes still landed on a
-            # point with the bias off and AOUT near 0.31 V, while the start-up
+            # point. At ss -20 C and 1.08 V, with the earlier nMOS-chain bias
+            # filters, both passes still landed on a point with the bias off
+            # and AOUT near 0.31 V (ngspice's pseudo-transient fallback, see
+            # sizing/lib/starts.tcl), while the start-up
             # from zero supplies ended at the rest and held it for 5 s. So the
             # rest point is the one that the start-up reaches: its last point
             # is released into an operating point, and the two passes start
@@ -972,7 +974,7 @@ proc sizing::feedback::section {study targets {references {}}} {
 
 The DC feedback sets AOUT's rest point and carries the DC current at AIN. The script studies the plan's three candidates: [join [lmap {name info} $sizing::feedback::candidates {string cat "`$name`, " [dict get $info title]}] {; }]. The first two are hand-written netlists in `sizing/feedback/`, the third is drawn by `sizing/lib/feedback.tcl`. Each is simulated with the chosen core at [join $study_names {, }], with no leakage and with 1 nA into AIN and out of it (`Ileak`), in place of the analysis-only servo. The servo's rest point is the rest reference VREST that the section below compares and chooses.
 
-Newton from nothing, and from the core's own nodes, found railed points of the servo at some corners. At ss_cold_low it found a point with the bias off and AOUT near 0.31 V even from the start-up's last point, while the start-up from zero supplies ends at the rest and holds it for 5 s. So the rest point without leakage is the one that the start-up reaches: the release bench holds AOUT at the start-up's last value through 1 mS, in which Newton converges, and a DC sweep takes that conductance to zero. The operating point is then taken twice from the sweep's last point, the second time from every node of the first. Each operating point with leakage continues from it by a DC sweep of the leakage. The benches add to the core's:
+With the earlier bias filters of weak-inversion nMOS chains, ngspice's operating point landed at some corners on a point with the bias off and AOUT near 0.31 V, even from the start-up's last point, while the start-up from zero supplies ends at the rest and holds it for 5 s; the section on the starts below shows how ngspice finds the point of the design as it stands. The rest point without leakage is the one that the start-up reaches: the release bench holds AOUT at the start-up's last value through 1 mS, in which Newton converges, and a DC sweep takes that conductance to zero. The operating point is then taken twice from the sweep's last point, the second time from every node of the first. Each operating point with leakage continues from it by a DC sweep of the leakage. The benches add to the core's:
 
 - The settle bench follows the 4 fC step over [expr {[dict get $sizing::evaluate::spans settle] * 1e3}] ms and gives the largest excursion beyond the rest after the step and its time. An extreme in the last tenth of the span fails the demand.
 - The ballistic deficit is the efficiency that the feedback takes from the step's peak: the efficiency of the core under the analysis-only servo, which does not discharge Cf, less the efficiency with the feedback, both from the pulse bench. The deficit bench's own figure, the peak against the tail fitted at 2 us and 6 us and extrapolated back to the pulse, is given as the tail fit. It agrees with a single-pole rise and exponential decay, but with the real feedback the tail bends in its first microseconds, so the fit overstates the deficit.
