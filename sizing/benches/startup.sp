@@ -24,8 +24,12 @@ let rest = v(aout)
 
 * Start from zero
 * Gear integration with tighter tolerances: the trapezoidal rule, and Gear
-* at the default ones, stalled on N2 while the integrators slewed
-option method=gear reltol=1e-4 abstol=1e-15
+* at the default ones, stalled on N2 while the integrators slewed. An
+* abstol of 1e-15 stopped three of the thirty mismatch samples at tt within
+* 50 us (timestep too small on N2); at 1e-14 they ran, and the start-ups of
+* tt, ss_cold, ss_cold_low, ss_cold_high and ff_hot_high ended within
+* 0.02 mV of where they ended at 1e-15
+option method=gear reltol=1e-4 abstol=1e-14
 * uic skips the transient's own operating point, so every node and
 * capacitor starts at 0 V with the supplies.
 set span = @SPAN@
