@@ -26,7 +26,7 @@ The project at present holds its skeleton, CI, the mos_fingers primitive,
 the sizing study, which sizes the core and its DC feedback on the schematic,
 and the preamplifier's hand-written netlist ``blocks/csa/csa.spice``, which
 the study runs as its chosen design. Figures in the Status column come from
-the sizing report written at commit a581df8, with the chosen servo feedback
+the sizing report written at commit 6a787ac, with the chosen servo feedback
 and its rest reference from VREF in place unless a status says otherwise. The study sizes the core at the seven corners and at six
 crossings, with an analysis-only DC servo in place of the DC feedback. The
 crossings are mos_ss at -20 C and mos_ff at 85 C, each at 1.08 V and 1.32 V,
@@ -63,28 +63,28 @@ Findings of the reviews
      - AOUT rested at VREF - VSG1, and VSG1 is 0.37 V at tt 27 C (0.27 V at ff 85 C, 0.45 V at ss -20 C). M4 and M5 need 0.61 to 0.85 V, so both sat in triode, with a gain of 30 to 480 and an efficiency of 54 % to 95 %.
      - The DC feedback holds AOUT near 0.6 V whatever VSG1 is. M4 and M5 run in weak or moderate inversion, and the sizing script asserts VDS of at least VDSsat + 50 mV.
      - A sizing script test of the headroom assertion at ss_cold and ff_hot, and the post-layout efficiency row. These come with the sizing script and the preamplifier layout.
-     - With the servo in place, the least margin in the sizing report's targets is -60.33 mV, DB's at ff_hot_low with AOUT at 0.547 V, so the target of VDSsat + 50 mV is unmet. DB is one of the servo's picoamp devices that miss the margin at every point of the window bench's sweeps at tt_hot, ss_hot and the ff 85 C corners, while M4 and M5 keep it at the rest at every corner, crossing and leakage, where the rest point lies inside AOUT's window (DR28). With +1 nA of leakage the margin at ff_hot_low is -69 mV, DA's (DR9, DR28). The core without its feedback, with AOUT held at 0.62 V by the analysis-only servo, kept every amplifying or bias transistor at least 57.47 mV above VDSsat at every corner and crossing, least M4's at ff_hot_low. The post-layout efficiency row is not run yet.
+     - With the servo in place, the least margin in the sizing report's targets is -60.31 mV, DB's at ff_hot_low with AOUT at 0.547 V, so the target of VDSsat + 50 mV is unmet. DB is one of the servo's picoamp devices that miss the margin at every point of the window bench's sweeps at tt_hot, ss_hot and the ff 85 C corners, while M4 and M5 keep it at the rest at every corner, crossing and leakage, where the rest point lies inside AOUT's window (DR28). With +1 nA of leakage the margin at ff_hot_low is -69 mV, DA's (DR9, DR28). The core without its feedback, with AOUT held at 0.62 V by the analysis-only servo, kept every amplifying or bias transistor at least 60.02 mV above VDSsat at every corner and crossing, least MR2's at ff_hot_low. The post-layout efficiency row is not run yet.
    * - DR2
      - The open-loop gain is near 1000 rather than 7000.
      - serious
      - The folded side reaches only 0.85 to 1.0 MOhm, so A is 905 to 1100. The efficiency is 97.3 % at ss 85 C, and a 10 us reset decay takes it to 96.3 %.
      - A of at least 5000 at the worst corner, with M1 at L 0.5 um, M3 at L 2 um or more and more VDS for M2 (or a boosted cascode). The ballistic deficit is held to 0.3 %.
      - The sizing script's gain and efficiency budget at every corner, and the efficiency row over corners and mismatch. These come with the sizing script and the preamplifier benches.
-     - With the servo in place, the least open-loop gain in the sizing report is 1.237e4 at ss_hot, against the target of 5000. The efficiency includes the feedback, so no deficit is set aside for it, and it is at least 99.61 % at ss_cold_low against 98.5 %. The servo's ballistic deficit is at most 0.152 % (ss_cold_low, +1 nA) against 0.3 %. The long cascode, as a core without its feedback, reaches a gain of only 974.6. The efficiency row is not written yet.
+     - With the servo in place, the least open-loop gain in the sizing report is 1.083e4 at ff_hot_low, against the target of 5000. The efficiency includes the feedback, so no deficit is set aside for it, and it is at least 99.59 % at ss_cold_low against 98.5 %. The servo's ballistic deficit is at most 0.153 % (ss_cold_low, +1 nA) against 0.3 %. The long cascode, as a core without its feedback, reaches a gain of only 937.4. The efficiency row is not written yet.
    * - DR3
      - M3 and M4 cannot share one cascode bias.
      - serious
      - M3 needs a gate bias of 0.64 V or more, while M4 needs 0.19 V or less.
      - Separate VCN and VCP legs are taken from IBIAS and counted in the current budget.
      - The sizing script's headroom assertion and the supply current row. These come with the sizing script and the pulse bench.
-     - M3's gate is driven by the booster and M4 has its own VCP leg, so no cascode bias is shared. With the servo in place, the supply current with the bias legs is at most 114.4 uA at ss_cold_high in the sizing report, against the target of 120 uA. The supply current row is not written yet.
+     - M3's gate is driven by the booster and M4 has its own VCP leg, so no cascode bias is shared. With the servo in place, the supply current with the bias legs is at most 114.8 uA at ss_cold_high in the sizing report, against the target of 120 uA. The supply current row is not written yet.
    * - DR4
      - Supply rejection falls short of 30 dB.
      - serious
      - With M4's gate on VSS, gds5 (1.06 uS at tt, 1.25 uS at ff 85 C) couples VDD into AOUT, whose impedance at CD 5 pF is about 21 kOhm. The rejection is 26.9 dB at tt and 23.9 dB at ff 85 C.
      - VH and VCP are derived from VDD. The sizing script checks the mid-band VDD gain against 36 dB.
      - The sizing script's supply gain at every corner, and the supply rejection row. These come with the sizing script and the psrr bench.
-     - VH, VCP and the booster load are derived from VDD. With the servo in place, the least rejection in the sizing report is 38.97 dB at ss_hot, above both the locked 30 dB and the sizing target of 36 dB, now that the servo's rest reference VREST is a replica of N2 instead of a divider of VDD (DR24). The core without its feedback gives at least 36.85 dB, at ff_cold, which also meets both. The supply rejection row is not written yet.
+     - VH, VCP and the booster load are derived from VDD. With the servo in place, the least rejection in the sizing report is 40.05 dB at ss_cold_low, above both the locked 30 dB and the sizing target of 36 dB, now that the servo's rest reference VREST is a replica of N2 instead of a divider of VDD (DR24). The core without its feedback gives at least 39.96 dB, at ff_hot_low, which also meets both. The supply rejection row is not written yet.
    * - DR5
      - Device primitives without ties fail the latch-up rules.
      - serious
@@ -112,21 +112,21 @@ Findings of the reviews
      - M1's 1/f noise (corner near 0.8 MHz) gives 220 to 255 e-, M2 about 90 e- and M5 about 60 e-. The total of 293 to 338 e- fits 400 e- with little room.
      - M1's gate grows to about 150 um2. The sizing script budgets ENC from ``.noise`` with every device, against 300 e- at the worst corner.
      - The ENC rows over corners and mismatch, and the ENC cross-check against a resistor of known value. These come with the noise bench.
-     - The sizing script takes the ENC from ``.noise`` with every device. With the servo in place the ENC includes the feedback's own noise, and it is at most 342.4 e- at ff_hot_high, where the feedback alone gives 106.7 e-, above its own demand of 90 e-. This is within the locked 400 e- but above the 300 e- target, which the report records as unmet. The core without its feedback, with 100 e- added in quadrature for it, gave at most 338.2 e- at ff_hot_high. The bias lines VL and VH are RC-filtered. The ENC rows and the cross-check are not written yet.
+     - The sizing script takes the ENC from ``.noise`` with every device. With the servo in place the ENC includes the feedback's own noise, and it is at most 355 e- at ff_hot_high, where the feedback alone gives 103.6 e-, above its own demand of 90 e-. This is within the locked 400 e- but above the 300 e- target, which the report records as unmet. The core without its feedback, with 100 e- added in quadrature for it, gave at most 351.5 e- at ff_hot_high. The bias lines VL and VH are RC-filtered. The ENC rows and the cross-check are not written yet.
    * - DR9
      - The DC reset cannot carry the input's DC current.
      - serious
      - A weak-inversion MOS reset of 50 MOhm or more carries about 0.5 nA at most. M1's gate leaks 0.11 nA at ff 85 C for 40 um2, more for a larger gate, and the stretch row adds 1 nA, so the amplifier drifts to a rail.
      - The DC feedback carries the input's DC current at every corner within its noise and ballistic deficit demands. It is a level-shifted MOS resistor in moderate inversion or a leakage-compensating feedback.
      - The sizing study's record of the DC feedback at every corner, the leakage stretch row and the pulse bench's operating point at ff_hot. These come with the sizing script, the leakage bench and the pulse bench.
-     - In the sizing report's DC feedback study, the chosen servo carries M1's gate current and 1 nA into and out of AIN at the seven corners and six crossings. Its source P supplies 299 pA at ff_hot without leakage, most of it M1's gate current. With 1 nA of either sign the efficiency stays at 99.59 % or more and the rise time at 41.3 ns or less. The least margin with leakage is -69 mV, DA's at ff_hot_low with +1 nA, below the 50 mV of the demand, and DA is one of the servo's picoamp devices that miss the margin at every point of the window bench's sweeps. At 1.08 V AOUT's window is 0.590 to 0.648 V at ss_cold_low and 0.472 to 0.627 V at ff_hot_low without leakage, and the rest point lies inside its window at every corner, crossing and leakage (DR28). The leakage stretch row and the pulse bench are not written yet.
+     - In the sizing report's DC feedback study, the chosen servo carries M1's gate current and 1 nA into and out of AIN at the seven corners and six crossings. Its source P supplies 278 pA at ff_hot without leakage, most of it M1's gate current. With 1 nA of either sign the efficiency stays at 99.58 % or more and the rise time at 43.3 ns or less. The least margin with leakage is -69 mV, DA's at ff_hot_low with +1 nA, below the 50 mV of the demand, and DA is one of the servo's picoamp devices that miss the margin at every point of the window bench's sweeps. At 1.08 V AOUT's window is 0.595 to 0.648 V at ss_cold_low and 0.482 to 0.637 V at ff_hot_low without leakage, and the rest point lies inside its window at every corner, crossing and leakage (DR28). The leakage stretch row and the pulse bench are not written yet.
    * - DR10
      - An uncaught fault blocks every release.
      - serious
      - With M2 cut to 5 fingers, M1 keeps about a quarter of its current. ENC estimates range from 320 to 518 e-, so the ENC row may miss the fault.
      - The sizing script computes each spec fault's figures before layout. An uncaught fault stays listed with its figure, and no release is cut while it stands. The design is never weakened to catch it.
      - The sizing script's fault table and the faults check. These come with the sizing script and the faults.
-     - The sizing script predicts the spec faults on the schematic of the core without its feedback at the seven corners, in the sizing report, with 100 e- added to the ENC for the feedback. With M2 cut to 5 fingers, the ENC is 352.2 to 505.3 e- and the rise time 73.03 to 113.6 ns over the seven corners, and both rows catch it at ss_hot. With M3 at L 0.13 um, the chosen regulated cascode keeps an efficiency of 99.66 % to 99.76 %, because the booster holds the gain, so the fault is not caught (DR31). For the long cascode it would be 89.72 % to 92.6 %, which is caught. The uncaught fault stays listed, and the design is not weakened to catch it. The faults check is not written yet.
+     - The sizing script predicts the spec faults on the schematic of the core without its feedback at the seven corners, in the sizing report, with 100 e- added to the ENC for the feedback. With M2 cut to 5 fingers, the ENC is 386.8 to 570.6 e- and the rise time 82.04 to 129.2 ns over the seven corners, and both rows catch it at ss_hot. With M3 at L 0.13 um, the chosen regulated cascode keeps an efficiency of 99.63 % to 99.74 %, because the booster holds the gain, so the fault is not caught (DR31). For the long cascode it would be 91.2 % to 93.21 %, which is caught. The uncaught fault stays listed, and the design is not weakened to catch it. The faults check is not written yet.
    * - DR11
      - The supply current counts IBIAS twice.
      - minor
@@ -154,7 +154,7 @@ Findings of the reviews
      - CL sets the dominant pole, so a lighter load raises the crossover. At CD 0 pF, with mu0 about 0.5 and s_m at 1.7 w_c, CL + mu0 C_in falls from 0.6 pF at CL 0.5 pF to 0.2 pF at CL 0.1 pF. The crossover moves to about 2.15 w_c and the margin falls from 60 deg to about 38 deg while every row passes. The review of the revision simulated 53 to 56 deg at CL 0 instead (DR19).
      - The phase margin rows and the sizing target hold at CL 0 (wiring only) as well as at CL 0.5 pF, at CD 0 and 5 pF.
      - The locked phase margin rows and the sizing script's stability target. The rows come with the loop bench.
-     - With the servo in place, double injection at M1's gate gives at least 60 deg at CD 0 and 5 pF, each at CL 0 and 0.5 pF, in the sizing report. The least is 63.65 deg at ss_cold_high. The core without its feedback gave 63.53 deg there (CD 0, CL 0). The locked phase margin rows are not written yet.
+     - With the servo in place, double injection at M1's gate gives at least 60 deg at CD 0 and 5 pF, each at CL 0 and 0.5 pF, in the sizing report. The least is 63.91 deg at ss_cold_high. The core without its feedback gave 63.76 deg there (CD 0, CL 0). The locked phase margin rows are not written yet.
    * - DR15
      - The DC feedback carries leakage of one sign only.
      - serious
@@ -175,7 +175,7 @@ Findings of the reviews
      - A Krummenacher feedback adds a slow integrating loop, s^2 + s gf/Cf + gf gmL/(Cf C) = 0. With gf 4 nS, Cf 0.2 pF, gmL about 28 nS at 1 nA and C of 1 pF, the damping is 0.42. AOUT undershoots by tens of percent about 100 us after the pulse, while the efficiency and rise time benches see only the first peak.
      - A fifth demand on the DC feedback bounds the undershoot at zero and full leakage, now to 5 % of the step (DR20). The settle bench measures it over several hundred us at every corner.
      - The settle bench and the project's own undershoot row. These come with the DC feedback study and the settle bench.
-     - In the sizing report's DC feedback study, the settle bench follows a 4 fC step for 80 ms, at least 20 Rf Cf, at every corner and crossing at zero leakage and at 1 nA of either sign. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. The demand is unmet at ss_hot without leakage, whose extreme of 0.27 % lies at 0.99 of the span, in its last tenth. The slow loop's poles are not extracted. The project's own undershoot row comes with the settle bench of the preamplifier netlist.
+     - In the sizing report's DC feedback study, the settle bench follows a 4 fC step for 80 ms, at least 20 Rf Cf, at every corner and crossing at zero leakage and at 1 nA of either sign. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. The demand is met, because no extreme lies in the last tenth of the span. The slow loop's poles are not extracted. The project's own undershoot row comes with the settle bench of the preamplifier netlist.
    * - DR18
      - The supply limits are never simulated.
      - serious
@@ -189,21 +189,21 @@ Findings of the reviews
      - At CD 0 pF the margin was 79 deg at CL 0.5 pF but 53 to 56 deg at CL 0 with 10 to 30 fF at AOUT, at all five corners simulated. M3's source at L 2 um is half of C_N2, so a wider M3 does not help. 80 fF added at AOUT gave 64 deg but a rise time of 57 ns at ss 85 C, and M3 at L 1 um or 0.5 um gave 64 to 71 deg. The rise time of the starting sizes was 43 ns at tt 27 C and 51 ns at ss 85 C, above the 45 ns target.
      - The Stability section of the plan uses the simulated figures. The sizing script budgets the margin at CL 0 with only the device drains at AOUT and compares two ways on every target. One is a shorter M3 with a regulated cascode, and the other the long M3 with more current in M3 and M1 and a compensation capacitance at AOUT. The cascode-length fault's figure is computed for both.
      - The sizing script's stability target at CL 0 and the locked phase margin rows. The rows come with the loop bench.
-     - The sizing script chose the regulated cascode. Cc at AOUT is 50 fF, the least from a list that reaches 60 deg, and four load units keep the pole at N2 above the crossover. With the servo in place, the least margin in the sizing report is 63.65 deg at ss_cold_high, and the rise time is at most 41.22 ns at ss_hot against 45 ns. The core without its feedback gave 63.53 deg (CD 0, CL 0) and 40.48 ns at the same corners. The locked phase margin rows are not written yet.
+     - The sizing script chose the regulated cascode. Cc at AOUT is 50 fF, the least from a list that reaches 60 deg, and four load units keep the pole at N2 above the crossover. With the servo in place, the least margin in the sizing report is 63.91 deg at ss_cold_high, and the rise time is at most 43.14 ns at ff_hot_low against 45 ns. The core without its feedback gave 63.76 deg (CD 0, CL 0) and 42.16 ns at the same corners. The locked phase margin rows are not written yet.
    * - DR20
      - The settle bench ends before the undershoot it judges.
      - serious
      - With two real poles a and b = r a, the undershoot is r^-((r+1)/(r-1)) and its lowest point comes at 2 ln(r)/(b - a). At Rf Cf of 100 us and r of 20 the true undershoot is 3.65 %. A 300 us span reads 0 %, because the output has not yet crossed the rest level.
      - The settle bench runs for at least 20 Rf Cf and fails when the lowest point lies in the last tenth of its span. The undershoot bound is 5 % with real poles, because 1 % would take r of about 90.
      - A cross-check of the settle measurement on a second-order circuit of known poles, and the project's own undershoot rows. These come with the settle bench.
-     - In the sizing report's DC feedback study, the settle span is 80 ms, and an extreme in the last tenth fails the demand. The servo misses it at ss_hot without leakage, whose extreme of 0.27 % lies at 0.99 of the span. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. With the earlier span of 2 ms several corners at +1 nA ended with AOUT still rising. A run of 10 ms outside the report still put extremes of 0.07 % to 0.30 % in its last tenth, and without a pulse AOUT moved by 14 uV in 0.5 ms at tt, so those late extremes were of the order of the rest's own drift. The undershoot measurement is cross-checked against r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``. The preamplifier's settle bench is not written yet.
+     - In the sizing report's DC feedback study, the settle span is 80 ms, and an extreme in the last tenth fails the demand. The servo meets it at every corner, crossing and leakage. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. With the earlier span of 2 ms several corners at +1 nA ended with AOUT still rising. A run of 10 ms outside the report still put extremes of 0.07 % to 0.30 % in its last tenth, and without a pulse AOUT moved by 14 uV in 0.5 ms at tt, so those late extremes were of the order of the rest's own drift. The undershoot measurement is cross-checked against r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``. The preamplifier's settle bench is not written yet.
    * - DR21
      - Leakage of either sign reaches no gating row.
      - serious
      - The leakage row is stretch, and the settle figure is a percentage of the step. A one-way feedback at -1 nA rails AOUT high and leaves a step of under a millivolt with no undershoot, so it passes. M1's gate current also flows out of AIN at ff 85 C (0.19 nA simulated). A linear 4 nS feedback at +1 nA moves AOUT to 0.35 V, below the headroom of M3.
      - The project's own rows hold the efficiency, rise time and AOUT's rest point at 1 nA of either sign at the seven corners, and the rest point also over 30 samples. The settle bench prints its step's efficiency, with a row on it.
      - The project's own rows of the fix. These come with the pulse, leakage and settle benches.
-     - In the sizing report's DC feedback study, the servo holds the efficiency at 99.59 % or more, the rise time at 41.3 ns or less and AOUT inside its window at 1 nA of either sign. The servo's picoamp devices still miss the margin at tt_hot, ss_hot and the ff 85 C corners, least -69 mV, DA's at ff_hot_low with +1 nA (DR28). P carries M1's gate current out of AIN at every corner. The project's own rows, the 30 samples and the settle bench's efficiency row come with the pulse, leakage and settle benches.
+     - In the sizing report's DC feedback study, the servo holds the efficiency at 99.58 % or more, the rise time at 43.3 ns or less and AOUT inside its window at 1 nA of either sign. The servo's picoamp devices still miss the margin at tt_hot, ss_hot and the ff 85 C corners, least -69 mV, DA's at ff_hot_low with +1 nA (DR28). P carries M1's gate current out of AIN at every corner. The project's own rows, the 30 samples and the settle bench's efficiency row come with the pulse, leakage and settle benches.
    * - DR22
      - The crossings leave out the benches that load the DC feedback.
      - minor
@@ -217,7 +217,7 @@ Findings of the reviews
      - A 1 % undershoot needs a servo gain gm_a gm_b / C_s of at most about 8.7e-7 S/s at gf of 4 nS. With gm_b of 33 nS and gm_a of 0.1 to 1 nS, C_s is 3.8 to 38 pF, which is 2,500 to 25,000 um2 of cap_cmim.
      - The undershoot bound is 5 % (DR20), which needs about a seventh of that capacitance. The sizing study reports each candidate's integrator area and its pA-level bias currents at 85 C, and these enter the area budget.
      - The sizing study's table and the area stretch row. These come with the DC feedback study and the preamplifier layout.
-     - In the sizing report's DC feedback study, the integrating capacitors are 11984 um2 of cap_cmim for the servo (CG 12 pF and CH 6 pF), 7327 um2 for the Krummenacher candidate and 1332 um2 for the level-shifted resistor. The report lists each candidate's transistor currents below 1 nA at ff_hot. For the servo these are P 299 pA, Mf 92.5 to 95.8 pA, the error branches 19.6 to 26.2 pA, MH 74.5 pA, DK 82.5 pA and the sink K 13.6 pA. The area stretch row comes with the preamplifier layout.
+     - In the sizing report's DC feedback study, the integrating capacitors are 11984 um2 of cap_cmim for the servo (CG 12 pF and CH 6 pF), 7327 um2 for the Krummenacher candidate and 1332 um2 for the level-shifted resistor. The report lists each candidate's transistor currents below 1 nA at ff_hot. For the servo these are P 278 pA, Mf 92.7 to 96 pA, the error branches 19.6 to 26.1 pA, MH 74.6 pA, DK 82.6 pA and the sink K 13.6 pA. The area stretch row comes with the preamplifier layout.
    * - DR24
      - The servo's rest reference carries VDD into AIN.
      - serious
@@ -231,7 +231,7 @@ Findings of the reviews
      - The study draws the chosen core and servo from Tcl procedures into generated decks, and ``blocks/csa/`` holds only the sizes. A hand-written netlist for signoff would be a second copy that can drift from what the study reports.
      - ``blocks/csa/csa.spice`` is the one netlist of the chosen design, and the study's runs of it include that file.
      - A test that the study's chosen-design decks include it, and the tt reproduction of the committed report.
-     - Written. ``blocks/csa/csa.spice`` is the subcircuit ``csa`` with the ports AIN AOUT VDD VREF VSS IBIAS, hand-written, of 85 kit devices (62 MOS, 19 rhigh, 4 cap_cmim), each sized by a parameter of ``blocks/csa/sizes.spice``. The sizing study draws the rivals and the candidates from its Tcl procedures, and from the choice of the feedback onward its runs of the chosen design and its targets include the netlist; the loop bench alone makes a copy of the subcircuit at run time with the input FET's gate on a probe port. ``tests/sizing_netlist.test`` checks that every bench deck of the chosen design includes the file and types no subcircuit of its own, that every run of the tt reproduction with the feedback includes it, and that its devices, nodes and sizes are those that the Tcl procedures type. The tt reproduction with the netlist matches the committed report within every tolerance, and the report written at 43a319a by ``make sizing-doc`` has every table of the one written at b5cfbc3 unchanged. ``netgen`` 1.5.321 compared the netlist with the subcircuit that the procedures typed, device by device without series or parallel merging and with sizes to a part in a million: the circuits match uniquely, 85 devices and 63 nets on each side. That comparison was of the netlist as it then stood, with the VREST divider of VDD. The netlist now takes VREST from its replica of N2 on VREF (DR24), and its VL filter resistor is three rhigh of 0.5/600 um (RFL1 to RFL3). It holds 72 kit devices (59 MOS, 6 rppd, 3 rhigh, 4 cap_cmim), and no finger is wider than 10 um; ``tests/sizing_netlist.test`` holds it to the Tcl procedures as before, and netgen was not run again.
+     - Written. ``blocks/csa/csa.spice`` is the subcircuit ``csa`` with the ports AIN AOUT VDD VREF VSS IBIAS, hand-written, of 85 kit devices (62 MOS, 19 rhigh, 4 cap_cmim), each sized by a parameter of ``blocks/csa/sizes.spice``. The sizing study draws the rivals and the candidates from its Tcl procedures, and from the choice of the feedback onward its runs of the chosen design and its targets include the netlist; the loop bench alone makes a copy of the subcircuit at run time with the input FET's gate on a probe port. ``tests/sizing_netlist.test`` checks that every bench deck of the chosen design includes the file and types no subcircuit of its own, that every run of the tt reproduction with the feedback includes it, and that its devices, nodes and sizes are those that the Tcl procedures type. The tt reproduction with the netlist matches the committed report within every tolerance, and the report written at 43a319a by ``make sizing-doc`` has every table of the one written at b5cfbc3 unchanged. ``netgen`` 1.5.321 compared the netlist with the subcircuit that the procedures typed, device by device without series or parallel merging and with sizes to a part in a million: the circuits match uniquely, 85 devices and 63 nets on each side. That comparison was of the netlist as it then stood, with the VREST divider of VDD. The netlist now takes VREST from its replica of N2 on VREF (DR24), and both its filter resistors are three rhigh of 0.5/600 um (RFL1 to RFL3 for VL, RFH1 to RFH3 for VH). It holds 68 kit devices (52 MOS, 6 rppd, 6 rhigh, 4 cap_cmim), and no finger is wider than 10 um; ``tests/sizing_netlist.test`` holds it to the Tcl procedures as before, and netgen was not run again.
    * - DR26
      - The servo's start-up at the cold corners outlasts its bench.
      - serious
@@ -273,7 +273,7 @@ Findings of the reviews
      - With M3 at 0.13 um the study predicts 99.63 to 99.74 % against the 97 % efficiency row, because the booster holds the gain.
      - The entry stays and is listed with its predicted figure. The new patch that the review proposed is not taken, because a fault that is not caught stays as given and the design is not weakened. A fault of the project's own that the gain depends on (the booster removed) may stand beside it.
      - The fault's figure in ``signoff/pending``, and the faults run once the layout exists.
-     - ``signoff/pending`` lists the entry under ``unbuilt:fault:cascode_length_efficiency`` with its predicted 99.66 to 99.76 % at the seven corners (DR10). The fault entry is not added yet, and no fault with the booster removed exists. The faults run comes with the preamplifier layout.
+     - ``signoff/pending`` lists the entry under ``unbuilt:fault:cascode_length_efficiency`` with its predicted 99.63 to 99.74 % at the seven corners (DR10). The fault entry is not added yet, and no fault with the booster removed exists. The faults run comes with the preamplifier layout.
    * - DR32
      - The capacitors alone fill the area row.
      - minor
@@ -383,7 +383,7 @@ Status of the cases
    * - 1, phase margin at a light load
      - Holds
      - With the servo in place, the sizing study holds at least 60 deg at
-       CD 0 and 5 pF, each at CL 0 and 0.5 pF (least 63.65 deg, see DR14).
+       CD 0 and 5 pF, each at CL 0 and 0.5 pF (least 63.91 deg, see DR14).
        The loop runs are not built yet, listed in ``signoff/pending`` under
        ``unbuilt:csa:schematic``.
    * - 2, polarity of the leakage
@@ -402,9 +402,9 @@ Status of the cases
    * - 4, ringing of the slow loop
      - Holds
      - The sizing study's settle bench follows the step for 80 ms at every
-       corner and crossing. The servo undershoots by at most 4.17 %, but at
-       ss_hot without leakage its extreme of 0.27 % lies at 0.99 of the
-       span, so the demand is unmet (see DR17 and DR20). The settle bench
+       corner and crossing. The servo undershoots by at most 4.17 %, and no
+       extreme lies in the last tenth of the span, so the demand is met
+       (see DR17 and DR20). The settle bench
        of the preamplifier comes with the preamplifier netlist.
        Listed in ``signoff/pending`` under ``unbuilt:sizing:script`` and
        ``unbuilt:csa:schematic``.
