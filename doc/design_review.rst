@@ -224,7 +224,7 @@ Findings of the reviews
      - VREST was 11/19 of VDD from a resistor divider, and the servo's replica put it on the gate of the signal feedback chain, whose current Cf integrates. With the servo in place the rejection was 14.07 dB at tt and 9.29 dB at ff_cold, least at 10 kHz and falling about as 1/f below it, against 34 to 38 dB for the core under the analysis-only servo. With the divider fed from VREF it was 36.65 and 36.37 dB, and with every servo tie on VREF 35.07 and 34.61 dB, which is the core's own floor.
      - VREST never follows VDD. It is set by IBIAS into an element returned to VSS, or taken from VREF at a constant current of at most 1 uA. The core's own rejection is raised to the 36 dB target.
      - The sizing study's rejection target with the feedback in place at every corner and crossing, then the locked supply_rejection rows. These come with the DC feedback repair and the psrr bench.
-     - Built. VREST is taken from VREF by a replica of N2: an nMOS sink mirrored from VL draws about 0.5 uA through a pMOS diode on VREF, whose half-size mirror drives about 0.25 uA from VREF into rppd and an nMOS diode returned to VSS, so VDD does not reach it. The sizing report written at 660de79 compares it with a replica of N2 fed from VDD at every corner, crossing and leakage, and chooses it because its rest point lies inside its window at 39 of 39 corners and leakages against 0 of 39 (the rival's least rejection is 38.4 dB, its own 37.4 dB). With the servo in place the least rejection is 37.39 dB at ff_hot_low and 38.9 dB at tt, above the sizing target of 36 dB. The core under the analysis-only servo gives at least 36.0 dB, at ff_hot_low. The core's own floor rose from 34.09 dB when the study stopped drawing fingers wider than its tables' 10 um devices: M4, M5, M7, MH3, FLC and FHC had fingers of 14 to 56 um, where the kit's sg13_lv_pmos carries less current per width than the tables hold. The locked supply_rejection rows come with the psrr bench.
+     - Built. VREST is taken from VREF by a replica of N2: an nMOS sink mirrored from VL draws about 0.5 uA through a pMOS diode on VREF, whose half-size mirror drives about 0.25 uA from VREF into rppd and an nMOS diode returned to VSS, so VDD does not reach it. The sizing report written at 6a787ac compares it with a replica of N2 fed from VDD at every corner, crossing and leakage, and chooses it because its rest point lies inside its window at 39 of 39 corners and leakages against 0 of 39 (its least rejection is 40.1 dB, the rival's 40.8 dB). With the servo in place the least rejection is 40.05 dB at ss_cold_low and 43.4 dB at tt, above the sizing target of 36 dB. The core under the analysis-only servo gives at least 39.96 dB, at ff_hot_low. The core's own floor, 34.09 dB at first, rose to 36.0 dB when no finger was drawn wider than the sizing tables' 10 um devices (M4, M5, M7, MH3, FLC and FHC had fingers of 14 to 56 um, where the kit's sg13_lv_pmos carries less current per width than the tables hold), and to 39.96 dB when both bias filter resistors became rhigh (DR30). The locked supply_rejection rows come with the psrr bench.
    * - DR25
      - The chosen design has no netlist of its own.
      - serious
@@ -238,7 +238,7 @@ Findings of the reviews
      - At ss_cold the start-up ended 13.8 mV from the rest point after 500 ms. Run for 5 s, it reached the rest point within 5 mV from 1.37 s, because the integrator node G slews at about 0.2 V/s on 2.4 to 2.9 pA into 12 pF. The servo's currents come from leakage and fall about seven times from ff_hot to ss_cold.
      - The servo's time constants and start-up hold from -20 C to 85 C, by a bias from IBIAS through low-leakage devices (DR29) or by a path that slews the integrators only during start-up.
      - The start-up demand at every corner and crossing, with each servo current printed at ss_cold and ff_hot. These come with the DC feedback repair.
-     - Not built yet. In the sizing report the start-up demand is unmet, and its worst case is -17.9 mV from the rest at ss_cold_low. The start-up also ends 15.5 mV from the rest at ss_cold, 11.6 mV at ss_cold_fast_passives and 8.0 mV at ss_cold_high. The report prints the servo's currents at ff_hot only. The repair comes with the second part of the DC feedback repair.
+     - Not built yet. In the sizing report written at 6a787ac the start-up demand is unmet: the start-up ends 17.7 mV from the rest at ss_cold_low, 15.1 mV at ss_cold, 10.8 mV at ss_cold_fast_passives and 7.4 mV at ss_cold_high. The report now prints each servo transistor's current at ss_cold and ff_hot beside its leakage (DR29). The bias from IBIAS or the slew path comes with the second part of the DC feedback repair and is not built.
    * - DR27
      - The full sizing study runs in every CI run.
      - serious
@@ -252,21 +252,21 @@ Findings of the reviews
      - At ss_cold_low M3 had 51 mV of margin with AOUT at 0.619 V, and at ff_hot_low M4 had 38 mV at 0.641 V, so with 50 mV margins AOUT must lie between about 0.618 and 0.629 V. The servo puts AOUT 1 to 16 mV above VREST, and 1 nA moves it 7 mV down or 3 mV up, so VREST must be at least 0.624 V at ss_cold_low and at most 0.610 V at ff_hot_low. N2 sits at M6's gate-source voltage, 0.451 V at ss -20 C and 0.306 V at ff 85 C. A constant VREST fails, and so does one taken down from VREF by a pMOS diode. With an ideal VREST each corner's own window is wide (117 mV at ss_cold_low, 144 mV at ff_hot_low), while widening the common window cost more than it gave.
      - VREST tracks the core's headroom from corner to corner, and the study prints every corner's window with the rest point inside it. The servo's gate source FS, which narrows the ss_cold_low window to 32 mV, is held to the margin like every source.
      - The saturation target at ss_cold_low and ff_hot_low at zero leakage and at 1 nA of either sign. It comes with the DC feedback repair.
-     - Built in part. VREST follows M6's gate-source voltage through its replica of N2 (DR24), and AOUT rests at 0.643 V at ss_cold_low and 0.547 V at ff_hot_low without leakage. The sizing report written at 660de79 prints AOUT's window at every corner, crossing and leakage from a window bench that holds VREST by an analysis-only source and sweeps it: 0.590 to 0.648 V at ss_cold_low and 0.472 to 0.627 V at ff_hot_low without leakage, with the rest point inside its window at all 39 corners and leakages. Inside the window every held transistor keeps 50 mV above VDSsat except the servo's picoamp devices FBP, FBN, FR, DA, DB and DK, which miss it at every point of the sweeps at tt_hot, ss_hot and the ff 85 C corners because their currents lie near their leakage (DR29); the least of them is -71 mV, DA's at ff_hot_low with +1 nA. Every other held transistor keeps at least 50 mV at every rest point, since each rest lies inside its window, and where the report names one of them as the least it is 60 mV, FS's at ss_cold_low. FS is held like every source, and the off half of the push-pull output (UG, UH) and the sink diode DK are held at the leakage sign that turns them on. The saturation target with the feedback stays unmet, at -61.6 mV at ff_hot_low, and is listed in ``signoff/pending``.
+     - Built in part. VREST follows M6's gate-source voltage through its replica of N2 (DR24), and AOUT rests at 0.643 V at ss_cold_low and 0.547 V at ff_hot_low without leakage. The sizing report written at 6a787ac prints AOUT's window at every corner, crossing and leakage from a window bench that holds VREST by an analysis-only source and sweeps it: 0.595 to 0.648 V at ss_cold_low and 0.482 to 0.637 V at ff_hot_low without leakage, with the rest point inside its window at all 39 corners and leakages. Inside the window every held transistor keeps 50 mV above VDSsat except the servo's picoamp devices FBP, FBN, FR, DA, DB and DK, which miss it at every point of the sweeps at tt_hot, ss_hot and the ff 85 C corners because their currents lie near their leakage (DR29); the least of them is -69 mV, DA's at ff_hot_low with +1 nA. Every other held transistor keeps at least 50 mV at every rest point, since each rest lies inside its window, and where the report names one of them as the least it is 60 mV, FS's at ss_cold_low. FS is held like every source, and the off half of the push-pull output (UG, UH) and the sink diode DK are held at the leakage sign that turns them on. The saturation target with the feedback stays unmet, at -60.31 mV at ff_hot_low, and is listed in ``signoff/pending``.
    * - DR29
      - Leakage of lv devices swamps a picoamp mirror at ff 85 C.
      - serious
      - The servo's devices carry 9.8 to 258 pA at ff_hot. An sg13_lv_nmos of 0.15/10 um leaks 1.15 to 1.51 nA at VGS 0 and ff 85 C, an sg13_lv_pmos of that size 5.8 pA, and the hv devices about 0.1 pA. A mirror from IBIAS built of lv nMOS cannot hold 20 pA there.
      - A picoamp bias, where one is used, is built of lv devices whose leakage is under a tenth of its current, by running them well above it or with their gates held beyond their sources. Otherwise the start-up gets a slew path instead. The hv devices that the review proposed are not used, because the specification names lv devices only.
      - Each servo current and its device's leakage at VGS 0, printed at ss_cold and ff_hot. These come with the DC feedback repair.
-     - Not built yet. The servo's currents still come from device leakage. The sizing report lists each servo device's current at ff_hot (13.8 pA in K to 310 pA in P), but not at ss_cold and not the devices' leakage at VGS 0. These come with the second part of the DC feedback repair.
+     - Measured, not repaired. The sizing report written at 6a787ac gives each feedback transistor's current at ss_cold and ff_hot without leakage beside the drain current of a lone copy of it with its gate on its source and VDD across it. At ff_hot the copy of K (0.15/40 um) draws 580 pA against K's 13.6 pA, that of A1 725 pA against 25.9 pA, and that of each Mf device 990 pA against 92.7 to 96 pA. At ss_cold no copy draws more than 30 pA (XF and XF2), and K carries 0.0067 pA and A1 4.6 pA. The servo's currents still come from device leakage. The copy's figure agrees with a probe run outside the study: a 0.15/20 um nMOS at ff 85 C with 1.2 V across it draws 989.7 pA by its supply's current, where the bench gives 990 pA for FB0 of that size. The bias from IBIAS or the start-up's slew path comes with the second part of the DC feedback repair and is not built.
    * - DR30
      - ngspice's own operating point can land on a bias-off state.
      - serious
      - The study takes each rest point from a 500 ms start-up and a release sweep, because Newton found railed points, among them a state at ss_cold_low with the bias off and AOUT near 0.31 V. signoff's benches take ngspice's own operating point. A plain operating point of the chosen design with no nodeset landed on that state at mos_ss and -20 C at both 1.2 V and 1.08 V (AOUT 0.31 to 0.34 V, about 0.01 to 0.07 uA in VREF, so M1 is off). It found the working point at tt, at ff -20 C and at ff 85 C 1.32 V. ss_cold is one of the seven corners of the binding rows.
      - The bias-off state is designed out. The operating points from the defaults, from the end of 10 us and 10 ms supply ramps and from a high nodeset agree within 5 mV at every corner, crossing and leakage and over 30 samples.
      - That comparison in the sizing study, and later the signoff benches themselves. These come with the DC feedback repair and the preamplifier's sign-off configuration.
-     - Not built yet. The study still takes each rest point from the start-up and its release sweep. The comparison of operating points comes with the second part of the DC feedback repair, and the signoff benches with the preamplifier's sign-off configuration.
+     - Built. The sizing report written at 6a787ac takes the chosen design's operating point from ngspice's defaults, from AOUT and N2 at VDD, and from the last point of 10 us and 10 ms supply ramps, at every corner, crossing and leakage and over 30 mismatch samples at tt, each against the rest point that the start-up reaches: 156 of 156 and 120 of 120 starts agree within 5 mV of AOUT and 5 % of the supply current, each found by Newton, with or without gmin or source stepping. The bias-off point was ngspice's pseudo-transient fallback after Newton, gmin and source stepping failed at -20 C, and no DC solution: in a probe at ss_cold_low it left about 7 nA flowing through the VH filter and 12 nA through the VL one with only pA to feed them, and a transient from it left the state within 0.3 ms. Newton failed because the filter capacitors' gate leakage flowed through the weak-inversion nMOS chains of the filter resistors, which also set M2's and M5's bias. With each filter resistor three rhigh of 0.5/600 um, none of the 34 starts that differed in the report written at 13590e3 differs. The signoff benches come with the preamplifier's sign-off configuration.
    * - DR31
      - The cascode-length fault cannot be caught on the regulated cascode.
      - serious
