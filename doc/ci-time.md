@@ -12,6 +12,7 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | da7c9ef | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 88.2 s | 125.1 s + 10.8 s | 2.27 |
 | b0d5b8d | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 78.8 s | 110.0 s + 8.3 s | 1.97 |
 | 880b499 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 101.2 s | 134.2 s + 9.7 s | 2.40 |
+| ee699b7 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 87.5 s | 126.4 s + 9.1 s | 2.26 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -29,6 +30,8 @@ At b0d5b8d the suite sweeps the devices, repeats the chosen design at tt with `m
 
 At 880b499 the suite sweeps the devices, repeats the chosen design at tt with `make reproduce`, whose settle bench now follows the step over 80 ms and whose runs include the window bench, runs 248 unit tests and one signoff configuration (`249 passed, 0 failed`, SIGNOFF PASS). Nothing else ran on its two cores; the machine's other cores were idle.
 
+At ee699b7 the suite sweeps the devices, repeats the chosen design at tt with `make reproduce`, which now also takes its operating point from four starts at tt and each leakage (the mismatch samples run only in `make sizing-doc`), runs 264 unit tests and one signoff configuration (`265 passed, 0 failed`, SIGNOFF PASS). Nothing else ran on its two cores.
+
 ## The sizing study outside CI
 
 `make sizing-doc` at b5cfbc3, on a fresh clone with `SIZING_WORKERS=7 taskset -c 1-7 /usr/bin/time -v make sizing-doc`, swept the devices and ran the whole study in 802.2 s of wall time, with 1448.0 s + 41.7 s of CPU time (24.8 core-minutes). Its CPU time was 1.85 times its wall time, so on average fewer than two of the seven workers were busy. That run wrote the sizing report that the one of 43a319a replaced.
@@ -36,3 +39,5 @@ At 880b499 the suite sweeps the devices, repeats the chosen design at tt with `m
 `make sizing-doc` at 43a319a, on a fresh clone with `SIZING_WORKERS=6 taskset -c 2-7 /usr/bin/time -v make sizing-doc`, ran in 1059.7 s of wall time, with 1886.2 s + 49.4 s of CPU time (32.3 core-minutes), 1.82 times its wall time. It ran the same study as at b5cfbc3 with the chosen design's runs on the block's netlist, and shared the machine with unit test runs on cores 0 and 1, so its times are not comparable with those of b5cfbc3. That run wrote the committed sizing report.
 
 `make sizing-doc` at 660de79, on a fresh clone with `SIZING_WORKERS=7 taskset -c 1-7 /usr/bin/time -v make sizing-doc`, ran in 1016.9 s of wall time, with 1684.2 s + 64.4 s of CPU time (29.1 core-minutes), 1.72 times its wall time. Besides the study of 43a319a it compares the servo's two rest references at thirteen corners and crossings and three leakages, and runs the window bench with every corner of the chosen design. Nothing else ran on the machine while it ran. That run wrote the committed sizing report. An earlier run at af4d9d0, timed the same way, took 975.2 s of wall time and 1605.1 s + 55.4 s of CPU time (27.7 core-minutes) while probe runs of single ngspice processes shared cores 1 to 7 with it for part of the run; its report was not committed.
+
+`make sizing-doc` at 6a787ac, timed the same way as at 660de79, ran in 832.7 s of wall time, with 1699.2 s + 60.0 s of CPU time (29.3 core-minutes). Besides the study of 660de79 it takes the chosen design's operating point from four starts at thirteen corners and crossings and three leakages and over 30 mismatch samples at tt, each sample with its own start-up, and runs the leakage bench at two corners. One unit test file ran on core 0 for part of the run. That run wrote the committed sizing report. Runs at 13590e3 (1093.0 s, 2178.4 s + 70.9 s, 37.5 core-minutes), at a581df8 (1035.5 s, 2202.4 s + 69.8 s, 37.9 core-minutes) and at 027a789 (1090.9 s wall) wrote reports that were committed and then replaced, or, for 027a789, not committed; which probe runs shared the machine with them was not recorded.
