@@ -10,7 +10,7 @@
 *   AOUT   output
 *   VDD    1.2 V supply of the bias, cascodes, load and DC feedback
 *   VREF   1.2 V quiet reference: source and n-well of M1, and the servo's
-*          rest reference at a constant 1 uA, on its own filtered feed and
+*          rest reference at under 1 uA, on its own filtered feed and
 *          never joined to VDD; the detector's AC return
 *   VSS    0 V
 *   IBIAS  6.4 uA into the pin

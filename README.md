@@ -40,7 +40,7 @@ A wrong parameter stops the procedure with a message before any file is written.
 | AIN | input | the detector (about 5 pF); gate of the input FET and one plate of Cf |
 | AOUT | output | up to 0.5 pF of load; rests near 0.7 V at tt |
 | VDD | supply | 1.2 V (1.08 V to 1.32 V) for the bias, the cascodes, the load and the DC feedback |
-| VREF | supply | 1.2 V on its own filtered feed, never joined to VDD: source and n-well of the input FET, and a constant 1 uA for the DC feedback's rest reference. Return the detector to VREF for AC, since noise on VREF reaches the output about 26 times over with the detector returned to VSS (see the allowed VREF noise in `doc/sizing.md`) |
+| VREF | supply | 1.2 V on its own filtered feed, never joined to VDD: source and n-well of the input FET, and under 1 uA (0.74 uA at ss_cold to 0.9 uA at ff_hot in `doc/sizing.md`) for the DC feedback's rest reference. Return the detector to VREF for AC, since noise on VREF reaches the output about 26 times over with the detector returned to VSS (see the allowed VREF noise in `doc/sizing.md`) |
 | VSS | ground | 0 V |
 | IBIAS | input | 6.4 uA into the pin from the chip's bias generator |
 
