@@ -242,7 +242,7 @@ Findings of the reviews
    * - DR27
      - The full sizing study runs in every CI run.
      - serious
-     - ``make test`` depended on the whole study. A fresh clone's ``.ci/run`` pinned to two CPUs took 1300 s and 31.2 core-minutes of the 90 core-minute budget before any block bench exists, and the committed report was written with uncommitted changes.
+     - ``make test`` depended on the whole study. The review gave 1300 s and 31.2 core-minutes of the 90 core-minute budget for a fresh clone's ``.ci/run`` pinned to two CPUs before any block bench exists; no run of the project's records gives that figure, and the report "CI time of make test" gives 1206.2 s and 31.1 core-minutes at 63743f4 and 1567.1 s and 38.2 core-minutes at 1284344 for runs timed that way. The committed report was written with uncommitted changes.
      - CI repeats the reference's numbers and the chosen design at tt against the committed report within stated tolerances. ``make sizing-doc`` runs the whole study outside CI from a clean commit, which the report names.
      - The CI time recorded in the report "CI time of make test", and the tt reproduction's tests just past each tolerance.
      - ``make sizing-doc`` runs the whole study outside CI. It refuses a checkout with uncommitted changes or one that moved while the study ran, and the report names its commit. ``make test`` and ``make unit`` run ``make reproduce`` instead, which builds the design that ``blocks/csa/sizes.spice`` records and runs it at tt with the study's own procedures. The unit tests compare its supply current, least margin, open-loop gain, efficiency, rise time, ENC, ENC of the feedback alone, rejection, phase margin and AOUT's rest point with the committed report. The tolerances, stated in ``sizing/lib/reproduce.tcl``, are 0.5 uA, 2 mV, 1 % of the gain, 0.05 % of efficiency, 0.3 ns, 3 e, 1 e, 0.3 dB, 0.5 deg and 2 mV. The reproduced sizes file must hold every ``.param`` line of the committed one, and the reproduced section of the reference's numbers must equal the report's. In ``tests/sizing_reproduce.test`` each figure just past its tolerance fails, above and below, and just inside it passes. The CI time with the study outside CI is recorded in the report "CI time of make test".

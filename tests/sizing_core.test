@@ -89,9 +89,9 @@ XCF AIN AOUT cap_cmim w=11.494u l=11.494u
 .ends csa_core}
 
 test sizing_core-2.4 {filter devices carry no saturation margin, and an unknown device stops} -body {
-    list [sizing::core::amplifying $design M3] [sizing::core::amplifying $design FL1] \
-        [catch {sizing::core::amplifying $design M9} message] $message
-} -result {1 0 1 {sizing: no device M9 in the design}}
+    list [sizing::core::margin_rule $design M3] [sizing::core::margin_rule $design FL1] \
+        [catch {sizing::core::margin_rule $design M9} message] $message
+} -result {always resistor 1 {sizing: no device M9 in the design}}
 
 test sizing_core-2.5 {the sizes file holds a .param line for each device} -body {
     set path [sizing::core::write_sizes $design [file join $folder sizes.spice] "a test"]

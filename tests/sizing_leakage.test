@@ -30,9 +30,9 @@ test sizing_leakage-1.2 {a design without a feedback transistor, or with a devic
 } -result {1 {sizing: none has no feedback transistor for the leakage bench} 1 {sizing: H is a sg13_hv_nmos, not a kit MOS of the leakage bench}}
 
 test sizing_leakage-2.1 {the reading needs every named leakage as a number} -body {
-    list [sizing::leakage::read {K P} "leak_k = 5.8e-10\nleak_p = 1.2e-11"] \
-        [catch {sizing::leakage::read {K P} "leak_k = 5.8e-10"} one] $one \
-        [catch {sizing::leakage::read {K P} "leak_k = nan\nleak_p = 1e-12"} two] $two
+    list [sizing::leakage::read {K P} {name l} "leak_k = 5.8e-10\nleak_p = 1.2e-11"] \
+        [catch {sizing::leakage::read {K P} {name l} "leak_k = 5.8e-10"} one] $one \
+        [catch {sizing::leakage::read {K P} {name l} "leak_k = nan\nleak_p = 1e-12"} two] $two
 } -result {{K 5.8e-10 P 1.2e-11} 1 {sizing: the leakage bench printed no leakage of P} 1 {sizing: ngspice printed leak_k = nan}}
 
 test sizing_leakage-3.1 {the table gives each current and leakage in pA and the ratio at the last corner, and a missing current stops} -body {

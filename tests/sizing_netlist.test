@@ -155,8 +155,7 @@ test sizing_netlist-2.2 {the block's netlist holds the devices, nodes, sizes and
             if {$key eq "role"} {
                 set typed_rule [expr {[dict get $old kind] eq "mos" ? [sizing::core::margin_rule $typed $name] : ""}]
                 set netlist_rule [expr {[dict get $old kind] eq "mos" ? [sizing::core::margin_rule $netlist $name] : ""}]
-                if {[sizing::core::amplifying $typed $name] != [sizing::core::amplifying $netlist $name]
-                        || [sizing::core::feedback_device $typed $name] != [sizing::core::feedback_device $netlist $name]
+                if {[sizing::core::feedback_device $typed $name] != [sizing::core::feedback_device $netlist $name]
                         || $typed_rule ne $netlist_rule} {
                     lappend differences "$name is '$was' against '$is'"
                 }

@@ -86,4 +86,11 @@ test sizing_starts-4.4 {the samples are a corner's with seeds from the first on,
         [catch {sizing::corners::header {name s process tt vdd 1.2 temp 27 seed 0}}]
 } -result {{{tt_sample01 1} {tt_sample02 2} {tt_sample03 3}} 1 {sizing: the mismatch samples need a corner, not ''} 1 1}
 
+test sizing_starts-5.1 {a missing result takes the first line of the failure that names its job, in either order, or no result} -body {
+    set a "sizing: ngspice failed in /x/csa_tt_defaults: timestep too small\nmore"
+    set b "sizing: ngspice failed in /x/csa_ss_cold_high: no convergence"
+    list [sizing::starts::reason [list $a $b] csa_ss_cold_high] [sizing::starts::reason [list $b $a] csa_tt_defaults] \
+        [sizing::starts::reason [list $a $b] csa_ff_hot]
+} -result {{sizing: ngspice failed in /x/csa_ss_cold_high: no convergence} {sizing: ngspice failed in /x/csa_tt_defaults: timestep too small} {no result}}
+
 cleanupTests

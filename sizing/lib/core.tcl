@@ -33,7 +33,9 @@ proc sizing::core::mim_side {capacitance} {
 # device of units keeps its units
 proc sizing::core::mos {name type d g s b w l ng role} {
     variable finger
-    check_fingers $name $ng
+    if {![string is integer -strict $ng] || $ng < 1} {
+        error "sizing: $name needs a whole number of fingers, not $ng"
+    }
     set split [expr {int(ceil(double($w) / $ng / $finger - 1e-9))}]
     if {$split > 1} {
         set ng [expr {$ng * $split}]
@@ -41,18 +43,11 @@ proc sizing::core::mos {name type d g s b w l ng role} {
     return [drawn $name $type $d $g $s $b $w $l $ng $role]
 }
 
-# One MOS device as a netlist draws it, its fingers as they stand
+# One MOS device as a netlist draws it, its fingers as they stand; the
+# caller has checked the fingers
 proc sizing::core::drawn {name type d g s b w l ng role} {
-    check_fingers $name $ng
     return [dict create name $name kind mos type $type d $d g $g s $s b $b \
         w $w l $l ng $ng role $role]
-}
-
-# Stop on a count of fingers that is not a whole positive number
-proc sizing::core::check_fingers {name ng} {
-    if {![string is integer -strict $ng] || $ng < 1} {
-        error "sizing: $name needs a whole number of fingers, not $ng"
-    }
 }
 
 # One cap_cmim of a design
@@ -157,18 +152,6 @@ proc sizing::core::bias {unit_n unit_p vcp_width filter_capacitance cascode_widt
         lappend devices $capacitor
     }
     return $devices
-}
-
-# Whether a transistor amplifies or carries a bias current, so the
-# saturation margin applies; filter resistors and capacitors do neither
-proc sizing::core::amplifying {design name} {
-    foreach device [dict get $design devices] {
-        if {[dict get $device name] eq $name} {
-            set role [dict get $device role]
-            return [expr {![string match {*filter*} $role] && ![string match {*feedback*} $role]}]
-        }
-    }
-    error "sizing: no device $name in the design"
 }
 
 # Whether a transistor belongs to the DC feedback

@@ -9,7 +9,8 @@ namespace eval sizing::evaluate {
     # its extreme at 2.8 ms at tt, past a 2 ms span, and at ss_hot with
     # +1 nA it was still near its extreme at the end of a 20 ms span, while
     # runs of 80 ms put the extreme between 13 and 20 ms and the undershoot
-    # at half of it or less by 40 ms; the start-up bench's is the time that AOUT is allowed to settle in
+    # at half of it or less by 40 ms; the start-up bench's is the time that
+    # AOUT is allowed to settle in
     variable spans {settle 80e-3 startup 500e-3}
 }
 

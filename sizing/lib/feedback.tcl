@@ -406,18 +406,23 @@ proc sizing::feedback::startup {design corner names folder spiceinit} {
 # sweep's last point as a node set.
 proc sizing::feedback::release {design corner nodeset folder spiceinit} {
     set prefix "[dict get $design name]_[dict get $corner name]"
-    if {![regexp {v\(aout\)=(\S+)} $nodeset -> value]} {
-        error "sizing: the start-up of $prefix printed no last point of AOUT"
-    }
-    set pins [dict create aout $value]
     set job [dict create name ${prefix}_release quiet 1 corner [dict get $corner name] \
-        deck [sizing::benches::deck release $design $corner [dict create pins $pins nodeset $nodeset names $nodeset]] \
+        deck [sizing::benches::deck release $design $corner [release_settings $nodeset $prefix]] \
         folder [file join $folder ${prefix}_release] finish sizing::feedback::read_sweep]
     lassign [sizing::runner::run_all [list $job] 1 $spiceinit] failures outputs
     if {[llength $failures] > 0} {
         error "sizing: the release of $prefix failed: [lindex $failures 0]"
     }
     return [dict get $outputs ${prefix}_release]
+}
+
+# The release bench's settings from a start-up's last point: AOUT held
+# at its last value, and every node named
+proc sizing::feedback::release_settings {nodeset who} {
+    if {![regexp {v\(aout\)=(\S+)} $nodeset -> value]} {
+        error "sizing: the start-up of $who printed no last point of AOUT"
+    }
+    return [dict create pins [dict create aout $value] nodeset $nodeset names $nodeset]
 }
 
 # Read a start-up's end, and its last point as a node set
@@ -754,7 +759,7 @@ proc sizing::feedback::window_table {results} {
                 "[expr {[dict get $window inside] ? "inside" : "outside"}], [format %.0f [dict get $window least]] mV ([dict get $window least_device])" $apart]
         }
     }
-    return [sizing::report::table {Corner Leakage {Window of AOUT (V)} {Ended below by} {Ended above by} {AOUT at rest (V)} {Rest point, least margin} {Below the margin at every point}} $rows]
+    return [sizing::report::table {Corner Leakage {Window of AOUT (V)} {Ended below by} {Ended above by} {AOUT at rest (V)} {Rest point, least margin} {Left out: below the margin everywhere or not moved by VREST}} $rows]
 }
 
 # The transistors of a design that the saturation margin does not hold
@@ -928,7 +933,7 @@ proc sizing::feedback::section {study targets {references {}}} {
         }
     }
     if {$windowed} {
-        set window_text "\n\nThe window of AOUT at every corner, crossing and leakage, from the window bench of the design's run: an ideal source holds VREST at its operating point and two DC sweeps move it down and up in steps of [expr {$sizing::window::step * 1e3}] mV, and the window is the run of points, around the rest where it lies in one, at which every held transistor keeps $sizing::window::margin mV above VDSsat, leaving out those below it at every point of the sweeps, which no rest point mends and which the last column names. Each edge names the transistors that leave the margin at the next point, or the sweep where it ended first.\n\n[window_table [dict get $study full]]\n\nThe transistors that the saturation margin does not hold at every leakage:\n\n[margin_roles [dict get $targets design]]"
+        set window_text "\n\nThe window of AOUT at every corner, crossing and leakage, from the window bench of the design's run: an ideal source holds VREST at its operating point and two DC sweeps move it down and up in steps of [expr {$sizing::window::step * 1e3}] mV, and the window is the run of points, around the rest where it lies in one, at which every held transistor keeps $sizing::window::margin mV above VDSsat, leaving out those below it at every point of the sweeps and those below it somewhere whose margin the sweeps move by less than $sizing::window::flat mV, which no rest point mends and which the last column names. Each edge names the transistors that leave the margin at the next point, or the sweep where it ended first.\n\n[window_table [dict get $study full]]\n\nThe transistors that the saturation margin does not hold at every leakage:\n\n[margin_roles [dict get $targets design]]"
     }
     set reference_text ""
     if {[dict size $references] > 0} {

@@ -6,16 +6,25 @@ namespace eval sizing::leakage {
     variable corners {ss_cold ff_hot}
 }
 
+# The transistors of a design's DC feedback
+proc sizing::leakage::transistors {design} {
+    set result {}
+    foreach device [dict get $design devices] {
+        if {[dict get $device kind] eq "mos" && [sizing::core::feedback_device $design [dict get $device name]]} {
+            lappend result $device
+        }
+    }
+    return $result
+}
+
 # The lines of the leakage bench for a design's feedback transistors: each
 # copy and the print of its drain terminal's current, which holds the
 # channel's, the junction's and the gate-induced drain currents
 proc sizing::leakage::lines {design} {
     set devices {}
     set prints {}
-    foreach device [dict get $design devices] {
-        if {[dict get $device kind] ne "mos"} continue
+    foreach device [transistors $design] {
         set name [dict get $device name]
-        if {![sizing::core::feedback_device $design $name]} continue
         set lower [string tolower $name]
         set size "w=[dict get $device w]u l=[dict get $device l]u ng=[dict get $device ng]"
         switch -- [dict get $device type] {
@@ -40,7 +49,7 @@ proc sizing::leakage::lines {design} {
 }
 
 # Read the leakage bench: name to leakage in A, one for each name given
-proc sizing::leakage::read {names output} {
+proc sizing::leakage::read {names job output} {
     set result {}
     foreach line [split $output \n] {
         if {[regexp {^\s*leak_(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -63,12 +72,7 @@ proc sizing::leakage::read {names output} {
 proc sizing::leakage::run {design crossings folder workers spiceinit} {
     variable corners
     lassign [lines $design] devices prints
-    set names {}
-    foreach device [dict get $design devices] {
-        if {[dict get $device kind] eq "mos" && [sizing::core::feedback_device $design [dict get $device name]]} {
-            lappend names [dict get $device name]
-        }
-    }
+    set names [lmap device [transistors $design] {dict get $device name}]
     set jobs {}
     foreach name $corners {
         set corner [lsearch -inline -index 1 $crossings $name]
@@ -79,7 +83,7 @@ proc sizing::leakage::run {design crossings folder workers spiceinit} {
             [sizing::benches::template leakage.sp]]
         lappend jobs [dict create name [dict get $design name]_${name}_leakage quiet 1 corner $name \
             deck $deck folder [file join $folder [dict get $design name]_${name}_leakage] \
-            finish [list sizing::leakage::read_job $names]]
+            finish [list sizing::leakage::read $names]]
     }
     lassign [sizing::runner::run_all $jobs $workers $spiceinit] failures outputs
     if {[llength $failures] > 0} {
@@ -92,11 +96,6 @@ proc sizing::leakage::run {design crossings folder workers spiceinit} {
     return $result
 }
 
-# The runner's reading of a leakage bench
-proc sizing::leakage::read_job {names job output} {
-    return [read $names $output]
-}
-
 # The report's table: each feedback transistor's current at the corners of
 # the comparison from the design's run without leakage, beside its leakage
 proc sizing::leakage::section {design full leakages} {
@@ -107,11 +106,9 @@ proc sizing::leakage::section {design full leakages} {
     }
     lappend header "Leakage over current at [lindex $corners end]"
     set rows {}
-    foreach device [dict get $design devices] {
+    foreach device [transistors $design] {
         set name [dict get $device name]
-        if {[dict get $device kind] ne "mos" || ![sizing::core::feedback_device $design $name]} continue
         set row [list $name]
-        set ratio ""
         foreach corner $corners {
             if {![dict exists $full 0 $corner currents $name]} {
                 error "sizing: the design's run gives no current of $name at $corner"
@@ -119,9 +116,9 @@ proc sizing::leakage::section {design full leakages} {
             set current [dict get $full 0 $corner currents $name]
             set leak [dict get $leakages $corner $name]
             lappend row [format %.3g [expr {$current * 1e12}]] [format %.3g [expr {$leak * 1e12}]]
-            set ratio [expr {$current > 0 ? [format %.3g [expr {$leak / $current}]] : "no current"}]
         }
-        lappend row $ratio
+        # The ratio at the last corner of the comparison
+        lappend row [expr {$current > 0 ? [format %.3g [expr {$leak / $current}]] : "no current"}]
         lappend rows $row
     }
     return "Each transistor of the DC feedback carries the current below at [join $corners { and }] without leakage, from the design's run, beside the drain current of a copy of it alone, of its type and size, with its gate on its source and bulk and VDD across it: its leakage at VGS 0, with the junction's and the gate-induced drain currents. Where the leakage comes near the current, the current is set by leakage and not by the bias.

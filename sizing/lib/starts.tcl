@@ -82,6 +82,16 @@ proc sizing::starts::samples {corner} {
     return $result
 }
 
+# The first line of the runner's failure that names a job, or "no result"
+proc sizing::starts::reason {failures name} {
+    foreach failure $failures {
+        if {[string first $name $failure] >= 0} {
+            return [lindex [split $failure \n] 0]
+        }
+    }
+    return "no result"
+}
+
 # Run one batch of jobs, one for each sample with a value, and return the
 # outputs by sample and the failures by sample
 proc sizing::starts::batch {design samples values kind settings_of reader folder workers spiceinit} {
@@ -103,14 +113,7 @@ proc sizing::starts::batch {design samples values kind settings_of reader folder
         if {[dict exists $outputs $tag]} {
             dict set result $name [dict get $outputs $tag]
         } elseif {[dict exists $values $name]} {
-            set reason "no result"
-            foreach failure $failures {
-                if {[string first $tag $failure] >= 0} {
-                    set reason [lindex [split $failure \n] 0]
-                    break
-                }
-            }
-            dict set failed $name $reason
+            dict set failed $name [reason $failures $tag]
         }
     }
     return [list $result $failed]
@@ -136,12 +139,8 @@ proc sizing::starts::sample_rests {design samples folder workers spiceinit} {
         sizing::feedback::read_startup $folder $workers $spiceinit] started more
     set failed [dict merge $failed $more]
     lassign [batch $design $samples $started release \
-        {apply {{value} {
-            if {![regexp {v\(aout\)=(\S+)} [dict get $value nodeset] -> aout]} {
-                error "sizing: a start-up printed no last point of AOUT"
-            }
-            dict create pins [dict create aout $aout] nodeset [dict get $value nodeset] names [dict get $value nodeset]
-        }}} sizing::feedback::read_sweep $folder $workers $spiceinit] released more
+        {apply {{value} {sizing::feedback::release_settings [dict get $value nodeset] "a sample"}}} \
+        sizing::feedback::read_sweep $folder $workers $spiceinit] released more
     set failed [dict merge $failed $more]
     set seeds {}
     dict for {name nodeset} $released {
@@ -258,14 +257,7 @@ proc sizing::starts::run {design corners full folder workers spiceinit} {
                 set figures [dict get $outputs ${tag}_$start]
                 dict set figures verdict [verdict $figures [dict get $rest aout] [dict get $rest supply_current]]
             } else {
-                set reason "no result"
-                foreach failure $failures {
-                    if {[string first ${tag}_$start $failure] >= 0} {
-                        set reason [lindex [split $failure \n] 0]
-                        break
-                    }
-                }
-                set figures [dict create failed $reason]
+                set figures [dict create failed [reason $failures ${tag}_$start]]
             }
             dict set results $leak $name $start $figures
         }

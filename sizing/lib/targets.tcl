@@ -5,7 +5,7 @@ namespace eval sizing::targets {
     variable ballistic_deficit 0.3
     # Name, sense, limit, unit, what the figure is
     variable list {
-        saturation min 50 mV "least VDS - VDSsat of every amplifying or bias device"
+        saturation min 50 mV "least VDS - VDSsat of every transistor held to the margin"
         gain min 5000 "" "open-loop gain at 100 Hz, least of the four loads"
         efficiency min 98.5 % "efficiency from gain, less 0.3 % of ballistic deficit"
         phase_margin min 60 deg "least of CD 0 and 5 pF, each at CL 0 and 0.5 pF"

@@ -121,44 +121,39 @@ proc sizing::window::failing {point {apart {}}} {
 }
 
 # The devices that bound no window: those below the margin at every point
-# of the sweeps, and those below it at some point whose margin moves by
+# of the sweeps, then those below it at some point whose margin moves by
 # less than the flat spread over the sweeps, which VREST does not move.
 # No rest point mends them, so they are listed apart.
-proc sizing::window::everywhere {points} {
+proc sizing::window::apart {points} {
+    variable margin
     variable flat
-    set names [failing [lindex $points 0]]
-    foreach point [lrange $points 1 end] {
-        set below [failing $point]
-        set names [lmap name $names {expr {$name in $below ? $name : [continue]}}]
-    }
-    set failed {}
-    foreach point $points {
-        foreach name [failing $point] {
-            if {$name ni $failed} {lappend failed $name}
-        }
-    }
-    foreach name $failed {
-        if {$name in $names} continue
+    set below {}
+    set unmoved {}
+    foreach name [dict keys [dict get [lindex $points 0] margins]] {
         set values [lmap point $points {dict get $point margins $name}]
-        if {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values] < $flat} {
-            lappend names $name
+        set least [tcl::mathfunc::min {*}$values]
+        set most [tcl::mathfunc::max {*}$values]
+        if {$most < $margin} {
+            lappend below $name
+        } elseif {$least < $margin && $most - $least < $flat} {
+            lappend unmoved $name
         }
     }
-    return $names
+    return [concat $below $unmoved]
 }
 
 # The window of a bench's points and the rest point of AOUT: the run of
 # adjacent points at which every held device keeps the margin that holds
 # the rest point, or the widest run where none does, leaving out the
-# devices that no rest point mends (everywhere above). Returns low, high, the devices
-# that end the window below and above (or "sweep" where the sweep ended
+# devices that no rest point mends (see apart). Returns low, high, the
+# devices that end the window below and above (or "sweep" where the sweep ended
 # first), whether the rest lies inside, the least margin at the rest with
 # its device, and the devices left out. A window that no point holds is
 # empty. Where a device left out misses the margin at the rest, the least
 # margin at the rest shows it; the window shows how well the rest
 # reference tracks the others.
 proc sizing::window::edges {points rest} {
-    set apart [everywhere $points]
+    set apart [apart $points]
     set runs {}
     set start -1
     set count [llength $points]

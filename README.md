@@ -33,7 +33,7 @@ A wrong parameter stops the procedure with a message before any file is written.
 
 ## Preamplifier
 
-`blocks/csa/csa.spice` is the preamplifier's netlist, written by hand: the subcircuit `csa`, made of sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim devices of the kit and no ideal element. It holds the regulated folded cascode with its booster, the bias network with the RC filters of VL and VH, and the servo DC feedback, with a comment that names each device's role. Every size is a parameter of `blocks/csa/sizes.spice`, which `make sizing-doc` writes; ngspice looks for that file in its working folder first and then beside the netlist, so run it from a folder that holds no other `sizes.spice`.
+`blocks/csa/csa.spice` is the preamplifier's netlist, written by hand: the subcircuit `csa`, made of sg13_lv_nmos, sg13_lv_pmos, rhigh, rppd and cap_cmim devices of the kit and no ideal element. It holds the regulated folded cascode with its booster, the bias network with the RC filters of VL and VH, and the servo DC feedback, with a comment that names each device's role. Every size is a parameter of `blocks/csa/sizes.spice`, which `make sizing-doc` writes; ngspice looks for that file in its working folder first and then beside the netlist, so run it from a folder that holds no other `sizes.spice`.
 
 | Port | Direction | Hookup |
 |---|---|---|
