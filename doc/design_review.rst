@@ -26,7 +26,7 @@ The project at present holds its skeleton, CI, the mos_fingers primitive,
 the sizing study, which sizes the core and its DC feedback on the schematic,
 and the preamplifier's hand-written netlist ``blocks/csa/csa.spice``, which
 the study runs as its chosen design. Figures in the Status column come from
-the sizing report written at commit 6a787ac, with the chosen servo feedback
+the sizing report written at commit ab44684, whose every figure equals that of the report written at 6a787ac, which the rows below name, with the chosen servo feedback
 and its rest reference from VREF in place unless a status says otherwise. The study sizes the core at the seven corners and at six
 crossings, with an analysis-only DC servo in place of the DC feedback. The
 crossings are mos_ss at -20 C and mos_ff at 85 C, each at 1.08 V and 1.32 V,

@@ -41,3 +41,5 @@ At ee699b7 the suite sweeps the devices, repeats the chosen design at tt with `m
 `make sizing-doc` at 660de79, on a fresh clone with `SIZING_WORKERS=7 taskset -c 1-7 /usr/bin/time -v make sizing-doc`, ran in 1016.9 s of wall time, with 1684.2 s + 64.4 s of CPU time (29.1 core-minutes), 1.72 times its wall time. Besides the study of 43a319a it compares the servo's two rest references at thirteen corners and crossings and three leakages, and runs the window bench with every corner of the chosen design. Nothing else ran on the machine while it ran. That run wrote the committed sizing report. An earlier run at af4d9d0, timed the same way, took 975.2 s of wall time and 1605.1 s + 55.4 s of CPU time (27.7 core-minutes) while probe runs of single ngspice processes shared cores 1 to 7 with it for part of the run; its report was not committed.
 
 `make sizing-doc` at 6a787ac, timed the same way as at 660de79, ran in 832.7 s of wall time, with 1699.2 s + 60.0 s of CPU time (29.3 core-minutes). Besides the study of 660de79 it takes the chosen design's operating point from four starts at thirteen corners and crossings and three leakages and over 30 mismatch samples at tt, each sample with its own start-up, and runs the leakage bench at two corners. One unit test file ran on core 0 for part of the run. That run wrote the committed sizing report. Runs at 13590e3 (1093.0 s, 2178.4 s + 70.9 s, 37.5 core-minutes), at a581df8 (1035.5 s, 2202.4 s + 69.8 s, 37.9 core-minutes) and at 027a789 (1090.9 s wall) wrote reports that were committed and then replaced, or, for 027a789, not committed; which probe runs shared the machine with them was not recorded.
+
+`make sizing-doc` at ab44684, timed the same way, ran in 1063.7 s of wall time, with 2019.9 s + 77.5 s of CPU time (35.0 core-minutes), while nothing else ran on cores 1 to 7. Its report differs from the one of 6a787ac in the header and in the wording of the window's rule and column; every figure is the same. That run wrote the committed sizing report.
