@@ -13,6 +13,7 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | b0d5b8d | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 78.8 s | 110.0 s + 8.3 s | 1.97 |
 | 880b499 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 101.2 s | 134.2 s + 9.7 s | 2.40 |
 | ee699b7 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 87.5 s | 126.4 s + 9.1 s | 2.26 |
+| 012b9e4 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 90.0 s | 130.0 s + 9.5 s | 2.33 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
