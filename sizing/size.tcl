@@ -24,6 +24,7 @@ sizing::runner::script {
         sizing::report::require_clean $root [list $output $sizes]
     }
     set started [sizing::report::commit $root [list $output $sizes]]
+    set previous [sizing::leakage::previous [file join $root doc sizing.md]]
     file delete $output
     set corners [sizing::corners::read [file join $root signoff csa.limits.toml]]
     set crossings [concat $corners [sizing::corners::crossings]]
@@ -49,6 +50,10 @@ sizing::runner::script {
     sizing::core::write_sizes $chosen $sizes "tclsh sizing/size.tcl"
     set design [sizing::netlist::design [dict get $core design] [dict get $feedback chosen] {} $sizes]
     set feedback [sizing::feedback::full $feedback $design $crossings $run]
+    set startups [sizing::feedback::compare_startups $feedback [dict get $core design] $crossings $run]
+    if {[dict get $startups chosen] ne $sizing::feedback::startup_path} {
+        error "sizing: the study chose the start-up path [dict get $startups chosen], and the block's netlist holds $sizing::feedback::startup_path"
+    }
     set targets [sizing::feedback::targets $design [dict get $feedback full] $crossings $run]
     set starts [sizing::starts::run $design $crossings [dict get $feedback full] \
         [file join [dict get $run folder] starts] [dict get $run workers] [dict get $run spiceinit]]
@@ -72,8 +77,8 @@ sizing::runner::script {
     sizing::report::write $output [list [sizing::report::header $command $commit] \
         $reference [sizing::sweep::section $corners] $starting \
         [sizing::study::section $core $folder $corners] \
-        [sizing::feedback::section $feedback $targets $references] \
+        [sizing::feedback::section $feedback $targets $references $startups] \
         [sizing::starts::section $starts [dict get $feedback full] $sample_starts $sample_rests] \
-        "### The feedback's currents against their leakage\n\n[sizing::leakage::section $design [dict get $feedback full] $leakages]" \
+        "### The feedback's currents against their leakage\n\n[sizing::leakage::section $design [dict get $feedback full] $leakages $previous]" \
         [sizing::study::fault_section $faults]]
 }

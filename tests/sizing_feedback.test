@@ -207,4 +207,35 @@ test sizing_feedback-4.3 {no candidate stops the study} -body {
     sizing::feedback::choose {}
 } -returnCodes error -match glob -result {sizing: no candidate*}
 
+test sizing_feedback-5.1 {the start-up choice puts the undershoot and the start-up before the count, in either order} -body {
+    set wide [verdicts rest leakage noise deficit slow_loop]
+    set startup [verdicts slow_loop startup]
+    list [sizing::feedback::choose_startup [dict create a $wide b $startup]] \
+        [sizing::feedback::choose_startup [dict create b $startup a $wide]]
+} -result {b b}
+
+test sizing_feedback-5.2 {on equal undershoot and start-up the count decides, in either order, and a tie keeps the first} -body {
+    set more [verdicts startup rest noise]
+    set fewer [verdicts startup]
+    list [sizing::feedback::choose_startup [dict create a $fewer b $more]] \
+        [sizing::feedback::choose_startup [dict create b $more a $fewer]] \
+        [sizing::feedback::choose_startup [dict create a $fewer b $fewer]]
+} -result {b b a}
+
+test sizing_feedback-5.3 {no start-up path stops the study} -body {
+    sizing::feedback::choose_startup {}
+} -returnCodes error -match glob -result {sizing: no start-up path*}
+
+test sizing_feedback-5.4 {holding the switch open moves its gate to VSS and nothing else, and a design without it stops} -body {
+    set design [sizing::feedback::with_reference [dict create name core devices {}] replica]
+    set open [sizing::feedback::held_open $design]
+    set changed {}
+    foreach was [dict get $design devices] is [dict get $open devices] {
+        if {$was ne $is} {
+            lappend changed [dict get $is name] [dict get $was g] [dict get $is g]
+        }
+    }
+    list [dict get $open name] $changed [catch {sizing::feedback::held_open [dict create name bare devices {}]} message] $message
+} -result {core_servo_replica_held_open {SUS fb_su VSS} 1 {sizing: bare has no start-up switch SUS}}
+
 cleanupTests

@@ -45,4 +45,33 @@ test sizing_leakage-3.1 {the table gives each current and leakage in pA and the 
         [catch {sizing::leakage::section $design $short $leakages} message] $message
 } -result {1 1 1 {sizing: the design's run gives no current of P at ss_cold}}
 
+test sizing_leakage-4.1 {the last report's currents are read by name and corner with its commit} -body {
+    set previous [sizing::leakage::previous [file join $root tests cases sizing report_leakage.md]]
+    list [dict get $previous commit] [dict get $previous figures K] [format %.4g [dict get $previous figures P ff_hot]]
+} -result {0a1b2c3 {ss_cold 7.89e-14 ff_hot 8.27e-11} 2.78e-10}
+
+test sizing_leakage-4.2 {a report without its commit, its section or whole rows, or with a current that is not a number, stops} -body {
+    set result {}
+    foreach case {no_commit no_section short_row garbled missing} {
+        catch {sizing::leakage::previous [file join $root tests cases sizing report_leakage_$case.md]} message
+        lappend result [regsub -all {/\S*/} $message {}]
+    }
+    join $result \n
+} -result {sizing: report_leakage_no_commit.md names no commit in its header
+sizing: report_leakage_no_section.md has no section of the feedback's currents against their leakage
+sizing: report_leakage_short_row.md has a row of the leakage table with 5 cells, not 6: | P | 26.2 | 0.0553 | 278 | 12.2 |
+sizing: the leakage table of report_leakage_garbled.md gives K a current none at ss_cold
+sizing: no sizing report report_leakage_missing.md to take the last run's currents from}
+
+test sizing_leakage-4.3 {the table gives the last run's currents beside this run's, and a transistor new since then says so} -body {
+    set full [dict create 0 [dict create ss_cold [dict create currents {K 2e-12 P 50e-12}] \
+        ff_hot [dict create currents {K 14e-12 P 300e-12}]]]
+    set leakages [dict create ss_cold {K 0.14e-12 P 0.05e-12} ff_hot {K 580e-12 P 12e-12}]
+    set previous [dict create commit 0a1b2c3 figures {K {ss_cold 7.89e-14 ff_hot 8.27e-11}}]
+    set text [sizing::leakage::section $design $full $leakages $previous]
+    list [string match "*| Current at ss_cold at 0a1b2c3 (pA) | Current at ff_hot at 0a1b2c3 (pA) |*" $text] \
+        [string match "*| K | 2 | 0.14 | 14 | 580 | 41.4 | 0.0789 | 82.7 |*" $text] \
+        [string match "*| P | 50 | 0.05 | 300 | 12 | 0.04 | not in that run | not in that run |*" $text]
+} -result {1 1 1}
+
 cleanupTests

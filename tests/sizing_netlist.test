@@ -107,7 +107,7 @@ test sizing_netlist-2.1 {the block's netlist is the regulated core with the serv
         incr filters [string match *filter* [dict get $device role]]
     }
     list [dict get $netlist name] [file tail [dict get $netlist included]] [llength [dict get $netlist devices]] $kinds $feedback $filters
-} -result {regulated_servo sizes.spice 68 {mos 52 mim 4 res 12} 44 8}
+} -result {regulated_servo sizes.spice 71 {mos 54 mim 5 res 12} 47 8}
 
 test sizing_netlist-2.3 {no transistor of the block's netlist has a finger wider than the sizing tables' devices} -body {
     set wide {}
@@ -186,7 +186,7 @@ test sizing_netlist-3.1 {the loop bench's copy differs from the netlist's subcir
         }
     }
     list [llength $original] [llength $copy] $differences
-} -result {130 130 {{.subckt csa_probed AIN AOUT VDD VREF VSS IBIAS G1} {XM1 n2 G1 VREF VREF sg13_lv_pmos w={m1_w} l={m1_l} ng={m1_ng}} {.ends csa_probed}}}
+} -result {136 136 {{.subckt csa_probed AIN AOUT VDD VREF VSS IBIAS G1} {XM1 n2 G1 VREF VREF sg13_lv_pmos w={m1_w} l={m1_l} ng={m1_ng}} {.ends csa_probed}}}
 
 test sizing_netlist-3.2 {a file without a MOS gate on AIN gives no copy for the loop bench} -body {
     catch {sizing::netlist::probed [file join $cases netlist_small_sizes.spice]} message

@@ -117,7 +117,7 @@ XF8 f7 fb_vgf AOUT VSS sg13_lv_nmos w={f8_w} l={f8_l} ng={f8_ng}
 * feedback: current of the error follower
 XXS2 fb_xp fb_vnb VSS VSS sg13_lv_nmos w={xs2_w} l={xs2_l} ng={xs2_ng}
 * feedback: error follower of VREST, source FB_XP of the error branches
-XXF2 VDD fb_vrest fb_xp VSS sg13_lv_nmos w={xf2_w} l={xf2_l} ng={xf2_ng}
+XXF2 fb_xd fb_vrest fb_xp VSS sg13_lv_nmos w={xf2_w} l={xf2_l} ng={xf2_ng}
 * feedback: AOUT branch into the integrator G
 XA1 fb_g AOUT fb_xp VSS sg13_lv_nmos w={a1_w} l={a1_l} ng={a1_ng}
 * feedback: AOUT branch for the integrator H
@@ -138,6 +138,12 @@ XUH fb_h fb_da VDD VDD sg13_lv_pmos w={uh_w} l={uh_l} ng={uh_ng}
 XCG fb_g VDD cap_cmim w={cg_w} l={cg_l}
 * feedback: integrator H, to VDD
 XCH fb_h VDD cap_cmim w={ch_w} l={ch_l}
+* feedback: start-up timer current into CSU, at rest as a resistor to VDD
+XSUP fb_su fb_vpb VDD VDD sg13_lv_pmos w={sup_w} l={sup_l} ng={sup_ng}
+* feedback: start-up timer capacitor
+XCSU fb_su VSS cap_cmim w={csu_w} l={csu_l}
+* feedback: start-up switch of the error follower, open while FB_SU is low, at rest as a resistor
+XSUS VDD fb_su fb_xd VSS sg13_lv_nmos w={sus_w} l={sus_l} ng={sus_ng}
 * feedback: source into AIN, gate on G
 XP AIN fb_g VDD VDD sg13_lv_pmos w={p_w} l={p_l} ng={p_ng}
 * feedback: current of the sink follower

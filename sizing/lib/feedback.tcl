@@ -128,6 +128,24 @@ proc sizing::feedback::with_reference {design reference} {
 # diode's current, so MH has ten fingers: with one, H reached the bottom of
 # its range at 85 C and AOUT fell to 0.58 V at +1 nA. CG is 12 pF: at 9 pF
 # the source's loop undershot by 6.2 % at -1 nA, ff 85 C and 1.32 V.
+# The branches' currents come near their own leakage and fall about
+# seven times from ff 85 C to ss -20 C, and at ss -20 C the integrator
+# that must leave VDD, G at 1.2 V and H at 1.08 V, slewed about 0.3 V at
+# 0.2 to 0.4 V/s, so that AOUT was still 15 to 18 mV from its rest
+# after 500 ms. A start-up timer, a mirror of FB_VPB at about 10 to 100
+# pA into 1 pF, holds a switch in the error follower's drain open for
+# about 6 to 60 ms after the supply comes up: the follower's current,
+# about 0.9 to 4 nA, then flows through the error branches, and the
+# integrators slew at tens of V/s to the rest. As the timer's node rises,
+# the switch hands the current back to the follower. In DC the timer's
+# node sits at VDD, so every operating point has the switch closed. At ff
+# 85 C the closed switch carries the follower's 4 nA at about 0.1 V, below
+# its VDSsat, which costs nothing because the follower stays saturated, so
+# it is not held to the margin. The
+# study compares it with the branches on the follower's whole current at
+# all times, which is the bias from IBIAS that runs them far above their
+# leakage: that loop is about two hundred times faster, and its undershoot
+# is several times the demand's (the report's start-up section).
 # VREST comes from one of the rest references above. A divider of VDD,
 # the first design's, passed VDD's ripple through the replica to Mf's
 # gate: with the feedback in place the supply rejection was 9.3 dB at ff
@@ -156,7 +174,7 @@ proc sizing::feedback::servo {{reference {}}} {
     # Error branches on a follower of VREST
     lappend devices \
         [mos XS2 $n fb_xp fb_vnb VSS VSS 0.15 80 "error follower current"] \
-        [sizing::core::mos XF2 $n VDD fb_vrest fb_xp VSS 30 30 200 "feedback: error follower"] \
+        [sizing::core::mos XF2 $n fb_xd fb_vrest fb_xp VSS 30 30 200 "feedback: error follower"] \
         [mos A1 $n fb_g AOUT fb_xp VSS 0.15 30 "AOUT branch into G"] \
         [mos A2 $n fb_da AOUT fb_xp VSS 0.15 30 "AOUT branch for H"] \
         [mos B1 $n fb_db fb_vrest fb_xp VSS 0.15 30 "reference branch for G"] \
@@ -167,6 +185,14 @@ proc sizing::feedback::servo {{reference {}}} {
         [sizing::core::mos UH $p fb_h fb_da VDD VDD 1.2 100 8 "feedback: 8/7 of the AOUT branch into H, held at +1 nA"] \
         [sizing::core::mim CG fb_g VDD 12e-12 "feedback: integrator G"] \
         [sizing::core::mim CH fb_h VDD 6e-12 "feedback: integrator H"]
+
+    # Start-up: while the timer's capacitor charges, a switch in the error
+    # follower's drain is open, so that the follower's whole current flows
+    # through the error branches and slews the integrators
+    lappend devices \
+        [mos SUP $p fb_su fb_vpb VDD VDD 0.15 40 "start-up timer current into CSU, at rest as a resistor to VDD"] \
+        [sizing::core::mim CSU fb_su VSS 1e-12 "feedback: start-up timer capacitor"] \
+        [mos SUS $n VDD fb_su fb_xd VSS 2 1 "start-up switch of the error follower, open while FB_SU is low, at rest as a resistor"]
 
     # Source into AIN, and the sink from AIN into a follower of VREST
     lappend devices \
@@ -721,6 +747,108 @@ proc sizing::feedback::choose_reference {verdicts} {
     return $chosen
 }
 
+# The servo's start-up paths that the study compares, at the corners of
+# the comparison. Each is the servo on the chosen rest reference.
+namespace eval sizing::feedback {
+    variable startups {
+        switched {title "the start-up timer opens a switch in the error follower's drain for about 6 to 60 ms, so that the follower's current flows through the error branches only while it runs"}
+        held_open {title "the switch's gate on VSS, so that the branches carry the follower's whole current at all times: a bias from IBIAS well above their leakage"}
+    }
+    variable startup_path switched
+    variable startup_corners {tt ss_cold_low ff_hot_high}
+}
+
+# A servo design with the start-up switch held open
+proc sizing::feedback::held_open {design} {
+    set found 0
+    set devices {}
+    foreach device [dict get $design devices] {
+        if {[dict get $device name] eq "SUS"} {
+            dict set device g VSS
+            set found 1
+        }
+        lappend devices $device
+    }
+    if {!$found} {
+        error "sizing: [dict get $design name] has no start-up switch SUS"
+    }
+    dict set design devices $devices
+    dict set design name "[dict get $design name]_held_open"
+    return $design
+}
+
+# The path that meets more of the undershoot and the start-up, then more
+# of the six demands, the first listed on a tie
+proc sizing::feedback::choose_startup {verdicts} {
+    set chosen ""
+    dict for {path path_verdicts} $verdicts {
+        set score [list [expr {[dict get $path_verdicts slow_loop met] + [dict get $path_verdicts startup met]}] \
+            [met $path_verdicts]]
+        if {$chosen eq "" || [lindex $score 0] > [lindex $best 0]
+                || ([lindex $score 0] == [lindex $best 0] && [lindex $score 1] > [lindex $best 1])} {
+            set chosen $path
+            set best $score
+        }
+    }
+    if {$chosen eq ""} {
+        error "sizing: no start-up path to choose from"
+    }
+    return $chosen
+}
+
+# Each start-up path at the corners of the comparison, with no leakage
+# and 1 nA either way. The switched path's figures are the chosen
+# design's run, full, which includes the block's netlist; the other is
+# drawn by the study's procedures.
+proc sizing::feedback::compare_startups {study design crossings run} {
+    variable startup_corners
+    variable rest_reference
+    set corners {}
+    foreach corner $crossings {
+        if {[dict get $corner name] in $startup_corners} {
+            lappend corners $corner
+        }
+    }
+    if {[llength $corners] != [llength $startup_corners]} {
+        error "sizing: the start-up comparison needs the corners $startup_corners"
+    }
+    set switched {}
+    dict for {leak figures_of} [dict get $study full] {
+        foreach name $startup_corners {
+            if {![dict exists $figures_of $name]} {
+                error "sizing: the design's run has no figures at $name, [leak_name $leak]"
+            }
+            dict set switched $leak $name [dict get $figures_of $name]
+        }
+    }
+    puts "comparing the start-up paths at [llength $corners] corners"
+    set open_design [held_open [with_reference $design $rest_reference]]
+    set results [dict create switched $switched \
+        held_open [run $open_design $corners [dict get $study core_figures] $run startup_held_open]]
+    set verdicts {}
+    dict for {path path_results} $results {
+        dict set verdicts $path [demands $path_results [dict get $study core_figures]]
+    }
+    set chosen [choose_startup $verdicts]
+    puts "chose the start-up path $chosen"
+    return [dict create results $results verdicts $verdicts chosen $chosen]
+}
+
+# Table of the start-up paths' verdicts
+proc sizing::feedback::startup_table {comparison} {
+    variable startups
+    set rows {}
+    dict for {path verdicts} [dict get $comparison verdicts] {
+        set row [list $path [dict get $startups $path title]]
+        foreach demand {slow_loop startup noise deficit rest} {
+            set verdict [dict get $verdicts $demand]
+            lappend row "[expr {[dict get $verdict met] ? "met" : "unmet"}]: [dict get $verdict text]"
+        }
+        lappend rows $row
+    }
+    return [sizing::report::table {Path Circuit {Undershoot <= 5 %} {Start-up} {Own noise <= 90 e} {Ballistic deficit <= 0.3 %} {Rest point, 50 mV margin}} $rows]
+}
+
 # Table of the references' verdicts
 proc sizing::feedback::reference_table {comparison} {
     variable references
@@ -906,7 +1034,7 @@ proc sizing::feedback::demand_table {verdicts} {
 
 # The report's section of the DC feedback, from the study and the targets
 # with the chosen candidate in place
-proc sizing::feedback::section {study targets {references {}}} {
+proc sizing::feedback::section {study targets {references {}} {startups {}}} {
     variable candidates
     set study_names [dict get $study study_names]
     set feedback_verdicts [dict get $study verdicts]
@@ -938,6 +1066,11 @@ proc sizing::feedback::section {study targets {references {}}} {
     set reference_text ""
     if {[dict size $references] > 0} {
         set reference_text "\n\n### The rest reference\n\nThe servo's rest reference VREST follows neither VDD nor a fixed fraction of it: N2 sits at the booster M6's gate-source voltage, so AOUT's lowest rest point with M3 in saturation falls from ss -20 C to ff 85 C, and VREST must fall with it. The study compares [llength [dict keys $sizing::feedback::references]] references, each in the servo with the chosen core at every corner and crossing, with no leakage and 1 nA either way, by the operating point, the noise bench's margins, the window bench and the supply rejection bench. It chooses the reference whose rest point lies inside its window at the most corners and leakages, then the one of the higher least rejection.\n\n[reference_table $references]\n\nThe [dict get $references chosen] reference is chosen, and the block's netlist holds it."
+    }
+
+    set startup_text ""
+    if {[dict size $startups] > 0} {
+        set startup_text "\n\n### The start-up path\n\nThe servo's error branches carry a few pA at ss_cold and tens of pA at ff_hot, near their own leakage, so the integrator that must leave VDD at power-up slews at a few tenths of a V/s when cold. The study compares [llength [dict keys $sizing::feedback::startups]] paths at [join $sizing::feedback::startup_corners {, }], with no leakage and 1 nA either way, by the demands above. It chooses the path that meets more of the undershoot and the start-up, then more of the six demands.\n\n[startup_table $startups]\n\nThe [dict get $startups chosen] path is chosen, and the block's netlist holds it. The error branches' current sets the servo's loop gain, so a bias that runs them far above their leakage speeds the slow loop by as much, and the integrators would have to grow by the same factor to keep its undershoot."
     }
 
     # Each candidate's transistor currents below 1 nA at ff_hot, from the study
@@ -994,7 +1127,7 @@ The $chosen_feedback candidate is chosen. The choice ranks the candidates first 
 
 $chosen_feedback_table
 
-$corner_feedback_table$window_text$reference_text
+$corner_feedback_table$window_text$reference_text$startup_text
 
 Each candidate's transistor currents below 1 nA at ff_hot (85 C) with no leakage, from the study:
 

@@ -96,15 +96,79 @@ proc sizing::leakage::run {design crossings folder workers spiceinit} {
     return $result
 }
 
+# The currents of the leakage table of a written sizing report, and the
+# commit that it names: commit, and figures, name to corner to current in A
+proc sizing::leakage::previous {path} {
+    variable corners
+    if {![file readable $path]} {
+        error "sizing: no sizing report $path to take the last run's currents from"
+    }
+    set handle [open $path]
+    set lines [split [::read $handle] \n]
+    close $handle
+    if {![regexp {at commit ([0-9a-f]{7,40})\M} [join [lrange $lines 0 5] \n] -> commit]} {
+        error "sizing: $path names no commit in its header"
+    }
+    set start [lsearch -exact $lines "### The feedback's currents against their leakage"]
+    if {$start < 0} {
+        error "sizing: $path has no section of the feedback's currents against their leakage"
+    }
+    set header {}
+    set figures {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[string match "#*" $line]} break
+        if {![string match "|*" $line]} {
+            if {$header ne ""} break
+            continue
+        }
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {$header eq ""} {
+            set header $cells
+            continue
+        }
+        if {[regexp {^-+$} [lindex $cells 0]]} continue
+        if {[llength $cells] != [llength $header]} {
+            error "sizing: $path has a row of the leakage table with [llength $cells] cells, not [llength $header]: $line"
+        }
+        set name [lindex $cells 0]
+        foreach corner $corners {
+            set column [lsearch -exact $header "Current at $corner (pA)"]
+            if {$column < 0} {
+                error "sizing: the leakage table of $path has no column of the current at $corner"
+            }
+            set value [lindex $cells $column]
+            if {![string is double -strict $value]} {
+                error "sizing: the leakage table of $path gives $name a current $value at $corner"
+            }
+            dict set figures $name $corner [expr {$value * 1e-12}]
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "sizing: the leakage table of $path has no rows"
+    }
+    return [dict create commit $commit figures $figures]
+}
+
 # The report's table: each feedback transistor's current at the corners of
 # the comparison from the design's run without leakage, beside its leakage
-proc sizing::leakage::section {design full leakages} {
+# and, where a previous report is given, beside that run's currents
+proc sizing::leakage::section {design full leakages {previous {}}} {
     variable corners
     set header {Transistor}
     foreach name $corners {
         lappend header "Current at $name (pA)" "Leakage at VGS 0, $name (pA)"
     }
     lappend header "Leakage over current at [lindex $corners end]"
+    if {[dict size $previous] > 0} {
+        set commit [dict get $previous commit]
+        foreach name $corners {
+            lappend header "Current at $name at $commit (pA)"
+        }
+    }
+    set previous_text ""
+    if {[dict size $previous] > 0} {
+        set previous_text " The last columns give the currents of the committed report's table, written at [dict get $previous commit]."
+    }
     set rows {}
     foreach device [transistors $design] {
         set name [dict get $device name]
@@ -119,9 +183,15 @@ proc sizing::leakage::section {design full leakages} {
         }
         # The ratio at the last corner of the comparison
         lappend row [expr {$current > 0 ? [format %.3g [expr {$leak / $current}]] : "no current"}]
+        if {[dict size $previous] > 0} {
+            foreach corner $corners {
+                lappend row [expr {[dict exists $previous figures $name $corner]
+                    ? [format %.3g [expr {[dict get $previous figures $name $corner] * 1e12}]] : "not in that run"}]
+            }
+        }
         lappend rows $row
     }
-    return "Each transistor of the DC feedback carries the current below at [join $corners { and }] without leakage, from the design's run, beside the drain current of a copy of it alone, of its type and size, with its gate on its source and bulk and VDD across it: its leakage at VGS 0, with the junction's and the gate-induced drain currents. Where the leakage comes near the current, the current is set by leakage and not by the bias.
+    return "Each transistor of the DC feedback carries the current below at [join $corners { and }] without leakage, from the design's run, beside the drain current of a copy of it alone, of its type and size, with its gate on its source and bulk and VDD across it: its leakage at VGS 0, with the junction's and the gate-induced drain currents. Where the leakage comes near the current, the current is set by leakage and not by the bias.$previous_text
 
 [sizing::report::table $header $rows]"
 }
