@@ -67,10 +67,10 @@ test sizing_leakage-4.3 {the table gives the last run's currents beside this run
     set full [dict create 0 [dict create ss_cold [dict create currents {K 2e-12 P 50e-12}] \
         ff_hot [dict create currents {K 14e-12 P 300e-12}]]]
     set leakages [dict create ss_cold {K 0.14e-12 P 0.05e-12} ff_hot {K 580e-12 P 12e-12}]
-    set previous [dict create commit 0a1b2c3 figures {K {ss_cold 7.89e-14 ff_hot 8.27e-11}}]
+    set previous [dict create commit 0a1b2c3 figures {K {ss_cold 7.89e-14 ff_hot 2.38e-8}}]
     set text [sizing::leakage::section $design $full $leakages $previous]
     list [string match "*| Current at ss_cold at 0a1b2c3 (pA) | Current at ff_hot at 0a1b2c3 (pA) |*" $text] \
-        [string match "*| K | 2 | 0.14 | 14 | 580 | 41.4 | 0.0789 | 82.7 |*" $text] \
+        [string match "*| K | 2 | 0.14 | 14 | 580 | 41.4 | 0.0789 | 2.38e+04 |*" $text] \
         [string match "*| P | 50 | 0.05 | 300 | 12 | 0.04 | not in that run | not in that run |*" $text]
 } -result {1 1 1}
 

@@ -23,13 +23,14 @@ op
 let rest = v(aout)
 
 * Start from zero
-* Gear integration with tighter tolerances: the trapezoidal rule, and Gear
-* at the default ones, stalled on N2 while the integrators slewed. An
-* abstol of 1e-15 stopped three of the thirty mismatch samples at tt within
-* 50 us (timestep too small on N2); at 1e-14 they ran, and the start-ups of
-* tt, ss_cold, ss_cold_low, ss_cold_high and ff_hot_high ended within
-* 0.02 mV of where they ended at 1e-15
-option method=gear reltol=1e-4 abstol=1e-14
+* Gear integration with a tighter relative tolerance. The trapezoidal
+* rule, and Gear at the default tolerances, stalled on N2 while the
+* integrators slewed on leakage alone. With the start-up timer, an abstol
+* of 1e-14 stopped two of the thirty mismatch samples at tt within 50 us
+* (timestep too small on N2); at 1e-13 they ran, and the start-ups of
+* eight corners and crossings ended within 0.02 mV of where they ended
+* at 1e-14
+option method=gear reltol=1e-4 abstol=1e-13
 * uic skips the transient's own operating point, so every node and
 * capacitor starts at 0 V with the supplies.
 set span = @SPAN@

@@ -185,8 +185,11 @@ proc sizing::leakage::section {design full leakages {previous {}}} {
         lappend row [expr {$current > 0 ? [format %.3g [expr {$leak / $current}]] : "no current"}]
         if {[dict size $previous] > 0} {
             foreach corner $corners {
-                lappend row [expr {[dict exists $previous figures $name $corner]
-                    ? [format %.3g [expr {[dict get $previous figures $name $corner] * 1e12}]] : "not in that run"}]
+                if {[dict exists $previous figures $name $corner]} {
+                    lappend row [format %.3g [expr {[dict get $previous figures $name $corner] * 1e12}]]
+                } else {
+                    lappend row "not in that run"
+                }
             }
         }
         lappend rows $row
