@@ -23,14 +23,15 @@ op
 let rest = v(aout)
 
 * Start from zero
-* Gear integration with a tighter relative tolerance. The trapezoidal
-* rule, and Gear at the default tolerances, stalled on N2 while the
-* integrators slewed on leakage alone. With the start-up timer, an abstol
-* of 1e-14 stopped two of the thirty mismatch samples at tt within 50 us
-* (timestep too small on N2); at 1e-13 they ran, and the start-ups of
-* eight corners and crossings ended within 0.02 mV of where they ended
-* at 1e-14
-option method=gear reltol=1e-4 abstol=1e-13
+* Gear integration with a tighter relative tolerance, at the default
+* abstol. Before the start-up timer, the trapezoidal rule and Gear at the
+* default tolerances stalled on N2 while the integrators slewed on
+* leakage alone. With the timer, an abstol of 1e-14 or 1e-13 stopped two
+* of the thirty mismatch samples at tt within 50 us (timestep too small
+* on N2), other samples at each; at the default all thirty and the
+* thirteen corners and crossings ran, and their ends moved by less than
+* 0.07 mV from those at 1e-13
+option method=gear reltol=1e-4
 * uic skips the transient's own operating point, so every node and
 * capacitor starts at 0 V with the supplies.
 set span = @SPAN@
