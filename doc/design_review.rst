@@ -26,7 +26,7 @@ The project at present holds its skeleton, CI, the mos_fingers primitive,
 the sizing study, which sizes the core and its DC feedback on the schematic,
 and the preamplifier's hand-written netlist ``blocks/csa/csa.spice``, which
 the study runs as its chosen design. Figures in the Status column come from
-the sizing report written at commit ab44684, whose every figure equals that of the report written at 6a787ac, which the rows below name, with the chosen servo feedback
+the sizing report written at commit ab44684, whose every figure equals that of the report written at 6a787ac, which the rows below name, except DR26, DR29 and DR30, which name the report written at 194aa5b with the servo's start-up timer, with the chosen servo feedback
 and its rest reference from VREF in place unless a status says otherwise. The study sizes the core at the seven corners and at six
 crossings, with an analysis-only DC servo in place of the DC feedback. The
 crossings are mos_ss at -20 C and mos_ff at 85 C, each at 1.08 V and 1.32 V,
@@ -231,14 +231,14 @@ Findings of the reviews
      - The study draws the chosen core and servo from Tcl procedures into generated decks, and ``blocks/csa/`` holds only the sizes. A hand-written netlist for signoff would be a second copy that can drift from what the study reports.
      - ``blocks/csa/csa.spice`` is the one netlist of the chosen design, and the study's runs of it include that file.
      - A test that the study's chosen-design decks include it, and the tt reproduction of the committed report.
-     - Written. ``blocks/csa/csa.spice`` is the subcircuit ``csa`` with the ports AIN AOUT VDD VREF VSS IBIAS, hand-written, of 85 kit devices (62 MOS, 19 rhigh, 4 cap_cmim), each sized by a parameter of ``blocks/csa/sizes.spice``. The sizing study draws the rivals and the candidates from its Tcl procedures, and from the choice of the feedback onward its runs of the chosen design and its targets include the netlist; the loop bench alone makes a copy of the subcircuit at run time with the input FET's gate on a probe port. ``tests/sizing_netlist.test`` checks that every bench deck of the chosen design includes the file and types no subcircuit of its own, that every run of the tt reproduction with the feedback includes it, and that its devices, nodes and sizes are those that the Tcl procedures type. The tt reproduction with the netlist matches the committed report within every tolerance, and the report written at 43a319a by ``make sizing-doc`` has every table of the one written at b5cfbc3 unchanged. ``netgen`` 1.5.321 compared the netlist with the subcircuit that the procedures typed, device by device without series or parallel merging and with sizes to a part in a million: the circuits match uniquely, 85 devices and 63 nets on each side. That comparison was of the netlist as it then stood, with the VREST divider of VDD. The netlist now takes VREST from its replica of N2 on VREF (DR24), and both its filter resistors are three rhigh of 0.5/600 um (RFL1 to RFL3 for VL, RFH1 to RFH3 for VH). It holds 68 kit devices (52 MOS, 6 rppd, 6 rhigh, 4 cap_cmim), and no finger is wider than 10 um; ``tests/sizing_netlist.test`` holds it to the Tcl procedures as before, and netgen was not run again.
+     - Written. ``blocks/csa/csa.spice`` is the subcircuit ``csa`` with the ports AIN AOUT VDD VREF VSS IBIAS, hand-written, of 85 kit devices (62 MOS, 19 rhigh, 4 cap_cmim), each sized by a parameter of ``blocks/csa/sizes.spice``. The sizing study draws the rivals and the candidates from its Tcl procedures, and from the choice of the feedback onward its runs of the chosen design and its targets include the netlist; the loop bench alone makes a copy of the subcircuit at run time with the input FET's gate on a probe port. ``tests/sizing_netlist.test`` checks that every bench deck of the chosen design includes the file and types no subcircuit of its own, that every run of the tt reproduction with the feedback includes it, and that its devices, nodes and sizes are those that the Tcl procedures type. The tt reproduction with the netlist matches the committed report within every tolerance, and the report written at 43a319a by ``make sizing-doc`` has every table of the one written at b5cfbc3 unchanged. ``netgen`` 1.5.321 compared the netlist with the subcircuit that the procedures typed, device by device without series or parallel merging and with sizes to a part in a million: the circuits match uniquely, 85 devices and 63 nets on each side. That comparison was of the netlist as it then stood, with the VREST divider of VDD. The netlist now takes VREST from its replica of N2 on VREF (DR24), and both its filter resistors are three rhigh of 0.5/600 um (RFL1 to RFL3 for VL, RFH1 to RFH3 for VH). It holds 71 kit devices (54 MOS, 6 rppd, 6 rhigh, 5 cap_cmim) with the servo's start-up timer (DR26), and no finger is wider than 10 um; ``tests/sizing_netlist.test`` holds it to the Tcl procedures as before, and netgen was not run again.
    * - DR26
      - The servo's start-up at the cold corners outlasts its bench.
      - serious
      - At ss_cold the start-up ended 13.8 mV from the rest point after 500 ms. Run for 5 s, it reached the rest point within 5 mV from 1.37 s, because the integrator node G slews at about 0.2 V/s on 2.4 to 2.9 pA into 12 pF. The servo's currents come from leakage and fall about seven times from ff_hot to ss_cold.
      - The servo's time constants and start-up hold from -20 C to 85 C, by a bias from IBIAS through low-leakage devices (DR29) or by a path that slews the integrators only during start-up.
      - The start-up demand at every corner and crossing, with each servo current printed at ss_cold and ff_hot. These come with the DC feedback repair.
-     - Not built yet. In the sizing report written at 6a787ac the start-up demand is unmet: the start-up ends 17.7 mV from the rest at ss_cold_low, 15.1 mV at ss_cold, 10.8 mV at ss_cold_fast_passives and 7.4 mV at ss_cold_high. The report now prints each servo transistor's current at ss_cold and ff_hot beside its leakage (DR29). The bias from IBIAS or the slew path comes with the second part of the DC feedback repair and is not built.
+     - Built, by the path that slews the integrators during start-up. A start-up timer, a mirror of FB_VPB (SUP, 0.15/40 um) charging 1 pF (CSU), holds a switch (SUS) in the error follower's drain open after power-up, so that the follower's 0.9 to 4 nA flows through the error branches and the integrators slew at tens of V/s. In DC the timer's node sits at VDD and the switch is closed. The sizing report written at 194aa5b compares it at tt, ss_cold_low and ff_hot_high, with no leakage and 1 nA either way, with the switch held open, which runs the branches on the follower's whole current at all times, as a bias from IBIAS well above their leakage would: that path's undershoot is 66.60 % at tt with +1 nA against 4.18 % for the switched path, because the branches' current sets the slow loop's gain. The switched path is chosen. At every corner and crossing the start-up ends within 5 mV of the rest, the farthest 0.3 mV from it at ss_cold_high and held from 20.5 ms, where the report written at 6a787ac ended 17.7 mV away at ss_cold_low. The slow loop's undershoot is at most 4.18 %, at ff_hot_high with -1 nA, and no extreme lies in the last tenth of the span. The servo's small-signal currents still come from leakage and still fall about seven times from ff_hot to ss_cold (DR29). A run of the same study at 83b9cb1, whose start-up bench used an abstol of 1e-14, found the settle bench's extreme at 0.98 of the span at ss_cold_high with +1 nA (1.29 %); with a four times finer step that bench shows a lasting swing of about 0.25 mV with a period near 12 ms there, on the netlist of ab44684 as well (2.15 %), so the verdict at the study's step depends on where Newton leaves the integrators.
    * - DR27
      - The full sizing study runs in every CI run.
      - serious
@@ -259,14 +259,14 @@ Findings of the reviews
      - The servo's devices carry 9.8 to 258 pA at ff_hot. An sg13_lv_nmos of 0.15/10 um leaks 1.15 to 1.51 nA at VGS 0 and ff 85 C, an sg13_lv_pmos of that size 5.8 pA, and the hv devices about 0.1 pA. A mirror from IBIAS built of lv nMOS cannot hold 20 pA there.
      - A picoamp bias, where one is used, is built of lv devices whose leakage is under a tenth of its current, by running them well above it or with their gates held beyond their sources. Otherwise the start-up gets a slew path instead. The hv devices that the review proposed are not used, because the specification names lv devices only.
      - Each servo current and its device's leakage at VGS 0, printed at ss_cold and ff_hot. These come with the DC feedback repair.
-     - Measured, not repaired. The sizing report written at 6a787ac gives each feedback transistor's current at ss_cold and ff_hot without leakage beside the drain current of a lone copy of it with its gate on its source and VDD across it. At ff_hot the copy of K (0.15/40 um) draws 580 pA against K's 13.6 pA, that of A1 725 pA against 25.9 pA, and that of each Mf device 990 pA against 92.7 to 96 pA. At ss_cold no copy draws more than 30 pA (XF and XF2), and K carries 0.0067 pA and A1 4.6 pA. The servo's currents still come from device leakage. The copy's figure agrees with a probe run outside the study: a 0.15/20 um nMOS at ff 85 C with 1.2 V across it draws 989.7 pA by its supply's current, where the bench gives 990 pA for FB0 of that size. The bias from IBIAS or the start-up's slew path comes with the second part of the DC feedback repair and is not built.
+     - Measured, and the start-up given a slew path instead (DR26). The sizing report written at 194aa5b gives each feedback transistor's current at ss_cold and ff_hot without leakage beside its leakage at VGS 0 and beside the currents of the report written at ab44684. The currents are unchanged: at ff_hot the copy of K (0.15/40 um) draws 580 pA against K's 13.6 pA, that of A1 725 pA against 26.1 pA, and that of each Mf device 990 pA against 93 to 96 pA. The start-up timer's SUP carries 0.0155 pA at ss_cold and 0.189 pA at ff_hot once the timer has run, below its copy's 2.89 pA at VGS 0, which is expected of a mirror with no voltage across it. The copy's figure agrees with a probe run outside the study: a 0.15/20 um nMOS at ff 85 C with 1.2 V across it draws 989.7 pA by its supply's current, where the bench gives 990 pA for FB0 of that size. No bias from IBIAS runs the servo above its leakage.
    * - DR30
      - ngspice's own operating point can land on a bias-off state.
      - serious
      - The study takes each rest point from a 500 ms start-up and a release sweep, because Newton found railed points, among them a state at ss_cold_low with the bias off and AOUT near 0.31 V. signoff's benches take ngspice's own operating point. A plain operating point of the chosen design with no nodeset landed on that state at mos_ss and -20 C at both 1.2 V and 1.08 V (AOUT 0.31 to 0.34 V, about 0.01 to 0.07 uA in VREF, so M1 is off). It found the working point at tt, at ff -20 C and at ff 85 C 1.32 V. ss_cold is one of the seven corners of the binding rows.
      - The bias-off state is designed out. The operating points from the defaults, from the end of 10 us and 10 ms supply ramps and from a high nodeset agree within 5 mV at every corner, crossing and leakage and over 30 samples.
      - That comparison in the sizing study, and later the signoff benches themselves. These come with the DC feedback repair and the preamplifier's sign-off configuration.
-     - Built. The sizing report written at 6a787ac takes the chosen design's operating point from ngspice's defaults, from AOUT and N2 at VDD, and from the last point of 10 us and 10 ms supply ramps, at every corner, crossing and leakage and over 30 mismatch samples at tt, each against the rest point that the start-up reaches: 156 of 156 and 120 of 120 starts agree within 5 mV of AOUT and 5 % of the supply current, each found by Newton, with or without gmin or source stepping. The bias-off point was ngspice's pseudo-transient fallback after Newton, gmin and source stepping failed at -20 C, and no DC solution: in a probe at ss_cold_low it left about 7 nA flowing through the VH filter and 12 nA through the VL one with only pA to feed them, and a transient from it left the state within 0.3 ms. Newton failed because the filter capacitors' gate leakage flowed through the weak-inversion nMOS chains of the filter resistors, which also set M2's and M5's bias. With each filter resistor three rhigh of 0.5/600 um, none of the 34 starts that differed in the report written at 13590e3 differs. The signoff benches come with the preamplifier's sign-off configuration.
+     - Built. The sizing report written at 194aa5b takes the chosen design's operating point from ngspice's defaults, from AOUT and N2 at VDD, and from the last point of 10 us and 10 ms supply ramps, at every corner, crossing and leakage and over 30 mismatch samples at tt, each against the rest point that the start-up reaches: 156 of 156 starts agree within 5 mV of AOUT and 5 % of the supply current at the corners and crossings, and 119 of 120 over the samples. The one that differs is sample 26 from the end of the 10 ms ramp, which ends with the start-up timer half run: Newton, gmin and source stepping fail from that point, and ngspice's pseudo-transient fallback stops at AOUT 0.216 V and 20.6 uA, which is no DC solution. The bias-off point found before was that fallback too: in a probe at ss_cold_low it left about 7 nA flowing through the VH filter and 12 nA through the VL one with only pA to feed them, and a transient from it left the state within 0.3 ms. Newton failed because the filter capacitors' gate leakage flowed through the weak-inversion nMOS chains of the filter resistors, which also set M2's and M5's bias. With each filter resistor three rhigh of 0.5/600 um, none of the 34 starts that differed in the report written at 13590e3 differs. The signoff benches come with the preamplifier's sign-off configuration.
    * - DR31
      - The cascode-length fault cannot be caught on the regulated cascode.
      - serious
