@@ -8,7 +8,7 @@ Each primitive is one Tcl procedure in `cells/`. It takes a cell name and a dict
 
 Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners.
 
-The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. The design with the servo in place misses the saturation margin, the ENC and the supply rejection targets, and the servo misses its undershoot and start-up demands. The report gives each miss with its worst figure, and `signoff/pending` lists them.
+The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. A start-up timer in the servo slews its integrators for the first milliseconds after power-up, so the start-up ends within 5 mV of the rest point at every corner and crossing. The design with the servo in place misses the saturation margin and the ENC targets, and the servo misses its rest margin, its margin at 1 nA and its own noise. The report gives each miss with its worst figure, and `signoff/pending` lists them.
 
 The preamplifier's layout, the benches that signoff runs on it, the other primitives and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
@@ -38,7 +38,7 @@ A wrong parameter stops the procedure with a message before any file is written.
 | Port | Direction | Hookup |
 |---|---|---|
 | AIN | input | the detector (about 5 pF); gate of the input FET and one plate of Cf |
-| AOUT | output | up to 0.5 pF of load; rests near 0.7 V at tt |
+| AOUT | output | up to 0.5 pF of load; rests at 0.604 V at tt (`doc/sizing.md`) |
 | VDD | supply | 1.2 V (1.08 V to 1.32 V) for the bias, the cascodes, the load and the DC feedback |
 | VREF | supply | 1.2 V on its own filtered feed, never joined to VDD: source and n-well of the input FET, and under 1 uA (0.74 uA at ss_cold to 0.9 uA at ff_hot in `doc/sizing.md`) for the DC feedback's rest reference. Return the detector to VREF for AC, since noise on VREF reaches the output about 26 times over with the detector returned to VSS (see the allowed VREF noise in `doc/sizing.md`) |
 | VSS | ground | 0 V |
