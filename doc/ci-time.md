@@ -14,6 +14,7 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | 880b499 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 101.2 s | 134.2 s + 9.7 s | 2.40 |
 | ee699b7 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 87.5 s | 126.4 s + 9.1 s | 2.26 |
 | 012b9e4 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 90.0 s | 130.0 s + 9.5 s | 2.33 |
+| 3361ab8 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 121.4 s | 146.7 s + 12.0 s | 2.65 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -33,6 +34,8 @@ At 880b499 the suite sweeps the devices, repeats the chosen design at tt with `m
 
 At ee699b7 the suite sweeps the devices, repeats the chosen design at tt with `make reproduce`, which now also takes its operating point from four starts at tt and each leakage (the mismatch samples run only in `make sizing-doc`), runs 264 unit tests and one signoff configuration (`265 passed, 0 failed`, SIGNOFF PASS). Nothing else ran on its two cores.
 
+At 3361ab8 the suite sweeps the devices, repeats the chosen design at tt with `make reproduce`, now with the servo's start-up timer, runs 272 unit tests and one signoff configuration (`273 passed, 0 failed`, SIGNOFF PASS). A signoff run of the preamplifier's benches on cores 2 to 7 shared the machine for part of the run, so its wall time is not comparable with that of 012b9e4.
+
 ## The sizing study outside CI
 
 `make sizing-doc` at b5cfbc3, on a fresh clone with `SIZING_WORKERS=7 taskset -c 1-7 /usr/bin/time -v make sizing-doc`, swept the devices and ran the whole study in 802.2 s of wall time, with 1448.0 s + 41.7 s of CPU time (24.8 core-minutes). Its CPU time was 1.85 times its wall time, so on average fewer than two of the seven workers were busy. That run wrote the sizing report that the one of 43a319a replaced.
@@ -44,3 +47,5 @@ At ee699b7 the suite sweeps the devices, repeats the chosen design at tt with `m
 `make sizing-doc` at 6a787ac, timed the same way as at 660de79, ran in 832.7 s of wall time, with 1699.2 s + 60.0 s of CPU time (29.3 core-minutes). Besides the study of 660de79 it takes the chosen design's operating point from four starts at thirteen corners and crossings and three leakages and over 30 mismatch samples at tt, each sample with its own start-up, and runs the leakage bench at two corners. One unit test file ran on core 0 for part of the run. That run wrote the committed sizing report. Runs at 13590e3 (1093.0 s, 2178.4 s + 70.9 s, 37.5 core-minutes), at a581df8 (1035.5 s, 2202.4 s + 69.8 s, 37.9 core-minutes) and at 027a789 (1090.9 s wall) wrote reports that were committed and then replaced, or, for 027a789, not committed; which probe runs shared the machine with them was not recorded.
 
 `make sizing-doc` at ab44684, timed the same way, ran in 1063.7 s of wall time, with 2019.9 s + 77.5 s of CPU time (35.0 core-minutes), while nothing else ran on cores 1 to 7. Its report differs from the one of 6a787ac in the header and in the wording of the window's rule and column; every figure is the same. That run wrote the committed sizing report.
+
+`make sizing-doc` at 194aa5b, timed the same way, ran in 888.8 s of wall time, with 1854.5 s + 71.0 s of CPU time (32.1 core-minutes). Besides the study of ab44684 it compares the servo's two start-up paths at three corners and three leakages. A one-bench signoff run of a few seconds on core 0 shared the machine with it. That run wrote the committed sizing report. Runs at 83b9cb1 (1001.3 s, 2033.0 s + 75.2 s, 35.1 core-minutes) and at a505207 (990.2 s wall) wrote reports that were not committed: the first had a bug in the leakage table's last columns and two mismatch samples whose start-up stopped at an abstol of 1e-14, the second two others at 1e-13.
