@@ -11,7 +11,7 @@ CELL_SOURCES := $(wildcard cells/*.tcl cells/lib/*.tcl tests/cases/*.cases)
 SWEEP_SOURCES := sizing/sweep_devices.tcl sizing/device_sweep.sp sizing/lib/corners.tcl sizing/lib/runner.tcl sizing/lib/sweep.tcl
 SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/lib/*.tcl sizing/benches/* sizing/feedback/*)
 
-.PHONY: all layout signoff sizing sizing-doc reproduce csa-example test unit clean
+.PHONY: all layout signoff sizing sizing-doc reproduce csa-example csa-long test unit clean
 
 all: layout signoff reproduce
 
@@ -59,6 +59,12 @@ build/sizing/reproduce/sizing.md: build/sizing/tables/.done $(SIZING_SOURCES) bl
 # Run signoff on every configuration
 signoff: layout build/spiceinit
 	signoff run signoff/primitives.toml
+	signoff run signoff/csa.toml
+
+# Characterise the preamplifier with the long forms of its benches, outside CI
+csa-long: build/spiceinit
+	$(TCLSH) benches/csa/long.tcl
+	signoff run signoff/csa.toml -D benches=build/benches/csa
 
 # Unit tests only
 unit: layout build/spiceinit build/sizing/reproduce/sizing.md

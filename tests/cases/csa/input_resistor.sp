@@ -1,0 +1,13 @@
+* Ideal charge amplifier with 100 MOhm from AIN to VREF
+.subckt csa AIN AOUT VDD VREF VSS IBIAS
+
+* Amplifier and feedback
+Eamp AOUT VREF AIN VREF -1e5
+Cf AIN AOUT 0.2p
+
+* Input resistor, the only source of noise and the DC path
+Rin AIN VREF 100meg
+
+* Bias pin
+Rbias IBIAS VSS 10k noisy=0
+.ends csa
