@@ -133,14 +133,14 @@ Findings of the reviews
      - IBIAS is fed from the VDD source, so adding the IBIAS source's current counts 6.4 uA a second time.
      - The figure is the sum of the VDD and VREF source currents.
      - The supply current cross-check against the summed branch currents. It comes with the pulse bench.
-     - Built. The pulse bench of ``signoff/csa.toml`` hangs IBIAS from the VDD source and prints the sum of the VDD and VREF source currents. ``signoff run signoff/csa.toml`` on the schematic in the CI run named in doc/ci-time.md for this change gives 109.01 to 114.38 uA at the seven corners and 108.33 to 116.28 uA over 30 samples at tt. ``tests/csa_benches.test`` runs the bench on an ideal core with 100 uA from VDD, 10 uA from VREF and the IBIAS pin on a resistor, and reads 116.400 uA against the hand sum of 116.4 uA, with IBIAS counted once.
+     - Built. The pulse bench of ``signoff/csa.toml`` hangs IBIAS from the VDD source and prints the sum of the VDD and VREF source currents. ``signoff run signoff/csa.toml`` on the schematic in the CI run at e0f768f on a fresh clone gives 109.01 to 114.38 uA at the seven corners and 108.33 to 116.28 uA over 30 samples at tt. ``tests/csa_benches.test`` runs the bench on an ideal core with 100 uA from VDD, 10 uA from VREF and the IBIAS pin on a resistor, and reads 116.400 uA against the hand sum of 116.4 uA, with IBIAS counted once.
    * - DR12
      - The Cf measurement has no stated direction.
      - minor
      - Driving AIN and reading the AOUT current adds the forward path gm1/s_m, about 0.74 pF, to the 0.2 pF of Cf. The efficiency would be judged against a Q/Cf 4 to 5 times too small.
      - AOUT is driven and AIN is held, and Cf = -Im(I_AIN / V_AOUT) / w on a second instance with its own supplies.
      - The efficiency cross-check on an ideal amplifier with a known Cf. It comes with the pulse bench.
-     - Built, on the instance under test. AOUT is driven and AIN held through two 1 uF capacitors, open in DC and AC shorts at 1 MHz, which the bench shrinks to 1e-21 F before the transient, and Cf is Im(I)/w of the current into the held AIN. The plan's second instance with AIN held by a DC source was tried first: with it in the deck ngspice's Newton, gmin and source stepping failed, and the pseudo-transient fallback left the instance under test on the bias-off point (AOUT 0.33 V) at tt. ``signoff run signoff/csa.toml`` on the schematic in the CI run named in doc/ci-time.md for this change reads Cf as 200.2 fF at tt. On ideal cores ``tests/csa_benches.test`` reads 199.999 fF for 0.2 pF and 249.999 fF with a known 50 fF added between AIN and AOUT, and the efficiency of a gain of 100 as 79.365 %, which is A Cf / (CD + Cf (1 + A)), the output step over Q/Cf. The issue's formula Cf (1 + A) / (CD + Cf (1 + A)), 80.16 %, is the share of the charge collected on Cf, and its case stays in as a listed miss.
+     - Built, on the instance under test. AOUT is driven and AIN held through two 1 uF capacitors, open in DC and AC shorts at 1 MHz, which the bench shrinks to 1e-21 F before the transient, and Cf is Im(I)/w of the current into the held AIN. The plan's second instance with AIN held by a DC source was tried first: with it in the deck ngspice's Newton, gmin and source stepping failed, and the pseudo-transient fallback left the instance under test on the bias-off point (AOUT 0.33 V) at tt. ``signoff run signoff/csa.toml`` on the schematic in the CI run at e0f768f on a fresh clone reads Cf as 200.2 fF at tt. On ideal cores ``tests/csa_benches.test`` reads 199.999 fF for 0.2 pF and 249.999 fF with a known 50 fF added between AIN and AOUT, and the efficiency of a gain of 100 as 79.365 %, which is A Cf / (CD + Cf (1 + A)), the output step over Q/Cf. The issue's formula Cf (1 + A) / (CD + Cf (1 + A)), 80.16 %, is the share of the charge collected on Cf, and its case stays in as a listed miss.
    * - DR13
      - The plan misread signoff on faulted layouts.
      - minor
@@ -161,7 +161,7 @@ Findings of the reviews
      - A Krummenacher feedback built for current into AIN can supply only about half its tail current the other way, about 0.3 nA for 4 nS. A detector that draws 1 nA out of AIN then drives AOUT to a rail.
      - The DC feedback carries 1 nA in either direction. The leakage and pulse benches run with both signs and report the worse figure.
      - The sizing study's record of the DC feedback, the locked leakage row at both signs, and the project's own pulse rows at both signs. These come with the DC feedback study, the leakage bench and the pulse bench.
-     - In the sizing report's DC feedback study, the servo sources and sinks at AIN and carries 1 nA of either sign at every corner and crossing, including both signs at the crossings. The Krummenacher candidate also carried both signs at its four corners, with 47 mV of margin at ff_hot and +1 nA, which the plan's statement did not expect. The demand is unmet only by its margin, which is -69 mV at ff_hot_low with +1 nA, DA's (DR28). The locked leakage row and the project's pulse rows at both signs are not written yet. The project's own pulse rows run at both signs: ``signoff run signoff/csa.toml`` on the schematic in the CI run named in doc/ci-time.md for this change gives an efficiency of at least 99.696 % and a rise time of at most 43.08 ns with 1 nA into AIN and out of it at the seven corners. The locked leakage row comes with the leakage bench.
+     - In the sizing report's DC feedback study, the servo sources and sinks at AIN and carries 1 nA of either sign at every corner and crossing, including both signs at the crossings. The Krummenacher candidate also carried both signs at its four corners, with 47 mV of margin at ff_hot and +1 nA, which the plan's statement did not expect. The demand is unmet only by its margin, which is -69 mV at ff_hot_low with +1 nA, DA's (DR28). The locked leakage row and the project's pulse rows at both signs are not written yet. The project's own pulse rows run at both signs: ``signoff run signoff/csa.toml`` on the schematic in the CI run at e0f768f on a fresh clone gives an efficiency of at least 99.696 % and a rise time of at most 43.08 ns with 1 nA into AIN and out of it at the seven corners. The locked leakage row comes with the leakage bench.
    * - DR16
      - Noise on VREF reaches the output 26 times.
      - serious
@@ -175,7 +175,7 @@ Findings of the reviews
      - A Krummenacher feedback adds a slow integrating loop, s^2 + s gf/Cf + gf gmL/(Cf C) = 0. With gf 4 nS, Cf 0.2 pF, gmL about 28 nS at 1 nA and C of 1 pF, the damping is 0.42. AOUT undershoots by tens of percent about 100 us after the pulse, while the efficiency and rise time benches see only the first peak.
      - A fifth demand on the DC feedback bounds the undershoot at zero and full leakage, now to 5 % of the step (DR20). The settle bench measures it over several hundred us at every corner.
      - The settle bench and the project's own undershoot row. These come with the DC feedback study and the settle bench.
-     - In the sizing report's DC feedback study, the settle bench follows a 4 fC step for 80 ms, at least 20 Rf Cf, at every corner and crossing at zero leakage and at 1 nA of either sign. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. The demand is met, because no extreme lies in the last tenth of the span. The slow loop's poles are not extracted. The project's own undershoot row comes with the settle bench of the preamplifier netlist. The preamplifier's settle bench follows the step for 10 ms in its short form, 80 to 324 times the step's own decay time Rf Cf, and 80 ms in its long form. ``signoff run signoff/csa.toml`` on the schematic in the CI run named in doc/ci-time.md for this change gives an undershoot of at most 3.68 %, at ff_hot with -1 nA, at the seven corners and three leakages.
+     - In the sizing report's DC feedback study, the settle bench follows a 4 fC step for 80 ms, at least 20 Rf Cf, at every corner and crossing at zero leakage and at 1 nA of either sign. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. The demand is met, because no extreme lies in the last tenth of the span. The slow loop's poles are not extracted. The project's own undershoot row comes with the settle bench of the preamplifier netlist. The preamplifier's settle bench follows the step for 10 ms in its short form, 80 to 324 times the step's own decay time Rf Cf, and 80 ms in its long form. ``signoff run signoff/csa.toml`` on the schematic in the CI run at e0f768f on a fresh clone gives an undershoot of at most 3.68 %, at ff_hot with -1 nA, at the seven corners and three leakages.
    * - DR18
      - The supply limits are never simulated.
      - serious
@@ -196,14 +196,14 @@ Findings of the reviews
      - With two real poles a and b = r a, the undershoot is r^-((r+1)/(r-1)) and its lowest point comes at 2 ln(r)/(b - a). At Rf Cf of 100 us and r of 20 the true undershoot is 3.65 %. A 300 us span reads 0 %, because the output has not yet crossed the rest level.
      - The settle bench runs for at least 20 Rf Cf and fails when the lowest point lies in the last tenth of its span. The undershoot bound is 5 % with real poles, because 1 % would take r of about 90.
      - A cross-check of the settle measurement on a second-order circuit of known poles, and the project's own undershoot rows. These come with the settle bench.
-     - In the sizing report's DC feedback study, the settle span is 80 ms, and an extreme in the last tenth fails the demand. The servo meets it at every corner, crossing and leakage. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. With the earlier span of 2 ms several corners at +1 nA ended with AOUT still rising. A run of 10 ms outside the report still put extremes of 0.07 % to 0.30 % in its last tenth, and without a pulse AOUT moved by 14 uV in 0.5 ms at tt, so those late extremes were of the order of the rest's own drift. The undershoot measurement is cross-checked against r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``. The preamplifier's settle bench is not written yet. The preamplifier's settle bench has the row ``undershoot_late``, which fails an extreme in the last tenth of the span, and prints the span over Rf Cf, with a row of at least 20. ``signoff run signoff/csa.toml`` on the schematic in the CI run named in doc/ci-time.md for this change misses ``undershoot_late`` at ss_hot with +1 nA, where the extreme lies at 0.9986 of the 10 ms span, and the other twenty cases lie between 0.031 and 0.9 of it. On an ideal core of poles a = 1/(200 us) and 4 a, ``tests/csa_benches.test`` reads 10.007 % against 4^(-5/3) = 9.921 %, and the extreme at 0.01843 of the span against 0.01849.
+     - In the sizing report's DC feedback study, the settle span is 80 ms, and an extreme in the last tenth fails the demand. The servo meets it at every corner, crossing and leakage. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. With the earlier span of 2 ms several corners at +1 nA ended with AOUT still rising. A run of 10 ms outside the report still put extremes of 0.07 % to 0.30 % in its last tenth, and without a pulse AOUT moved by 14 uV in 0.5 ms at tt, so those late extremes were of the order of the rest's own drift. The undershoot measurement is cross-checked against r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``. The preamplifier's settle bench is not written yet. The preamplifier's settle bench has the row ``undershoot_late``, which fails an extreme in the last tenth of the span, and prints the span over Rf Cf, with a row of at least 20. ``signoff run signoff/csa.toml`` on the schematic in the CI run at e0f768f on a fresh clone misses ``undershoot_late`` at ss_hot with +1 nA, where the extreme lies at 0.9986 of the 10 ms span, and the other twenty cases lie between 0.031 and 0.9 of it. On an ideal core of poles a = 1/(200 us) and 4 a, ``tests/csa_benches.test`` reads 10.007 % against 4^(-5/3) = 9.921 %, and the extreme at 0.01843 of the span against 0.01849.
    * - DR21
      - Leakage of either sign reaches no gating row.
      - serious
      - The leakage row is stretch, and the settle figure is a percentage of the step. A one-way feedback at -1 nA rails AOUT high and leaves a step of under a millivolt with no undershoot, so it passes. M1's gate current also flows out of AIN at ff 85 C (0.19 nA simulated). A linear 4 nS feedback at +1 nA moves AOUT to 0.35 V, below the headroom of M3.
      - The project's own rows hold the efficiency, rise time and AOUT's rest point at 1 nA of either sign at the seven corners, and the rest point also over 30 samples. The settle bench prints its step's efficiency, with a row on it.
      - The project's own rows of the fix. These come with the pulse, leakage and settle benches.
-     - In the sizing report's DC feedback study, the servo holds the efficiency at 99.58 % or more, the rise time at 43.3 ns or less and AOUT inside its window at 1 nA of either sign. The servo's picoamp devices still miss the margin at tt_hot, ss_hot and the ff 85 C corners, least -69 mV, DA's at ff_hot_low with +1 nA (DR28). P carries M1's gate current out of AIN at every corner. The project's own rows, the 30 samples and the settle bench's efficiency row come with the pulse, leakage and settle benches. The project's own rows of ``signoff/csa.toml`` hold the efficiency, the rise time and the rest headroom at 1 nA of either sign at the seven corners, the headroom also with no leakage and over 30 samples at tt, and the settle bench's step efficiency. ``signoff run signoff/csa.toml`` on the schematic in the CI run named in doc/ci-time.md for this change meets the efficiency (at least 99.696 %), the rise time (at most 43.08 ns), the headroom over the samples (at least 73.98 mV) and the step efficiency (at least 99.696 %), and misses the headroom at the hot corners: -59.68 mV at ff_hot with no leakage and -67.48 mV at ff_hot with +1 nA, by the servo's picoamp devices (DR28, DR29). Each row is listed in ``signoff/pending``.
+     - In the sizing report's DC feedback study, the servo holds the efficiency at 99.58 % or more, the rise time at 43.3 ns or less and AOUT inside its window at 1 nA of either sign. The servo's picoamp devices still miss the margin at tt_hot, ss_hot and the ff 85 C corners, least -69 mV, DA's at ff_hot_low with +1 nA (DR28). P carries M1's gate current out of AIN at every corner. The project's own rows, the 30 samples and the settle bench's efficiency row come with the pulse, leakage and settle benches. The project's own rows of ``signoff/csa.toml`` hold the efficiency, the rise time and the rest headroom at 1 nA of either sign at the seven corners, the headroom also with no leakage and over 30 samples at tt, and the settle bench's step efficiency. ``signoff run signoff/csa.toml`` on the schematic in the CI run at e0f768f on a fresh clone meets the efficiency (at least 99.696 %), the rise time (at most 43.08 ns), the headroom over the samples (at least 73.98 mV) and the step efficiency (at least 99.696 %), and misses the headroom at the hot corners: -59.68 mV at ff_hot with no leakage and -67.48 mV at ff_hot with +1 nA, by the servo's picoamp devices (DR28, DR29). Each row is listed in ``signoff/pending``.
    * - DR22
      - The crossings leave out the benches that load the DC feedback.
      - minor
@@ -266,7 +266,7 @@ Findings of the reviews
      - The study takes each rest point from a 500 ms start-up and a release sweep, because Newton found railed points, among them a state at ss_cold_low with the bias off and AOUT near 0.31 V. signoff's benches take ngspice's own operating point. A plain operating point of the chosen design with no nodeset landed on that state at mos_ss and -20 C at both 1.2 V and 1.08 V (AOUT 0.31 to 0.34 V, about 0.01 to 0.07 uA in VREF, so M1 is off). It found the working point at tt, at ff -20 C and at ff 85 C 1.32 V. ss_cold is one of the seven corners of the binding rows.
      - The bias-off state is designed out. The operating points from the defaults, from the end of 10 us and 10 ms supply ramps and from a high nodeset agree within 5 mV at every corner, crossing and leakage and over 30 samples.
      - That comparison in the sizing study, and later the signoff benches themselves. These come with the DC feedback repair and the preamplifier's sign-off configuration.
-     - Built. The sizing report written at 194aa5b takes the chosen design's operating point from ngspice's defaults, from AOUT and N2 at VDD, and from the last point of 10 us and 10 ms supply ramps, at every corner, crossing and leakage and over 30 mismatch samples at tt, each against the rest point that the start-up reaches: 156 of 156 starts agree within 5 mV of AOUT and 5 % of the supply current at the corners and crossings, and 119 of 120 over the samples. The one that differs is sample 26 from the end of the 10 ms ramp, which ends with the start-up timer half run: Newton, gmin and source stepping fail from that point, and ngspice's pseudo-transient fallback stops at AOUT 0.216 V and 20.6 uA, which is no DC solution. The bias-off point found before was that fallback too: in a probe at ss_cold_low it left about 7 nA flowing through the VH filter and 12 nA through the VL one with only pA to feed them, and a transient from it left the state within 0.3 ms. Newton failed because the filter capacitors' gate leakage flowed through the weak-inversion nMOS chains of the filter resistors, which also set M2's and M5's bias. With each filter resistor three rhigh of 0.5/600 um, none of the 34 starts that differed in the report written at 13590e3 differs. The signoff benches come with the preamplifier's sign-off configuration. ``signoff run signoff/csa.toml`` on the schematic in the CI run named in doc/ci-time.md for this change takes ngspice's own operating point in every bench, and at the seven corners and over the 30 samples every pulse run lands on the working point: the supply current is 108.33 to 116.28 uA, where the bias-off point drew about 20 uA, and the efficiency at least 99.708 %.
+     - Built. The sizing report written at 194aa5b takes the chosen design's operating point from ngspice's defaults, from AOUT and N2 at VDD, and from the last point of 10 us and 10 ms supply ramps, at every corner, crossing and leakage and over 30 mismatch samples at tt, each against the rest point that the start-up reaches: 156 of 156 starts agree within 5 mV of AOUT and 5 % of the supply current at the corners and crossings, and 119 of 120 over the samples. The one that differs is sample 26 from the end of the 10 ms ramp, which ends with the start-up timer half run: Newton, gmin and source stepping fail from that point, and ngspice's pseudo-transient fallback stops at AOUT 0.216 V and 20.6 uA, which is no DC solution. The bias-off point found before was that fallback too: in a probe at ss_cold_low it left about 7 nA flowing through the VH filter and 12 nA through the VL one with only pA to feed them, and a transient from it left the state within 0.3 ms. Newton failed because the filter capacitors' gate leakage flowed through the weak-inversion nMOS chains of the filter resistors, which also set M2's and M5's bias. With each filter resistor three rhigh of 0.5/600 um, none of the 34 starts that differed in the report written at 13590e3 differs. The signoff benches come with the preamplifier's sign-off configuration. ``signoff run signoff/csa.toml`` on the schematic in the CI run at e0f768f on a fresh clone takes ngspice's own operating point in every bench, and at the seven corners and over the 30 samples every pulse run lands on the working point: the supply current is 108.33 to 116.28 uA, where the bias-off point drew about 20 uA, and the efficiency at least 99.708 %.
    * - DR31
      - The cascode-length fault cannot be caught on the regulated cascode.
      - serious
