@@ -11,7 +11,7 @@ CELL_SOURCES := $(wildcard cells/*.tcl cells/lib/*.tcl tests/cases/*.cases)
 SWEEP_SOURCES := sizing/sweep_devices.tcl sizing/device_sweep.sp sizing/lib/corners.tcl sizing/lib/runner.tcl sizing/lib/sweep.tcl
 SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/lib/*.tcl sizing/benches/* sizing/feedback/*)
 
-.PHONY: all layout signoff sizing sizing-doc reproduce csa-example csa-long test unit clean
+.PHONY: all layout signoff sizing sizing-doc reproduce csa-example csa-long datasheet test unit clean
 
 all: layout signoff reproduce
 
@@ -64,7 +64,13 @@ signoff: layout build/spiceinit
 # Characterise the preamplifier with the long forms of its benches, outside CI
 csa-long: build/spiceinit
 	$(TCLSH) benches/csa/long.tcl
-	signoff run signoff/csa.toml -D benches=build/benches/csa
+	signoff run signoff/csa.toml -D benches=build/benches/csa -D form=long
+
+# Write the datasheet from a whole signoff run of the preamplifier, from a
+# clean checkout only; a run whose verdict is not a pass still gives its table
+datasheet: build/spiceinit
+	-signoff run signoff/csa.toml
+	$(TCLSH) doc/datasheet.tcl
 
 # Unit tests only
 unit: layout build/spiceinit build/sizing/reproduce/sizing.md

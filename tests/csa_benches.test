@@ -25,7 +25,7 @@ proc bench_deck {bench core} {
         error "$bench has no line $include"
     }
     lset lines $index ".include [file join $::cases $core]"
-    return [join [concat [lrange $lines 0 0] {{.param vdd=1.2} {.temp 27}} [lrange $lines 1 end]] \n]
+    return [join [concat [lrange $lines 0 0] {{.param vdd=1.2} {.temp 27} {.option seed=1}} [lrange $lines 1 end]] \n]
 }
 
 # Run a deck in a fresh folder and return what ngspice printed
@@ -214,5 +214,33 @@ test csa_benches-7.2 {a bench without counts, with a count the long form lacks, 
         [catch {long_form "* Counts of the short form\nlet span = 1\nlet step = 2" {span 3}} two] $two \
         [catch {long_form "* Counts of the short form\nlet span = 1" {span 3 points 4}} three] $three
 } -result {1 {long: the bench has no counts of the short form} 1 {long: the long form gives no count step} 1 {long: the bench has no count points}}
+
+test csa_benches-8.1 {the leakage bench's shot noise of 1 nA at 1 us is 107 e, within 10 % over its long form's 1 ms} -body {
+    # ENC^2 = 2 q I tau e^2 / (8 q^2) for a CR-RC of tau
+    source [file join $root benches csa long.tcl]
+    set expected [expr {sqrt(2 * $electron * 1e-9 * 1e-6 / 8) * exp(1) / $electron}]
+    set deck [long_form [bench_deck [file join $benches leakage.sp] shot_noise.sp] [dict get $forms leakage]]
+    set output [run_deck leakage_shot_noise [string map {../../../blocks/csa/csa.spice ../../blocks/csa/csa.spice} $deck]]
+    set measured [spice::figure $output enc_shot]
+    puts [format "  shot noise %.1f e, expected %.1f e, devices %.3g e" $measured $expected [spice::figure $output enc_devices_out]]
+    spice::compare $measured $expected 0.10
+} -result {within 10.0 %}
+
+test csa_benches-9.1 {the step bench refers 50 mV through 5 fF to the input as 0.25 fC, within 2 %} -body {
+    set measured [bench_figure [file join $benches step.sp] supply_coupling.sp disturbance]
+    puts [format "  disturbance %.4f fC, expected 0.25 fC" $measured]
+    spice::compare $measured 0.25 0.02
+} -result {within 2.0 %}
+
+test csa_benches-10.1 {the vref bench's gain is 1 + CD / Cf with the detector on VSS and 1 with it on VREF, within 1 %} -body {
+    set result {}
+    foreach {to_vss expected} {1 26.0 0 1.0} {
+        set deck [string map [list "to_vss=0" "to_vss=$to_vss"] [bench_deck [file join $benches vref.sp] vref_follower.sp]]
+        set measured [spice::figure [run_deck vref_$to_vss $deck] vref_gain]
+        puts [format "  gain from VREF %.4f, expected %.4f" $measured $expected]
+        lappend result [spice::compare $measured $expected 0.01]
+    }
+    set result
+} -result {{within 1.0 %} {within 1.0 %}}
 
 cleanupTests

@@ -9,6 +9,9 @@ set forms {
     noise {points 50}
     psrr {points 40}
     settle {span 80m points 32000}
+    leakage {span 1m settled 10u}
+    step {span 100u step 0.2n}
+    vref {points 50}
 }
 
 # A bench with the counts of its short form replaced

@@ -1,0 +1,210 @@
+# Loop bench: phase margin by Tian's probe at the input devices' gates
+
+namespace eval loop {
+    # Points per decade of each form
+    variable points {short 20 long 50}
+    variable models {sg13_lv_nmos sg13_lv_pmos}
+}
+
+# A copy of the netlist's subcircuit csa as csa_probed, with a port G1
+# after the others and every input of AIN moved to it: the gate of each
+# kit MOS, and the controlling input of each E or G source. Returns the
+# text and the count of inputs moved.
+proc loop::probed {text} {
+    variable models
+    set result {}
+    set inside 0
+    set found 0
+    set moved 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "csa"} {
+            if {$found} {
+                error "loop: the netlist has a second subcircuit csa"
+            }
+            set inside 1
+            set found 1
+            lappend result "[join [lreplace $words 1 1 csa_probed]] G1"
+            continue
+        }
+        if {!$inside} {
+            lappend result $line
+            continue
+        }
+        if {$first eq ".ends"} {
+            lappend result ".ends csa_probed"
+            set inside 0
+            continue
+        }
+        switch -glob -- $first {
+            x* {
+                if {[llength $words] >= 6 && [lindex $words 5] in $models && [lindex $words 2] eq "AIN"} {
+                    set line [join [lreplace $words 2 2 G1]]
+                    incr moved
+                }
+            }
+            e* - g* {
+                if {[llength $words] >= 5 && ([lindex $words 3] eq "AIN" || [lindex $words 4] eq "AIN")} {
+                    foreach index {3 4} {
+                        if {[lindex $words $index] eq "AIN"} {
+                            lset words $index G1
+                        }
+                    }
+                    set line [join $words]
+                    incr moved
+                }
+            }
+        }
+        lappend result $line
+    }
+    if {!$found} {
+        error "loop: the netlist has no subcircuit csa"
+    }
+    if {$inside} {
+        error "loop: the subcircuit csa has no .ends"
+    }
+    if {$moved == 0} {
+        error "loop: no input device of the subcircuit csa has its gate on AIN"
+    }
+    return [list [join $result \n] $moved]
+}
+
+# The least phase margin in degrees over every frequency where the loop
+# gain's magnitude crosses 1, from rows of frequency, magnitude and phase
+# in degrees
+proc loop::least_margin {rows} {
+    set least ""
+    set previous ""
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "loop: a row of the loop gain is not frequency, magnitude and phase: $row"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "loop: a row of the loop gain holds $value"
+            }
+        }
+        if {$previous ne ""} {
+            lassign $previous f0 m0 p0
+            lassign $row f1 m1 p1
+            if {($m0 - 1.0) * ($m1 - 1.0) < 0 || ($m1 == 1.0)} {
+                # Interpolate the phase on the log of the magnitude
+                set x [expr {$m1 == 1.0 ? 1.0 : (log($m0)) / (log($m0) - log($m1))}]
+                set phase [expr {$p0 + $x * ($p1 - $p0)}]
+                set margin [expr {180.0 + $phase}]
+                while {$margin > 180.0} {
+                    set margin [expr {$margin - 360.0}]
+                }
+                while {$margin <= -180.0} {
+                    set margin [expr {$margin + 360.0}]
+                }
+                if {$least eq "" || $margin < $least} {
+                    set least $margin
+                }
+            }
+        }
+        set previous $row
+    }
+    if {$least eq ""} {
+        error "loop: the loop gain's magnitude never crosses 1"
+    }
+    return $least
+}
+
+# The deck of the loop bench
+proc loop::deck {header netlist points} {
+    return [join [list \
+        "* Loop bench: loop gain by Tian's probe at the input devices' gates" \
+        ".include $header" \
+        ".include $netlist" \
+        "* The DC feedback runs at pA, so the solver's conductance to ground must be far below 1 pS" \
+        ".option gmin=1e-14" \
+        "Vdd vdd 0 dc {vdd}" \
+        "Vref vref 0 dc {vdd}" \
+        "Ibias vdd ibias dc 6.4u" \
+        "Xdut ain aout vdd vref 0 ibias gate csa_probed" \
+        "Vprobe gate ain dc 0 ac 0" \
+        "Iprobe 0 ain dc 0 ac 0" \
+        "Cd ain vref {cd}" \
+        "Cl aout 0 {cl}" \
+        ".control" \
+        "op" \
+        "alter vprobe acmag=1" \
+        "ac dec $points 100 10g" \
+        "let tv = -v(ain) / v(gate)" \
+        "alter vprobe acmag=0" \
+        "alter iprobe acmag=1" \
+        "ac dec $points 100 10g" \
+        "* An ideal input draws no probe current, so 1e-30 A keeps the divide finite" \
+        "let ti = (1 + i(vprobe)) / (-i(vprobe) + 1e-30)" \
+        "let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)" \
+        "let tm = mag(t)" \
+        "let tp = 180 / pi * cph(t)" \
+        "wrdata loop.txt tm tp" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Rows of frequency, magnitude and phase from wrdata's columns
+proc loop::rows {path} {
+    if {![file readable $path]} {
+        error "loop: ngspice wrote no loop gain $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set rows {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} {
+            error "loop: a line of $path is not two columns of frequency and value: $line"
+        }
+        lappend rows [list [lindex $words 0] [lindex $words 1] [lindex $words 3]]
+    }
+    return $rows
+}
+
+# Run the bench in SIGNOFF_DIR on SIGNOFF_NETLIST and print the margin
+proc loop::main {form} {
+    variable points
+    if {![dict exists $points $form]} {
+        error "loop: no form $form"
+    }
+    foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
+        if {![info exists ::env($name)]} {
+            error "loop: $name is not set"
+        }
+    }
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    set text [read $handle]
+    close $handle
+    lassign [probed $text] copy moved
+    puts "moved $moved inputs of AIN to the probe"
+    set folder $::env(SIGNOFF_DIR)
+    set handle [open [file join $folder probed.spice] w]
+    puts $handle $copy
+    close $handle
+    set handle [open [file join $folder loop.sp] w]
+    puts $handle [deck $::env(SIGNOFF_HEADER) [file join $folder probed.spice] [dict get $points $form]]
+    close $handle
+    set ::env(OMP_NUM_THREADS) 1
+    cd $folder
+    if {[catch {exec ngspice -b loop.sp > loop.log 2>@1} message]} {
+        error "loop: ngspice failed: $message"
+    }
+    set handle [open loop.log]
+    set log [read $handle]
+    close $handle
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        error "loop: ngspice reported: $line"
+    }
+    puts "phase_margin = [format %.3f [least_margin [rows loop.txt]]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {loop::main [expr {$argc > 0 ? [lindex $argv 0] : "short"}]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

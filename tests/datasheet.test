@@ -1,0 +1,54 @@
+# Tests of the datasheet's generator
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose pe
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root doc datasheet.tcl]
+set cases [file join $here cases datasheet]
+puts "running datasheet tests"
+
+test datasheet-1.1 {the spec table's rows are read by their columns} -body {
+    set rows [datasheet::table [file join $cases table.md]]
+    list [llength $rows] [dict get [lindex $rows 0] Worst] [dict get [lindex $rows 1] Status]
+} -result {2 350.79 {measured on the schematic (stretch)}}
+
+test datasheet-1.2 {a missing table, a short row and another header stop} -body {
+    set result {}
+    foreach name {missing.md table_short_row.md table_other_header.md} {
+        catch {datasheet::table [file join $cases $name]} message
+        lappend result [regsub -all {/\S*/} $message {}]
+    }
+    join $result \n
+} -result {datasheet: no spec table missing.md; run signoff run signoff/csa.toml first
+datasheet: a row of table_short_row.md does not have 8 cells: | ENC, CD 5 pF | at most 400 | 350.79 | e | ff_hot cd=5p cl=0.5p | 255.23 | met on the schematic |
+datasheet: table_other_header.md does not begin with the header Row, Limit, Worst, Unit, Where, Least, Greatest, Status}
+
+test datasheet-2.1 {the least allowed VREF noise of each hookup is found, in either order} -body {
+    set result {}
+    foreach name {values.csv values_reversed.csv} {
+        set values [datasheet::values [file join $cases $name] vref_allowed_noise]
+        lappend result [datasheet::least $values *to_vss=0*] [datasheet::least $values *to_vss=1*]
+    }
+    set result
+} -result {{50.5 {ss_cold cd=5p cl=0.5p to_vss=0}} {3.1523 {ss_cold cd=5p cl=0.5p to_vss=1}} {50.5 {ss_cold cd=5p cl=0.5p to_vss=0}} {3.1523 {ss_cold cd=5p cl=0.5p to_vss=1}}}
+
+test datasheet-2.2 {a garbled value, a missing row and no place of a hookup stop} -body {
+    list [catch {datasheet::values [file join $cases values_garbled.csv] vref_allowed_noise} one] [regsub -all {/\S*/} $one {}] \
+        [catch {datasheet::values [file join $cases values.csv] vref_charge} two] [regsub -all {/\S*/} $two {}] \
+        [catch {datasheet::least {{tt to_vss=0} 51} *to_vss=1*} three] $three
+} -result {1 {datasheet: values_garbled.csv gives vref_allowed_noise a value nan at tt cd=5p cl=0.5p to_vss=0} 1 {datasheet: values.csv has no value of vref_charge} 1 {datasheet: no value at a place that matches *to_vss=1*}}
+
+test datasheet-3.1 {the ports table keeps VREF off VDD, names it the detector's return and gives both hookups' allowed noise} -body {
+    set text [datasheet::text [datasheet::table [file join $cases table.md]] \
+        [datasheet::values [file join $cases values.csv] vref_allowed_noise] "make datasheet" 0a1b2c3]
+    list [string match "*never joined to VDD*" $text] [string match "*the detector's AC return*" $text] \
+        [string match "*at most 50.5 nV/rtHz with the detector returned to VREF*" $text] \
+        [string match "*at most 3.15 nV/rtHz with it returned to VSS*" $text] \
+        [string match "*`make datasheet` at commit 0a1b2c3*" $text] \
+        [string match "*| ENC, CD 5 pF | at most 400 | 350.79 | e | ff_hot cd=5p cl=0.5p | met on the schematic |*" $text]
+} -result {1 1 1 1 1 1}
+
+cleanupTests

@@ -10,7 +10,7 @@ Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three p
 
 The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. A start-up timer in the servo slews its integrators for the first milliseconds after power-up, so the start-up ends within 5 mV of the rest point at every corner and crossing. The design with the servo in place misses the saturation margin and the ENC targets, and the servo misses its rest margin, its margin at 1 nA and its own noise. The report gives each miss with its worst figure, and `signoff/pending` lists them.
 
-`signoff/csa.toml` judges the preamplifier's netlist on the schematic with the pulse, noise, psrr and settle benches of `benches/csa/` (see `benches/csa/README.md`), at the seven corners and over 30 mismatch samples, against the locked rows and the project's own rows for leakage of either sign, the rest headroom and the slow loop's undershoot. Until the layout exists no row can be met, so signoff's verdict on it is SIGNOFF OPEN at best. The loop, leakage, step and vref benches, the preamplifier's layout, the other primitives and the views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
+`signoff/csa.toml` judges the preamplifier's netlist on the schematic with the pulse, noise, psrr, settle, loop, leakage, step and vref benches of `benches/csa/` (see `benches/csa/README.md`), at the seven corners and over 30 mismatch samples, against the locked rows and the project's own rows for leakage of either sign, the rest headroom and the slow loop's undershoot. Until the layout exists no row can be met, so signoff's verdict on it is SIGNOFF OPEN at best. `doc/datasheet.md` gives the ports and the figures of one such run. The preamplifier's layout, the other primitives and the other views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
 ## Primitives
 
@@ -76,6 +76,7 @@ make test         # unit tests, then signoff run on every configuration, then th
 make sizing-doc   # the whole sizing study, which writes doc/sizing.md and blocks/csa/sizes.spice
 make csa-example  # the preamplifier's example deck at tt
 make csa-long     # signoff on the preamplifier with the long forms of its benches, outside CI
+make datasheet    # signoff on the preamplifier, then doc/datasheet.md from its spec table
 ```
 
 `make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml` and `signoff run signoff/csa.toml`. Everything that is generated goes under `build/`, which is never committed.

@@ -1,6 +1,6 @@
 # Preamplifier benches
 
-This folder holds the ngspice decks of the preamplifier `blocks/csa/csa.spice`. The decks that signoff runs on the block (`signoff run signoff/csa.toml`) instantiate `csa` by name. signoff supplies the models, the corner's temperature and `{vdd}`, the parameters of each row's `at` (`cd`, `cl` and `leak`), and the block's netlist. Every bench returns the detector's CD to VREF and hangs IBIAS, 6.4 uA, from the VDD source, so the supply current of VDD and VREF counts it once.
+This folder holds the ngspice decks of the preamplifier `blocks/csa/csa.spice`. The decks that signoff runs on the block (`signoff run signoff/csa.toml`) instantiate `csa` by name, and the loop bench is a Tcl script that signoff runs as a command. signoff supplies the models, the corner's temperature and `{vdd}`, the parameters of each row's `at` (`cd`, `cl` and `leak`), and the block's netlist. Every bench returns the detector's CD to VREF, but for the vref bench's second hookup, and hangs IBIAS, 6.4 uA, from the VDD source, so the supply current of VDD and VREF counts it once.
 
 | File | Figures | Method |
 |---|---|---|
@@ -8,6 +8,10 @@ This folder holds the ngspice decks of the preamplifier `blocks/csa/csa.spice`. 
 | `noise.sp` | `enc` (e), `charge_gain_mv_fc` | `.noise` at AOUT weighted by an ideal CR-RC of 1 us, integrated from 1 Hz to 1 GHz, over the charge gain of an AC test current at 159 kHz |
 | `psrr.sp` | `rejection` (dB) | AC gain from a 0.1 pF test capacitor into AIN over the gain from VDD, VREF held, least over 10 kHz to 1 MHz |
 | `settle.sp` | `undershoot` (%), `extreme_at`, `step_efficiency` (%), `span_over_tau`, `tau_us` | the pulse of the pulse bench, followed over 10 ms. The undershoot is the largest excursion beyond the rest after the step's peak, and `extreme_at` its time as a fraction of the span. The step's decay to 1/e gives Rf Cf (`tau_us`), and the span is given in multiples of it |
+| `loop.tcl` | `phase_margin` (deg) | a command bench: it copies the subcircuit of `$SIGNOFF_NETLIST` as `csa_probed` with the gate of every kit MOS on AIN (and the control of an E or G source on AIN) moved to a probe port, inserts Tian's probe there, runs two AC analyses from 100 Hz to 10 GHz and prints the least margin over every unity crossing |
+| `leakage.sp` | `enc` (e), `enc_devices_out`, `enc_shot` | the noise bench's ENC with the leakage flowing, and the leakage's shot noise from a trnoise current of 2 q I through an ideal CR-RC of 1 us on AOUT, its variance after 10 us of a 100 us transient, added in quadrature |
+| `step.sp` | `disturbance` (fC) | a 50 mV step on VDD with a 1 ns edge, VREF held: the largest excursion of AOUT over the charge gain at 159 kHz |
+| `vref.sp` | `vref_gain`, `charge_per_volt` (fC/V), `allowed_noise` (nV/rtHz) | the gain from VREF to AOUT, referred to the input by the charge gain, and the white noise density on VREF that adds 100 e- through the CR-RC, with the detector returned to VREF (`to_vss` 0) and to VSS (`to_vss` 1) |
 | `csa_tt.sp` | | example deck, hand-written: the block hooked up as its ports ask at tt, 27 C and 1.2 V. `make csa-example` runs it |
 
 Cf is measured on the instance under test. AIN is held and AOUT driven through two 1 uF capacitors, which are open in DC and AC shorts at 1 MHz, and Cf is Im(I)/w of the current into the held AIN. The capacitors are then shrunk to 1e-21 F before the transient. The plan measures Cf on a second instance with AIN held by a DC source, but with that instance in the deck ngspice's Newton, gmin and source stepping failed, and the pseudo-transient fallback left the instance under test on the bias-off point (AOUT 0.33 V) at tt.
@@ -22,5 +26,11 @@ Each bench holds the counts of its short form, for CI, in a block after `* Count
 | noise | 10 points per decade | 50 points per decade |
 | psrr | 10 points per decade | 40 points per decade |
 | settle | 4000 points over 10 ms | 32000 points over 80 ms |
+| leakage | 100 us, 10 us to settle | 1 ms, 10 us to settle |
+| step | 1 ns steps over 20 us | 0.2 ns steps over 100 us |
+| vref | 10 points per decade | 50 points per decade |
+| loop | 20 points per decade | 50 points per decade (`form` long) |
 
-Each kind of figure is compared with a hand calculation on an ideal core in `tests/csa_benches.test`, whose cores are in `tests/cases/csa/`. The loop, leakage, step and vref benches are not written yet, and `signoff/pending` lists them under `unbuilt:csa:schematic`.
+Each kind of figure is compared with a hand calculation on an ideal core in `tests/csa_benches.test` and `tests/csa_loop.test`, whose cores are in `tests/cases/csa/` and `tests/cases/loop/`. The signoff benches add no wiring capacitance at N2, where the sizing study adds 30 fF, so their phase margin at tt is 67.3 deg against the study's 65.4 deg.
+
+`make datasheet` runs signoff on the preamplifier and writes `doc/datasheet.md` from its spec table with `doc/datasheet.tcl`, from a clean checkout.

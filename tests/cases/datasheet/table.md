@@ -1,0 +1,4 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| ENC, CD 5 pF | at most 400 | 350.79 | e | ff_hot cd=5p cl=0.5p | 255.23 | 350.79 | met on the schematic |
+| white noise density on VREF | no limit | 51.437 | nV/rtHz | tt cd=5p cl=0.5p to_vss=0 | 3.1523 | 52.499 | measured on the schematic (stretch) |
