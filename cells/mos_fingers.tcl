@@ -200,8 +200,6 @@ proc mos_fingers {cell params {outdir build/cells}} {
         lappend lines "$label [join $terminals] B $type w=${wu}u l=${lu}u ng=1"
     }
     lappend lines ".ends $cell"
-    set handle [open [file join $outdir $cell.spice] w]
-    puts $handle [join $lines \n]
-    close $handle
+    draw::write_reference $outdir $cell $lines
     return [file join $outdir $cell]
 }

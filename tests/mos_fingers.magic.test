@@ -44,7 +44,7 @@ proc drawn {cell params} {
         return $result
     }
     set base [lindex $result 1]
-    if {![file exists $base.mag] || ![file exists $base.spice]} {
+    if {![file exists $base.mag] || ![file exists [draw::reference [file dirname $base] [file tail $base]]]} {
         return "files missing"
     }
     return drawn
@@ -167,17 +167,17 @@ test cell_name_twice {a cell drawn twice in one session is refused} -body {
 # Netlist built from the parameters
 test netlist_ports {the subcircuit has ports D G S B} -body {
     drawn netlist_pmos {type sg13_lv_pmos w 2 l 0.5 fingers 3 dummies 2}
-    set text [read_file [file join $scratch netlist_pmos netlist_pmos.spice]]
+    set text [read_file [draw::reference [file join $scratch netlist_pmos] netlist_pmos]]
     regexp -line {^\.subckt netlist_pmos D G S B$} $text
 } -result 1
 test netlist_fingers {one device a finger, with D G S B} -body {
-    set text [read_file [file join $scratch netlist_pmos netlist_pmos.spice]]
+    set text [read_file [draw::reference [file join $scratch netlist_pmos] netlist_pmos]]
     set active [regexp -all -line {^XM\d+ [DS] G [DS] B sg13_lv_pmos w=2u l=0.5u ng=1$} $text]
     set dummies [regexp -all -line {^XDUMMY\d+ \S+ B \S+ B sg13_lv_pmos w=2u l=0.5u ng=1$} $text]
     list $active $dummies
 } -result {3 4}
 test netlist_dummies_off {a dummy has its gate and one side on B} -body {
-    set text [read_file [file join $scratch netlist_pmos netlist_pmos.spice]]
+    set text [read_file [draw::reference [file join $scratch netlist_pmos] netlist_pmos]]
     set bad 0
     foreach {line d g s} [regexp -all -inline -line {^XDUMMY\d+ (\S+) (\S+) (\S+) B} $text] {
         if {$g ne "B" || ($d ne "B" && $s ne "B")} {
@@ -188,9 +188,24 @@ test netlist_dummies_off {a dummy has its gate and one side on B} -body {
 } -result 0
 test netlist_drain_source {fingers alternate, so drain strips sit between two fingers} -body {
     drawn alternate {type sg13_lv_nmos w 1 l 0.2 fingers 4 dummies 0}
-    set text [read_file [file join $scratch alternate alternate.spice]]
+    set text [read_file [draw::reference [file join $scratch alternate] alternate]]
     regexp -all -line {^XM\d+ D G S B} $text
 } -result 4
+
+# Extraction beside the layout leaves the reference netlist alone
+test reference_apart {ext2spice in the layout's folder writes its own netlist and leaves the reference netlist unchanged} -body {
+    drawn extracted {type sg13_lv_nmos w 1 l 0.2 fingers 2 dummies 1}
+    set folder [file join $scratch extracted]
+    set before [read_file [draw::reference $folder extracted]]
+    set here [pwd]
+    cd $folder
+    load extracted
+    extract all
+    ext2spice lvs
+    ext2spice
+    cd $here
+    list [file exists [file join $folder extracted.spice]] [expr {[read_file [draw::reference $folder extracted]] eq $before}]
+} -result {1 1}
 
 # Layout: ports, ties and well
 test layout_ports {ports D G S B are labelled in order on metal} -body {

@@ -10,7 +10,7 @@ source [file join $here lib spice.tcl]
 
 set bench [file join $root benches primitives mos_fingers_input.sp]
 set kit [file join $here cases mos_fingers_input_kit.sp]
-set netlist [file join $root build cells mos_fingers_input.spice]
+set netlist [file join $root build cells reference mos_fingers_input.spice]
 set folder [file join $root build tests mos_fingers_bench]
 
 # Run the bench and the kit device once, at mos_tt and 27 C

@@ -92,3 +92,20 @@ proc draw::cell_name {proc_name cell} {
     }
     return $cell
 }
+
+# Path of a cell's reference netlist. It lies in a folder of its own,
+# because Magic's ext2spice writes CELL.spice beside the layout and would
+# overwrite a reference netlist of that name there.
+proc draw::reference {outdir cell} {
+    return [file join $outdir reference $cell.spice]
+}
+
+# Write a cell's reference netlist from its lines
+proc draw::write_reference {outdir cell lines} {
+    set path [reference $outdir $cell]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}

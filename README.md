@@ -2,7 +2,17 @@
 
 bodkin-cells is a set of layout primitives for the IHP SG13G2 process, drawn by Magic Tcl procedures, and a charge-sensitive preamplifier (CSA) built from them. The preamplifier reads the charge of a detector of about 5 pF that is bonded beside a clocked digital block on the same die, and it runs from one 1.2 V supply. Its input FET is a wide sg13_lv_pmos in a folded cascode, fed back through a 0.2 pF cap_cmim and a MOS DC feedback.
 
-Each primitive is one Tcl procedure in `cells/`. It takes a cell name and a dict of parameters, draws the cell with Magic paint commands on the kit's layer types, saves one `.mag` file, and writes the SPICE subcircuit that the layout must match. The netlist is built from the parameters and is never extracted from the layout.
+Each primitive is one Tcl procedure in `cells/`. It takes a cell name, a dict of parameters and an output folder, draws the cell with Magic paint commands on the kit's layer types, saves `CELL.mag` in the folder, and writes the SPICE subcircuit that the layout must match as `reference/CELL.spice` below it. The netlist is built from the parameters and is never extracted from the layout. It lies in a folder of its own because Magic's `ext2spice` writes `CELL.spice` beside the layout.
+
+To draw a cell of your own parameters, run Magic with the kit's start-up file and call the procedure:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+% source cells/mos_fingers.tcl
+% mos_fingers my_pair {type sg13_lv_nmos w 2 l 0.5 fingers 4} build/mine
+```
+
+This writes `build/mine/my_pair.mag` and `build/mine/reference/my_pair.spice`. The output folder defaults to `build/cells`.
 
 ## Status
 
