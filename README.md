@@ -16,7 +16,7 @@ This writes `build/mine/my_pair.mag` and `build/mine/reference/my_pair.spice`. T
 
 ## Status
 
-Only the multi-finger MOS primitive, `mos_fingers`, is drawn so far. Its three parameter sets in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners.
+The multi-finger MOS primitive `mos_fingers` and the cascoded mirror `mirror_cascoded` are drawn so far. The three parameter sets of `mos_fingers` in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The three parameter sets of `mirror_cascoded` in `tests/cases/mirror_cascoded.cases` (the plan's 11:1 bias source, a 4:1 pMOS mirror and the smallest one) pass DRC and LVS, and the first two have rows for their output over reference current at the seven corners and its spread over 30 mismatch samples.
 
 The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. A start-up timer in the servo slews its integrators for the first milliseconds after power-up, so the start-up ends within 5 mV of the rest point at every corner and crossing. The design with the servo in place misses the saturation margin and the ENC targets, and the servo misses its rest margin, its margin at 1 nA and its own noise. The report gives each miss with its worst figure, and `signoff/pending` lists them.
 
@@ -27,10 +27,13 @@ The sizing study sizes the preamplifier on the schematic, and its report is `doc
 | Procedure | Draws | Parameters |
 |---|---|---|
 | `mos_fingers` | multi-finger sg13_lv_nmos or sg13_lv_pmos with end dummies and ties | `type`, `w` (um, one finger), `l` (um), `fingers`, `dummies` (each end, default 1), `ties` (default 1) |
+| `mirror_cascoded` | cascoded N:1 current mirror of sg13_lv_nmos or sg13_lv_pmos, in two-finger units with the reference among the outputs, dummies at the row ends and ties | `type`, `w` (um, one finger), `l` (um, bottom devices), `ratio` (N), `lc` (um, cascodes), `dummies` (each end, default 1), `ties` (default 1) |
 
 The cell of `mos_fingers` has the ports D, G, S and B, labelled on metal in the top cell (D and S on Metal2, G and B on Metal1). Dummies have their gate and outer diffusion on B, so they are off for either type. The tie row (a substrate tap for nMOS, an n-well tap for pMOS) runs under the whole device and is joined to B, which keeps every diffusion within the latch-up distance of LU.a and LU.b. With `ties 0` the tie diffusion is left out and the level above must tie the bulk.
 
-A wrong parameter stops the procedure with a message before any file is written. The limits are listed below.
+The cell of `mirror_cascoded` has the ports IN, OUT, VC, S and B (IN, OUT and S on Metal2, VC and B on Metal1). Its bottom devices' gates are on IN, the reference's cascode drain, and its cascodes' gates on VC, which the level above biases so that the bottom devices stay saturated (a diode of one cascode unit 0.15 V above S does at every corner, as in `benches/primitives/mirror_cascoded_bias.sp`). Each unit is two fingers around its drain, so the output has N times the reference's fingers. In the cascode row a gate on B isolates the reference's unit from the outputs', and Metal3 straps join the rows. The rows' strips, buses, gate bars and tie rows are drawn by `rows::finger_row` in `cells/lib/rows.tcl`, which `mos_fingers` uses as well.
+
+A wrong parameter stops the procedure with a message before any file is written. The limits of `mos_fingers` are listed below; those of `mirror_cascoded` are w 0.15 um to 10 um, l and lc 0.13 um to 10 um, ratio 1 to 24 and dummies 1 to 4, all lengths on the 0.005 um grid.
 
 | Parameter | Allowed |
 |---|---|
