@@ -105,7 +105,7 @@ Findings of the reviews
      - ``.noise`` takes sources as noiseless and ``.tran`` has no device noise. The bench would have left out the 107 e- of shot noise that 1 nA gives at 1 us.
      - Device noise comes from ``.noise`` and shot noise from a fixed-seed trnoise transient through the same CR-RC weighting, added in quadrature.
      - A test that the shot part gives 107 e- for 1 nA on an ideal circuit. It comes with the leakage bench.
-     - Built. The leakage bench of ``signoff/csa.toml`` takes the devices' noise from ``.noise`` with the leakage flowing and the leakage's shot noise from a fixed-seed trnoise current of 2 q I through an ideal CR-RC of 1 us on AOUT over 100 us (1 ms in its long form), and adds them in quadrature. ``signoff run signoff/csa.toml`` on the schematic in the CI run at CI27 on a fresh clone gives at most 392.42 e at ff_hot with -1 nA against the stretch row's 500 e. On an ideal charge amplifier whose DC path is noiseless, ``tests/csa_benches.test`` reads 101.5 e of shot noise for 1 nA over the long form against 107.4 e; over seeds 1 to 4 outside the test the figure was 101.0 to 110.5 e, 106.1 e on average.
+     - Built. The leakage bench of ``signoff/csa.toml`` takes the devices' noise from ``.noise`` with the leakage flowing and the leakage's shot noise from a fixed-seed trnoise current of 2 q I through an ideal CR-RC of 1 us on AOUT over 100 us (1 ms in its long form), and adds them in quadrature. ``signoff run signoff/csa.toml`` on the schematic in the CI run at 68128e4 on a fresh clone gives at most 392.42 e at ff_hot with -1 nA against the stretch row's 500 e. On an ideal charge amplifier whose DC path is noiseless, ``tests/csa_benches.test`` reads 101.5 e of shot noise for 1 nA over the long form against 107.4 e; over seeds 1 to 4 outside the test the figure was 101.0 to 110.5 e, 106.1 e on average.
    * - DR8
      - The ENC budget omits its largest terms.
      - minor
@@ -154,7 +154,7 @@ Findings of the reviews
      - CL sets the dominant pole, so a lighter load raises the crossover. At CD 0 pF, with mu0 about 0.5 and s_m at 1.7 w_c, CL + mu0 C_in falls from 0.6 pF at CL 0.5 pF to 0.2 pF at CL 0.1 pF. The crossover moves to about 2.15 w_c and the margin falls from 60 deg to about 38 deg while every row passes. The review of the revision simulated 53 to 56 deg at CL 0 instead (DR19).
      - The phase margin rows and the sizing target hold at CL 0 (wiring only) as well as at CL 0.5 pF, at CD 0 and 5 pF.
      - The locked phase margin rows and the sizing script's stability target. The rows come with the loop bench.
-     - With the servo in place, double injection at M1's gate gives at least 60 deg at CD 0 and 5 pF, each at CL 0 and 0.5 pF, in the sizing report. The least is 63.91 deg at ss_cold_high. The core without its feedback gave 63.76 deg there (CD 0, CL 0). The locked phase margin rows are not written yet. The loop bench of ``signoff/csa.toml`` copies the subcircuit of the netlist under test with every input finger's gate on a probe port, inserts Tian's probe there and prints the least margin over every unity crossing, at CD 0 and 5 pF, each with CL 0 and 0.5 pF. ``signoff run signoff/csa.toml`` on the schematic in the CI run at CI27 on a fresh clone gives at least 66.09 deg at ss_cold (CD 0, CL 0) at the seven corners and at least 67.05 deg over 30 samples; the benches add no wiring at N2, where the sizing study adds 30 fF. ``tests/csa_loop.test`` reads 66.15 deg through the script on an ideal two-pole amplifier whose poles give 66.16 deg.
+     - With the servo in place, double injection at M1's gate gives at least 60 deg at CD 0 and 5 pF, each at CL 0 and 0.5 pF, in the sizing report. The least is 63.91 deg at ss_cold_high. The core without its feedback gave 63.76 deg there (CD 0, CL 0). The locked phase margin rows are not written yet. The loop bench of ``signoff/csa.toml`` copies the subcircuit of the netlist under test with every input finger's gate on a probe port, inserts Tian's probe there and prints the least margin over every unity crossing, at CD 0 and 5 pF, each with CL 0 and 0.5 pF. ``signoff run signoff/csa.toml`` on the schematic in the CI run at 68128e4 on a fresh clone gives at least 66.09 deg at ss_cold (CD 0, CL 0) at the seven corners and at least 67.05 deg over 30 samples; the benches add no wiring at N2, where the sizing study adds 30 fF. ``tests/csa_loop.test`` reads 66.15 deg through the script on an ideal two-pole amplifier whose poles give 66.16 deg.
    * - DR15
      - The DC feedback carries leakage of one sign only.
      - serious
@@ -168,7 +168,7 @@ Findings of the reviews
      - M1 holds its gate-source voltage, so AIN follows VREF. With CD returned to VSS the output moves by 1 + CD/Cf, about 26 times. 13 uV of in-band noise across 5 pF is worth 400 e-. The benches held VREF ideal, so nothing showed it.
      - VREF has its own filtered feed and is never joined to VDD, and the detector returns to VREF for AC. A vref bench measures both hookups and gives the allowed noise density for the datasheet, for CD returned to VREF as well. The north shield is tied to VREF, because a shield on VSS is an AC path from VSS into AIN.
      - The vref bench, the datasheet's port table and the isolation check's net of the shield. These come with the preamplifier netlist, the datasheet and the isolation check.
-     - The sizing report gives, for the core without its feedback, the allowed white noise density on VREF for 100 e- at every corner and crossing. It is about 50 to 54 nV/rtHz with CD returned to VREF, and about 3.16 to 3.19 nV/rtHz with CD returned to VSS. The vref bench, the datasheet and the isolation check are not built yet. The vref bench of ``signoff/csa.toml`` prints the gain from VREF to AOUT referred to the input as charge and the allowed white noise density on VREF, with the detector returned to VREF and to VSS, as stretch rows. ``signoff run signoff/csa.toml`` on the schematic in the CI run at CI27 on a fresh clone gives 321 to 327 fC/V and at least 50.5 nV/rtHz with CD returned to VREF, and about 5330 fC/V and at least 3.15 nV/rtHz with it returned to VSS, within 1 % of the sizing report's figures from a noise source instead of an AC gain. On an ideal amplifier ``tests/csa_benches.test`` reads a gain of 25.99 against 1 + CD/Cf = 26 and of 1.000 with CD on VREF. ``doc/datasheet.md``, which ``make datasheet`` writes from one signoff run, gives both allowed densities in its ports table and says that VREF needs its own filtered feed, is never joined to VDD and is the detector's AC return. The isolation check is not built yet.
+     - The sizing report gives, for the core without its feedback, the allowed white noise density on VREF for 100 e- at every corner and crossing. It is about 50 to 54 nV/rtHz with CD returned to VREF, and about 3.16 to 3.19 nV/rtHz with CD returned to VSS. The vref bench, the datasheet and the isolation check are not built yet. The vref bench of ``signoff/csa.toml`` prints the gain from VREF to AOUT referred to the input as charge and the allowed white noise density on VREF, with the detector returned to VREF and to VSS, as stretch rows. ``signoff run signoff/csa.toml`` on the schematic in the CI run at 68128e4 on a fresh clone gives 321 to 327 fC/V and at least 50.5 nV/rtHz with CD returned to VREF, and about 5330 fC/V and at least 3.15 nV/rtHz with it returned to VSS, within 1 % of the sizing report's figures from a noise source instead of an AC gain. On an ideal amplifier ``tests/csa_benches.test`` reads a gain of 25.99 against 1 + CD/Cf = 26 and of 1.000 with CD on VREF. ``doc/datasheet.md``, which ``make datasheet`` writes from one signoff run, gives both allowed densities in its ports table and says that VREF needs its own filtered feed, is never joined to VDD and is the detector's AC return. The isolation check is not built yet.
    * - DR17
      - The DC feedback's slow loop can ring after each pulse.
      - serious
