@@ -13,9 +13,10 @@ Cd ain vref {cd}
 Cl aout 0 {cl}
 Ileak 0 ain dc {leak}
 
-* The leakage's shot noise, 2 q |leak| in A^2/Hz, from samples of rms
-* sqrt(q |leak| / 5 ns) held for 5 ns each, white far above the shaper
-Ishot 0 ain dc 0 trnoise({sqrt(1.602176634e-19 * abs(leak) / 5n)} 5n 0 0)
+* The leakage's shot noise, 2 q |leak| in A^2/Hz, from Gaussian samples of
+* rms sqrt(q |leak| / 5 ns) held for 5 ns each, white far above the shaper.
+* trrandom repeats from the run's seed, where trnoise does not
+Ishot 0 ain dc 0 trrandom(2 5n 0 {sqrt(1.602176634e-19 * abs(leak) / 5n)} 0)
 
 * AC test charge into AIN
 Iin 0 ain dc 0 ac 1

@@ -109,3 +109,17 @@ proc draw::write_reference {outdir cell lines} {
     close $handle
     return $path
 }
+
+# Save a cell into its folder; saving by path renames the cell after the
+# path, so save from the folder
+proc draw::save_cell {proc_name cell outdir} {
+    file mkdir $outdir
+    set here [pwd]
+    cd $outdir
+    # Magic's save fails inside a namespace, so run it at global level
+    set failed [catch {uplevel #0 [list save $cell]} message]
+    cd $here
+    if {$failed} {
+        error "$proc_name: saving $cell failed: $message"
+    }
+}

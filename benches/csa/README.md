@@ -9,7 +9,7 @@ This folder holds the ngspice decks of the preamplifier `blocks/csa/csa.spice`. 
 | `psrr.sp` | `rejection` (dB) | AC gain from a 0.1 pF test capacitor into AIN over the gain from VDD, VREF held, least over 10 kHz to 1 MHz |
 | `settle.sp` | `undershoot` (%), `extreme_at`, `step_efficiency` (%), `span_over_tau`, `tau_us` | the pulse of the pulse bench, followed over 10 ms. The undershoot is the largest excursion beyond the rest after the step's peak, and `extreme_at` its time as a fraction of the span. The step's decay to 1/e gives Rf Cf (`tau_us`), and the span is given in multiples of it |
 | `loop.tcl` | `phase_margin` (deg) | a command bench: it copies the subcircuit of `$SIGNOFF_NETLIST` as `csa_probed` with the gate of every kit MOS on AIN (and the control of an E or G source on AIN) moved to a probe port, inserts Tian's probe there, runs two AC analyses from 100 Hz to 10 GHz and prints the least margin over every unity crossing |
-| `leakage.sp` | `enc` (e), `enc_devices_out`, `enc_shot` | the noise bench's ENC with the leakage flowing, and the leakage's shot noise from a trnoise current of 2 q I through an ideal CR-RC of 1 us on AOUT, its variance after 10 us of a 100 us transient, added in quadrature |
+| `leakage.sp` | `enc` (e), `enc_devices_out`, `enc_shot` | the noise bench's ENC with the leakage flowing, and the leakage's shot noise from a trrandom current of 2 q I, which repeats from the run's seed, through an ideal CR-RC of 1 us on AOUT, its variance after 10 us of a 100 us transient, added in quadrature |
 | `step.sp` | `disturbance` (fC) | a 50 mV step on VDD with a 1 ns edge, VREF held: the largest excursion of AOUT over the charge gain at 159 kHz |
 | `vref.sp` | `vref_gain`, `charge_per_volt` (fC/V), `allowed_noise` (nV/rtHz) | the gain from VREF to AOUT, referred to the input by the charge gain, and the white noise density on VREF that adds 100 e- through the CR-RC, with the detector returned to VREF (`to_vss` 0) and to VSS (`to_vss` 1) |
 | `csa_tt.sp` | | example deck, hand-written: the block hooked up as its ports ask at tt, 27 C and 1.2 V. `make csa-example` runs it |
