@@ -30,12 +30,15 @@ The sizing study sizes the preamplifier on the schematic, and its report is `doc
 | `mirror_cascoded` | cascoded N:1 current mirror of sg13_lv_nmos or sg13_lv_pmos, in two-finger units with the reference among the outputs, dummies at the row ends and ties | `type`, `w` (um, one finger), `l` (um, bottom devices), `ratio` (N), `lc` (um, cascodes), `dummies` (each end, default 1), `ties` (default 1) |
 | `ring_substrate` | closed p+ substrate-tap ring with a contact row and Metal1 over it, port B on Metal1 | `w`, `h` (um, the clear inner area, 1 um to 500 um), `width` (um, 0.3 um to 5 um, default 0.3) |
 | `ring_nwell` | closed n+ tap ring in an n-well ring 0.31 um past both of its edges, port W on Metal1 | `w`, `h` (um, 2 um to 500 um), `width` (um, 0.3 um to 5 um, default 0.3) |
+| `route_shielded` | a signal wire on Metal3 or Metal4 with grounded shield wires beside it, and a shield plane on the metal below where asked; an optional victim wire beyond the upper shield for characterisation | `length` (um, 2 um to 500 um), `metal` (3 or 4), `width`, `spacing`, `shield_width` (um, 0.3 um to 5 um, default 0.3), `plane` and `shields` (0 or 1, default 1), `victim` (um beyond the shield, 0 for none) |
 
 The cell of `mos_fingers` has the ports D, G, S and B, labelled on metal in the top cell (D and S on Metal2, G and B on Metal1). Dummies have their gate and outer diffusion on B, so they are off for either type. The tie row (a substrate tap for nMOS, an n-well tap for pMOS) runs under the whole device and is joined to B, which keeps every diffusion within the latch-up distance of LU.a and LU.b. With `ties 0` the tie diffusion is left out and the level above must tie the bulk.
 
 The cell of `mirror_cascoded` has the ports IN, OUT, VC, S and B (IN, OUT and S on Metal2, VC and B on Metal1). Its bottom devices' gates are on IN, the reference's cascode drain, and its cascodes' gates on VC, which the level above biases so that the bottom devices stay saturated (a diode of one cascode unit 0.15 V above S does at every corner, as in `benches/primitives/mirror_cascoded_bias.sp`). Each unit is two fingers around its drain, so the output has N times the reference's fingers. In the cascode row a gate on B isolates the reference's unit from the outputs', and Metal3 straps join the rows. The rows' strips, buses, gate bars and tie rows are drawn by `rows::finger_row` in `cells/lib/rows.tcl`, which `mos_fingers` uses as well.
 
-The guard rings hold no device, so signoff's LVS, which needs one, cannot judge them; `cells/check_ring.py` checks on each drawn ring's GDS that its diffusion and Metal1 each form one closed ring around the inner area, and that an n-well ring's well is a ring over its diffusion, and `signoff/pending` lists their LVS as a tool row.
+The route's ports are SIG and SHIELD, and VICTIM where there is one, on its metal. Its bench gives the coupling from the signal to a victim 1 um beyond the shield over that to the same victim beside a bare signal, from signoff's extracted netlists: Magic's extraction couples a wire only to its nearest neighbour, so the shielded figure is about 1e-23 fF, and the bare one 1.21 fF, the kit's Metal3 sidewall coefficient over the 1.6 um gap.
+
+The guard rings and the route hold no device, so signoff's LVS, which needs one, cannot judge them; `cells/check_ring.py` checks on each drawn ring's GDS that its diffusion and Metal1 each form one closed ring around the inner area, and that an n-well ring's well is a ring over its diffusion, and `signoff/pending` lists their LVS as a tool row.
 
 A wrong parameter stops the procedure with a message before any file is written. The limits of `mos_fingers` are listed below; those of `mirror_cascoded` are w 0.15 um to 10 um, l and lc 0.13 um to 10 um, ratio 1 to 24 and dummies 1 to 4, all lengths on the 0.005 um grid.
 
