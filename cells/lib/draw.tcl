@@ -33,6 +33,12 @@ proc draw::snap_up {nm} {
     return [expr {int(ceil(double($nm) / $grid_nm)) * $grid_nm}]
 }
 
+# Round nanometres down to the grid
+proc draw::snap_down {nm} {
+    variable grid_nm
+    return [expr {int(floor(double($nm) / $grid_nm)) * $grid_nm}]
+}
+
 # Read a length in micrometres as whole nanometres on the grid
 proc draw::length_nm {proc_name key value minimum_um maximum_um} {
     if {![string is double -strict $value]} {
