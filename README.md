@@ -16,7 +16,7 @@ This writes `build/mine/my_pair.mag` and `build/mine/reference/my_pair.spice`. T
 
 ## Status
 
-Two primitives are drawn so far, `mos_fingers` and `cap_array`. The three parameter sets of `mos_fingers` in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The three parameter sets of `cap_array` in `tests/cases/cap_array.cases` (Cf and the servo's integrator CG, each in its dummy ring, and the integrator CH without one), and five more at the edges of its range, are judged the same way.
+Two primitives are drawn so far, `mos_fingers` and `cap_array`. The three parameter sets of `mos_fingers` in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The three parameter sets of `cap_array` in `tests/cases/cap_array.cases` (Cf and the servo's integrator CG, each in its dummy ring, and the integrator CH without one), and five more at the edges of its range, are judged the same way. Each of the three has a row for its capacitance between the ports over the kit's value for the area and edge of its units.
 
 The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. A start-up timer in the servo slews its integrators for the first milliseconds after power-up, so the start-up ends within 5 mV of the rest point at every corner and crossing. The design with the servo in place misses the saturation margin and the ENC targets, and the servo misses its rest margin, its margin at 1 nA and its own noise. The report gives each miss with its worst figure, and `signoff/pending` lists them.
 
@@ -42,7 +42,7 @@ A wrong parameter stops the procedure with a message before any file is written.
 | `dummies` | 0 to 4 |
 | `ties` | 0 or 1 |
 
-The cell of `cap_array` has the ports PLUS, the top plates on TopMetal1, and MINUS, the bottom plate on Metal5, both labelled in the top cell (PLUS where its lead leaves the top edge, MINUS at the lower left corner). The bottom plate is one Metal5 sheet under the whole array. Each TopMetal1 plate is inset 1.04 um from its MIM, and the MIMs are 2.84 um apart, so the lead of PLUS can run out between two dummies of the ring. Both plates of a dummy are on MINUS, where LVS drops them as shorted. The sheet carries all of the array's capacitance to the substrate, so join MINUS to the quieter, low-impedance node. The ring more than doubles the area of a small array (CG's sixteen units take 0.023 mm2 with the ring, more than the 0.02 mm2 allowed for the whole preamplifier), so leave it out with `ring 0` where matching does not matter.
+The cell of `cap_array` has the ports PLUS, the top plates on TopMetal1, and MINUS, the bottom plate on Metal5, both labelled in the top cell (PLUS where its lead leaves the top edge, MINUS at the lower left corner). The bottom plate is one Metal5 sheet under the whole array. Each TopMetal1 plate is inset 1.04 um from its MIM, and the MIMs are 2.84 um apart, so the lead of PLUS can run out between two dummies of the ring. Both plates of a dummy are on MINUS, where LVS drops them as shorted. The sheet carries all of the array's capacitance to the substrate, so join MINUS to the quieter, low-impedance node. The wiring between the plates adds to the capacitance of the units, 3.4 % on the four 5.72 um units of Cf and under 1 % on units of 20 um and more. The ring more than doubles the area of a small array (CG's sixteen units take 0.023 mm2 with the ring, more than the 0.02 mm2 allowed for the whole preamplifier), so leave it out with `ring 0` where matching does not matter.
 
 | Parameter | Allowed |
 |---|---|
