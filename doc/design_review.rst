@@ -22,7 +22,7 @@ changed one element at a time. Those of DR28 to DR32 come from hand
 calculations, and from ngspice runs where a hand calculation could not settle
 a case.
 
-The project at present holds its skeleton, CI, the mos_fingers primitive,
+The project at present holds its skeleton, CI, the mos_fingers and cap_array primitives,
 the sizing study, which sizes the core and its DC feedback on the schematic,
 and the preamplifier's hand-written netlist ``blocks/csa/csa.spice``, which
 the study runs as its chosen design. Figures in the Status column come from
@@ -280,7 +280,7 @@ Findings of the reviews
      - The core's 6,000 um2, the servo's 11,984 um2 of cap_cmim and 4,682 um2 of MOS filter capacitors make 22,700 um2 side by side. This is over the 20,000 um2 stretch row before the dummy ring of each array.
      - The integrators lie over the MOS capacitors and the bias, because cap_cmim is between Metal5 and TopMetal1. cap_array can leave out its ring, and a floorplan from the primitives' drawn boxes is held to the row before the layout is drawn.
      - The area stretch row and that floorplan estimate. These come with the primitives and the preamplifier layout.
-     - Not built yet. cap_array comes with the first part of the preamplifier's primitives, and the area stretch row with the preamplifier layout. The floorplan estimate is not written yet.
+     - cap_array is drawn at 3007cc4 and leaves out its ring with ``ring 0``. CG's array of sixteen 22.31 um units takes 22,880 um2 with its ring in ``signoff run signoff/primitives.toml`` and, by hand at the same pitch, about 10,190 um2 without. The area stretch row comes with the preamplifier layout, and the floorplan estimate is not written yet.
 
 Second review of the plan
 -------------------------
