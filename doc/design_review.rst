@@ -105,7 +105,7 @@ Findings of the reviews
      - ``.noise`` takes sources as noiseless and ``.tran`` has no device noise. The bench would have left out the 107 e- of shot noise that 1 nA gives at 1 us.
      - Device noise comes from ``.noise`` and shot noise from a fixed-seed trnoise transient through the same CR-RC weighting, added in quadrature.
      - A test that the shot part gives 107 e- for 1 nA on an ideal circuit. It comes with the leakage bench.
-     - Built. The leakage bench of ``signoff/csa.toml`` takes the devices' noise from ``.noise`` with the leakage flowing and the leakage's shot noise from a current of 2 q I through an ideal CR-RC of 1 us on AOUT over 100 us (1 ms in its long form), and adds them in quadrature. The current is a trrandom source of Gaussian samples held for 5 ns, which repeats from the run's seed; the first form used trnoise, which signoff's notes say does not repeat, and the CI run at 68128e4 on a fresh clone gave 391.92 e at ff_hot with -1 nA where a run of the same commit's benches in the working tree had given 392.42 e. FIGURE_DR7 On an ideal charge amplifier whose DC path is noiseless, ``tests/csa_benches.test`` reads 110.6 e of shot noise for 1 nA over the long form against 107.4 e; with trnoise over seeds 1 to 4 outside the test the figure was 101.0 to 110.5 e, 106.1 e on average.
+     - Built. The leakage bench of ``signoff/csa.toml`` takes the devices' noise from ``.noise`` with the leakage flowing and the leakage's shot noise from a current of 2 q I through an ideal CR-RC of 1 us on AOUT over 100 us (1 ms in its long form), and adds them in quadrature. The current is a trrandom source of Gaussian samples held for 5 ns, which repeats from the run's seed; the first form used trnoise, which signoff's notes say does not repeat, and the CI run at 68128e4 on a fresh clone gave 391.92 e at ff_hot with -1 nA where a run of the same commit's benches in the working tree had given 392.42 e. With trrandom the CI run at c1b55cf on a fresh clone gives at most 399.02 e, at ff_hot with -1 nA, against the stretch row's 500 e, over 317.88 to 399.02 e at the seven corners. On an ideal charge amplifier whose DC path is noiseless, ``tests/csa_benches.test`` reads 110.6 e of shot noise for 1 nA over the long form against 107.4 e; with trnoise over seeds 1 to 4 outside the test the figure was 101.0 to 110.5 e, 106.1 e on average.
    * - DR8
      - The ENC budget omits its largest terms.
      - minor
