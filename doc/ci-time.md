@@ -18,6 +18,7 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | e0f768f | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 282.4 s | 497.9 s + 15.9 s | 8.56 |
 | 68128e4 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 768.4 s | 1356.8 s + 27.1 s | 23.07 |
 | c1b55cf | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 689.5 s | 1299.1 s + 28.5 s | 22.13 |
+| 47e2736 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 664.1 s | 1237.6 s + 30.6 s | 21.14 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -44,6 +45,8 @@ At e0f768f the suite also runs `signoff run signoff/csa.toml`, the preamplifier'
 At 68128e4 the preamplifier's configuration also runs the loop, leakage, step and vref benches: signoff made 389 ngspice runs for it (111 pulse, 37 noise, 37 psrr, 21 settle, 148 loop, 14 leakage, 7 step, 14 vref), beside the 21 of the primitives. The suite runs 306 unit tests, one of them a listed miss (`307 passed, 1 failed`). A `make datasheet` run on cores 2 to 7 shared the machine, and for about a minute a signoff run of the primitives ran on cores 0 and 1 beside it, so its wall time is somewhat long.
 
 At c1b55cf the primitives' configuration also draws and judges the cascoded mirror's three cells, the two guard rings' six and the shielded route's four, with the mirrors' and the route's benches, and the suite runs 379 unit tests, one of them a listed miss (`380 passed, 1 failed`; SIGNOFF OPEN for the primitives, whose rings' and route's LVS are tool rows, and for the preamplifier). Signoff runs of the primitives on cores 2 to 7 shared the machine for part of the run.
+
+At 47e2736 the primitives' configuration also draws and judges the capacitor array's eight cells with their three benches and its own fault, and the suite runs 433 unit tests, one of them a listed miss (`434 passed, 1 failed`; SIGNOFF OPEN for the primitives and for the preamplifier). Nothing else ran on its two cores.
 
 ## The sizing study outside CI
 
