@@ -16,10 +16,7 @@ proc cap_array {cell params {outdir build/cells}} {
     set l [draw::length_nm $name l [dict get $p l] 3.72 75.0]
     set rows [draw::count $name rows [dict get $p rows] 1 16]
     set columns [draw::count $name columns [dict get $p columns] 1 16]
-    set ring [dict get $p ring]
-    if {$ring ni {0 1}} {
-        error "$name: ring must be 0 or 1, got '$ring'"
-    }
+    set ring [draw::choice $name ring [dict get $p ring] {0 1}]
     set grid_rows [expr {$rows + 2 * $ring}]
     set grid_columns [expr {$columns + 2 * $ring}]
     set mim_area [expr {$grid_rows * $grid_columns * $w * $l / 1e6}]
@@ -27,9 +24,7 @@ proc cap_array {cell params {outdir build/cells}} {
         error [format "%s: %.0f um2 of MIM, dummies included, is above the maximum of 174800 um2 (MIM.gR)" \
             $name $mim_area]
     }
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-        error "$name: cell '$cell' exists already in this Magic session"
-    }
+    draw::unused $name $cell
 
     # Spacings in nanometres
     set gap 2840
@@ -154,15 +149,7 @@ proc cap_array {cell params {outdir build/cells}} {
     draw::pin MINUS metal5 2 0 0 $rim $rim
 
     # Save the layout
-    file mkdir $outdir
-    # Saving by path renames the cell after the path, so save from the folder
-    set here [pwd]
-    cd $outdir
-    set failed [catch {save $cell} message]
-    cd $here
-    if {$failed} {
-        error "$name: saving $cell failed: $message"
-    }
+    draw::save_cell $name $cell $outdir
 
     # Write the subcircuit from the parameters
     set wu [format %g [expr {$w / 1000.0}]]

@@ -14,22 +14,14 @@ proc mirror_cascoded {cell params {outdir build/cells}} {
     # Check parameters before anything is drawn
     set p [draw::parameters $name $params {dummies 1 ties 1} {type w l ratio lc}]
     draw::cell_name $name $cell
-    set type [dict get $p type]
-    if {$type ni {sg13_lv_nmos sg13_lv_pmos}} {
-        error "$name: type must be sg13_lv_nmos or sg13_lv_pmos, got '$type'"
-    }
+    set type [draw::choice $name type [dict get $p type] {sg13_lv_nmos sg13_lv_pmos}]
     set w [draw::length_nm $name w [dict get $p w] 0.15 10.0]
     set l [draw::length_nm $name l [dict get $p l] 0.13 10.0]
     set lc [draw::length_nm $name lc [dict get $p lc] 0.13 10.0]
     set ratio [draw::count $name ratio [dict get $p ratio] 1 24]
     set dummies [draw::count $name dummies [dict get $p dummies] 1 4]
-    set ties [dict get $p ties]
-    if {$ties ni {0 1}} {
-        error "$name: ties must be 0 or 1, got '$ties'"
-    }
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-        error "$name: cell '$cell' exists already in this Magic session"
-    }
+    set ties [draw::choice $name ties [dict get $p ties] {0 1}]
+    draw::unused $name $cell
 
     # Units in order, the reference among the outputs
     set left [expr {$ratio / 2}]
@@ -143,15 +135,7 @@ proc mirror_cascoded {cell params {outdir build/cells}} {
     draw::pin B metal1 5 [expr {$xb + 400}] $y1 $x2 $y2
 
     # Save the layout
-    file mkdir $outdir
-    # Saving by path renames the cell after the path, so save from the folder
-    set here [pwd]
-    cd $outdir
-    set failed [catch {save $cell} message]
-    cd $here
-    if {$failed} {
-        error "$name: saving $cell failed: $message"
-    }
+    draw::save_cell $name $cell $outdir
 
     # Write the subcircuit from the parameters
     set wu [format %g [expr {$w / 1000.0}]]

@@ -11,21 +11,13 @@ proc mos_fingers {cell params {outdir build/cells}} {
     # Check parameters before anything is drawn
     set p [draw::parameters $name $params {dummies 1 ties 1} {type w l fingers}]
     draw::cell_name $name $cell
-    set type [dict get $p type]
-    if {$type ni {sg13_lv_nmos sg13_lv_pmos}} {
-        error "$name: type must be sg13_lv_nmos or sg13_lv_pmos, got '$type'"
-    }
+    set type [draw::choice $name type [dict get $p type] {sg13_lv_nmos sg13_lv_pmos}]
     set w [draw::length_nm $name w [dict get $p w] 0.15 15.0]
     set l [draw::length_nm $name l [dict get $p l] 0.13 20.0]
     set fingers [draw::count $name fingers [dict get $p fingers] 1 200]
     set dummies [draw::count $name dummies [dict get $p dummies] 0 4]
-    set ties [dict get $p ties]
-    if {$ties ni {0 1}} {
-        error "$name: ties must be 0 or 1, got '$ties'"
-    }
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-        error "$name: cell '$cell' exists already in this Magic session"
-    }
+    set ties [draw::choice $name ties [dict get $p ties] {0 1}]
+    draw::unused $name $cell
 
     # Net of each strip and each gate
     set gates [expr {$fingers + 2 * $dummies}]
@@ -62,15 +54,7 @@ proc mos_fingers {cell params {outdir build/cells}} {
     draw::pin B metal1 4 {*}[dict get $row tie]
 
     # Save the layout
-    file mkdir $outdir
-    # Saving by path renames the cell after the path, so save from the folder
-    set here [pwd]
-    cd $outdir
-    set failed [catch {save $cell} message]
-    cd $here
-    if {$failed} {
-        error "$name: saving $cell failed: $message"
-    }
+    draw::save_cell $name $cell $outdir
 
     # Write the subcircuit from the parameters
     set wu [format %g [expr {$w / 1000.0}]]

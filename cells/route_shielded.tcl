@@ -13,28 +13,18 @@ proc route_shielded {cell params {outdir build/cells}} {
     # Check parameters before anything is drawn
     set p [draw::parameters $name $params {metal 3 width 0.3 spacing 0.3 shield_width 0.3 plane 1 shields 1 victim 0} {length}]
     draw::cell_name $name $cell
-    set metal [dict get $p metal]
-    if {$metal ni {3 4}} {
-        error "$name: metal must be 3 or 4, got '$metal'"
-    }
+    set metal [draw::choice $name metal [dict get $p metal] {3 4}]
     set length [draw::length_nm $name length [dict get $p length] 2.0 500.0]
     set width [draw::length_nm $name width [dict get $p width] 0.3 5.0]
     set spacing [draw::length_nm $name spacing [dict get $p spacing] 0.3 5.0]
     set shield_width [draw::length_nm $name shield_width [dict get $p shield_width] 0.3 5.0]
     set victim [expr {[dict get $p victim] == 0 ? 0 : [draw::length_nm $name victim [dict get $p victim] 0.3 20.0]}]
-    foreach key {plane shields} {
-        if {[dict get $p $key] ni {0 1}} {
-            error "$name: $key must be 0 or 1, got '[dict get $p $key]'"
-        }
-    }
-    set plane [dict get $p plane]
-    set shields [dict get $p shields]
+    set plane [draw::choice $name plane [dict get $p plane] {0 1}]
+    set shields [draw::choice $name shields [dict get $p shields] {0 1}]
     if {!$shields && $plane} {
         error "$name: a plane needs the shields; give plane 0 with shields 0"
     }
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-        error "$name: cell '$cell' exists already in this Magic session"
-    }
+    draw::unused $name $cell
     set wire m$metal
     set below m[expr {$metal - 1}]
     set via via[expr {$metal - 1}]

@@ -1,9 +1,7 @@
 # Headroom lines of the pulse bench
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $here]]
 foreach library {reference corners runner sweep tables core benches evaluate report targets feedback netlist} {
-    source [file join $root sizing lib $library.tcl]
+    source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing lib $library.tcl]
 }
 
 # Lines that give the least VDS - VDSsat in mV of the transistors that the
@@ -66,6 +64,7 @@ proc write_headroom {bench netlist} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    write_headroom [file join $here pulse.sp] [file join $root blocks csa csa.spice]
+    set here [file dirname [file normalize [info script]]]
+    write_headroom [file join $here pulse.sp] [file join [file dirname [file dirname $here]] blocks csa csa.spice]
     puts "wrote the headroom lines of [file join $here pulse.sp]"
 }

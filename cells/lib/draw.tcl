@@ -91,6 +91,21 @@ proc draw::parameters {proc_name params defaults required} {
     return [dict merge $defaults $params]
 }
 
+# Check that a parameter takes one of its allowed values
+proc draw::choice {proc_name key value allowed} {
+    if {$value ni $allowed} {
+        error "$proc_name: $key must be [join $allowed { or }], got '$value'"
+    }
+    return $value
+}
+
+# Check that no cell of the name exists in this Magic session
+proc draw::unused {proc_name cell} {
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        error "$proc_name: cell '$cell' exists already in this Magic session"
+    }
+}
+
 # Check a cell name before any file is written
 proc draw::cell_name {proc_name cell} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {

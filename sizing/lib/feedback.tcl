@@ -141,11 +141,11 @@ proc sizing::feedback::with_reference {design reference} {
 # node sits at VDD, so every operating point has the switch closed. At ff
 # 85 C the closed switch carries the follower's 4 nA at about 0.1 V, below
 # its VDSsat, which costs nothing because the follower stays saturated, so
-# it is not held to the margin. The
-# study compares it with the branches on the follower's whole current at
-# all times, which is the bias from IBIAS that runs them far above their
-# leakage: that loop is about two hundred times faster, and its undershoot
-# is several times the demand's (the report's start-up section).
+# it is not held to the margin. The study compares it with the branches on
+# the follower's whole current at all times, which is the bias from IBIAS
+# that runs them far above their leakage: that loop is about two hundred
+# times faster, and its undershoot is several times the demand's (the
+# report's start-up section).
 # VREST comes from one of the rest references above. A divider of VDD,
 # the first design's, passed VDD's ripple through the replica to Mf's
 # gate: with the feedback in place the supply rejection was 9.3 dB at ff
@@ -601,17 +601,26 @@ proc sizing::feedback::structural {verdicts} {
 # The candidate that meets most of the structural demands, then most of
 # all six, the first listed on a tie
 proc sizing::feedback::choose {verdicts} {
-    set chosen ""
+    set scores {}
     dict for {candidate candidate_verdicts} $verdicts {
-        set score [list [structural $candidate_verdicts] [met $candidate_verdicts]]
+        dict set scores $candidate [list [structural $candidate_verdicts] [met $candidate_verdicts]]
+    }
+    return [highest $scores "candidate of the DC feedback"]
+}
+
+# The name of the highest score, a pair compared first by its first count,
+# the first listed on a tie
+proc sizing::feedback::highest {scores what} {
+    set chosen ""
+    dict for {name score} $scores {
         if {$chosen eq "" || [lindex $score 0] > [lindex $best 0]
                 || ([lindex $score 0] == [lindex $best 0] && [lindex $score 1] > [lindex $best 1])} {
-            set chosen $candidate
+            set chosen $name
             set best $score
         }
     }
     if {$chosen eq ""} {
-        error "sizing: no candidate of the DC feedback to choose from"
+        error "sizing: no $what to choose from"
     }
     return $chosen
 }
@@ -780,20 +789,12 @@ proc sizing::feedback::held_open {design} {
 # The path that meets more of the undershoot and the start-up, then more
 # of the six demands, the first listed on a tie
 proc sizing::feedback::choose_startup {verdicts} {
-    set chosen ""
+    set scores {}
     dict for {path path_verdicts} $verdicts {
-        set score [list [expr {[dict get $path_verdicts slow_loop met] + [dict get $path_verdicts startup met]}] \
+        dict set scores $path [list [expr {[dict get $path_verdicts slow_loop met] + [dict get $path_verdicts startup met]}] \
             [met $path_verdicts]]
-        if {$chosen eq "" || [lindex $score 0] > [lindex $best 0]
-                || ([lindex $score 0] == [lindex $best 0] && [lindex $score 1] > [lindex $best 1])} {
-            set chosen $path
-            set best $score
-        }
     }
-    if {$chosen eq ""} {
-        error "sizing: no start-up path to choose from"
-    }
-    return $chosen
+    return [highest $scores "start-up path"]
 }
 
 # Each start-up path at the corners of the comparison, with no leakage

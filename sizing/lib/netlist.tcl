@@ -241,38 +241,25 @@ proc sizing::netlist::includes {design} {
 # A copy of the netlist's subcircuit, made at run time for the loop bench,
 # as csa_probed with a port G1 after the others and the gate of every MOS
 # on AIN moved to G1, so that a probe can sit between AIN and the input
-# FET's gate. Nothing else of the subcircuit changes.
+# FET's gate. Nothing else of the subcircuit changes. The rewiring is the
+# signoff loop bench's, benches/csa/loop.tcl; the copy holds the
+# subcircuit alone, since the bench's deck includes the netlist too.
+source [file join $sizing::netlist::root benches csa loop.tcl]
 proc sizing::netlist::probed {path} {
     if {![file readable $path]} {
         error "sizing: no netlist $path"
     }
     set handle [open $path]
-    set lines [split [read $handle] \n]
+    set text [read $handle]
     close $handle
-    set result {}
-    set inside 0
-    set moved 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq ".subckt"} {
-            set inside 1
-            lappend result "[join [lreplace $words 1 1 csa_probed]] G1"
-            continue
+    if {[catch {loop::probed $text} result]} {
+        if {[string match "*no input device*" $result] || [string match "*no subcircuit csa*" $result]} {
+            error "sizing: $path has no MOS gate on AIN to move to a probe"
         }
-        if {!$inside} continue
-        if {$words eq {.ends csa}} {
-            lappend result ".ends csa_probed"
-            set inside 0
-            continue
-        }
-        if {[lsearch -exact {sg13_lv_nmos sg13_lv_pmos} [lindex $words 5]] >= 0 && [lindex $words 2] eq "AIN"} {
-            set line [join [lreplace $words 2 2 G1]]
-            incr moved
-        }
-        lappend result $line
+        error "sizing: $path: $result"
     }
-    if {$moved == 0} {
-        error "sizing: $path has no MOS gate on AIN to move to a probe"
-    }
-    return [join $result \n]
+    set lines [split [lindex $result 0] \n]
+    set first [lsearch -regexp $lines {^\.subckt csa_probed }]
+    set last [lsearch -exact $lines ".ends csa_probed"]
+    return [join [lrange $lines $first $last] \n]
 }
