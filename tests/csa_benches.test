@@ -151,7 +151,14 @@ test csa_benches-4.2 {the undershoot's extreme is 2 ln(r) / (b - a) after the ch
     # a is 1 / 200 us, and the charge is centred at 100.5 ns
     set r 4.0
     set a [expr {1 / 200e-6}]
-    set expected [expr {(100.5e-9 + 2 * log($r) / (($r - 1) * $a)) / 10e-3}]
+    # The span is the short form's, read from the bench in ms
+    set handle [open [file join $benches settle.sp]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\nlet span = ([0-9.]+)m\n} $text -> span_ms]} {
+        error "settle.sp gives no span in ms"
+    }
+    set expected [expr {(100.5e-9 + 2 * log($r) / (($r - 1) * $a)) / ($span_ms * 1e-3)}]
     set measured [bench_figure [file join $benches settle.sp] two_poles.sp extreme_at]
     puts [format "  extreme at %.5f of the span, expected %.5f" $measured $expected]
     spice::compare $measured $expected 0.02

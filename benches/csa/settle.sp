@@ -24,9 +24,12 @@ Cdrive aout drive 1u
 Vdrive drive 0 dc 0 ac 1
 
 .control
+* The tail's extreme lies about 16 ms after the step at ss_hot with +1 nA,
+* and a step coarser than the long form's 2.5 us moves it, so the short form
+* keeps that step over 30 ms
 * Counts of the short form
-let span = 10m
-let points = 4000
+let span = 30m
+let points = 12000
 
 op
 ac lin 1 1meg 1meg
