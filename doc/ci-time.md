@@ -20,6 +20,7 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | c1b55cf | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 689.5 s | 1299.1 s + 28.5 s | 22.13 |
 | 47e2736 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 664.1 s | 1237.6 s + 30.6 s | 21.14 |
 | 24c9d86 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 918.5 s | 1732.7 s + 40.1 s | 29.55 |
+| 15ae435 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 953.1 s | 1805.5 s + 38.0 s | 30.73 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -49,7 +50,9 @@ At c1b55cf the primitives' configuration also draws and judges the cascoded mirr
 
 At 47e2736 the primitives' configuration also draws and judges the capacitor array's eight cells with their three benches and its own fault, and the suite runs 433 unit tests, one of them a listed miss (`434 passed, 1 failed`; SIGNOFF OPEN for the primitives and for the preamplifier). Nothing else ran on its two cores.
 
-At 24c9d86 the suite runs the same signoff configurations and benches as at 47e2736; the primitives' procedures share more of their drawing steps, and no cell, bench or test was added or dropped (`434 passed, 1 failed`; SIGNOFF OPEN for the primitives and for the preamplifier). A `make csa-long` run, the preamplifier's benches in their long forms on a fresh clone pinned to cores 2 to 7, shared the machine for the whole run, so its CPU time is higher than at 47e2736 for the same work and its times are not comparable with those of 47e2736.
+At 24c9d86 the suite runs the same signoff configurations and benches as at 47e2736; the primitives' procedures share more of their drawing steps, and no cell, bench or test was added or dropped (`434 passed, 1 failed`; SIGNOFF OPEN for the primitives and for the preamplifier). A `make csa-long` run, the preamplifier's benches in their long forms on a fresh clone pinned to cores 2 to 7, shared the machine for the whole run.
+
+At 15ae435 the settle bench's short form follows the step over 30 ms with 12000 points, where it followed it over 10 ms with 4000, and the suite is otherwise that of 24c9d86 (`434 passed, 1 failed`). Nothing else ran on the machine. Its CPU time is 72.8 s above that of 24c9d86, about what the settle bench's 21 longer runs add, so the sharing at 24c9d86 did not raise that run's CPU time much, and the rise of both runs over 47e2736's 1237.6 s for the same work before the settle change is not explained by it; its cause was not studied.
 
 ## The sizing study outside CI
 
