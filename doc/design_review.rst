@@ -196,7 +196,7 @@ Findings of the reviews
      - With two real poles a and b = r a, the undershoot is r^-((r+1)/(r-1)) and its lowest point comes at 2 ln(r)/(b - a). At Rf Cf of 100 us and r of 20 the true undershoot is 3.65 %. A 300 us span reads 0 %, because the output has not yet crossed the rest level.
      - The settle bench runs for at least 20 Rf Cf and fails when the lowest point lies in the last tenth of its span. The undershoot bound is 5 % with real poles, because 1 % would take r of about 90.
      - A cross-check of the settle measurement on a second-order circuit of known poles, and the project's own undershoot rows. These come with the settle bench.
-     - In the sizing report's DC feedback study, the settle span is 80 ms, and an extreme in the last tenth fails the demand. The servo meets it at every corner, crossing and leakage. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. With the earlier span of 2 ms several corners at +1 nA ended with AOUT still rising. A run of 10 ms outside the report still put extremes of 0.07 % to 0.30 % in its last tenth, and without a pulse AOUT moved by 14 uV in 0.5 ms at tt, so those late extremes were of the order of the rest's own drift. The undershoot measurement is cross-checked against r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``. The preamplifier's settle bench is not written yet. The preamplifier's settle bench has the row ``undershoot_late``, which fails an extreme in the last tenth of the span, and prints the span over Rf Cf, with a row of at least 20. ``signoff run signoff/csa.toml`` on the schematic in the CI run at e0f768f on a fresh clone misses ``undershoot_late`` at ss_hot with +1 nA, where the extreme lies at 0.9986 of the 10 ms span, and the other twenty cases lie between 0.031 and 0.9 of it. On an ideal core of poles a = 1/(200 us) and 4 a, ``tests/csa_benches.test`` reads 10.007 % against 4^(-5/3) = 9.921 %, and the extreme at 0.01843 of the span against 0.01849. That miss was the bench's: ``make csa-long`` on a fresh clone at 24c9d86, whose settle bench keeps the short form's 2.5 us step over 80 ms, put the extreme at ss_hot with +1 nA 16.1 ms after the start, at 0.201 of its span, with an undershoot of 1.80 % where the 10 ms span had cut it at 1.49 %. Runs of the signoff decks of that commit outside the repository, with the counts changed, gave the same case 0.68 % at 20 ms with 4000 points and 1.67 % at 40 ms with 4000 points, so a step coarser than 2.5 us moves the tail's extreme. The short form now holds 12000 points over 30 ms, the same step: those runs gave every one of the 21 cases the long form's undershoot to the printed digits, and the extreme at most at 0.536 of the span. Over the 30 ms span the ideal core's extreme lies at 0.00614 of the span against 0.00616 in ``tests/csa_benches.test``.
+     - In the sizing report's DC feedback study, the settle span is 80 ms, and an extreme in the last tenth fails the demand. The servo meets it at every corner, crossing and leakage. The largest undershoot is 4.17 % at ff_hot_high with -1 nA. With the earlier span of 2 ms several corners at +1 nA ended with AOUT still rising. A run of 10 ms outside the report still put extremes of 0.07 % to 0.30 % in its last tenth, and without a pulse AOUT moved by 14 uV in 0.5 ms at tt, so those late extremes were of the order of the rest's own drift. The undershoot measurement is cross-checked against r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``. The preamplifier's settle bench is not written yet. The preamplifier's settle bench has the row ``undershoot_late``, which fails an extreme in the last tenth of the span, and prints the span over Rf Cf, with a row of at least 20. ``signoff run signoff/csa.toml`` on the schematic in the CI run at e0f768f on a fresh clone misses ``undershoot_late`` at ss_hot with +1 nA, where the extreme lies at 0.9986 of the 10 ms span, and the other twenty cases lie between 0.031 and 0.9 of it. On an ideal core of poles a = 1/(200 us) and 4 a, ``tests/csa_benches.test`` reads 10.007 % against 4^(-5/3) = 9.921 %, and the extreme at 0.01843 of the span against 0.01849. The 10 ms span ended before the extreme: ``make csa-long`` on a fresh clone at 24c9d86, whose settle bench keeps the short form's 2.5 us step over 80 ms, put the extreme at ss_hot with +1 nA 16.1 ms after the start, at 0.201 of its span, with an undershoot of 1.80 % where the 10 ms span had cut it at 1.49 %. Runs of the signoff decks of that commit outside the repository, with the counts changed, gave the same case 0.68 % at 20 ms with 4000 points and 1.67 % at 40 ms with 4000 points, so a step coarser than 2.5 us moves the tail's extreme. The short form now holds 12000 points over 30 ms, the same step: those runs gave every one of the 21 cases the long form's undershoot to the printed digits, and the extreme at most at 0.536 of the span. Over the 30 ms span the ideal core's extreme lies at 0.00614 of the span against 0.00616 in ``tests/csa_benches.test``. The verdict still depends on the step: at 0.625 us the same case rises to about 0.25 mV above the rest by about 26 ms and holds there within a few uV to 58 ms, so the greatest point of that plateau falls at the 30 ms span's end and reads 1.29 %, and at 1.25 us it reads 2.17 % at 15.6 ms. With ``abstol`` 1e-14 or 1e-15 the 2.5 us run reads 2.31 % and the 0.625 us one again a plateau. The tail's last few tenths of a millivolt, a few percent of the step, are not resolved by the transient, so ``undershoot_late`` stays open in ``signoff/pending`` as undecided, and ``tests/csa_settle.test`` runs the bench on the block at both steps, with the disagreement as two listed misses. The cause, the solver's or the servo's, was not found.
    * - DR21
      - Leakage of either sign reaches no gating row.
      - serious

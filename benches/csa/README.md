@@ -31,6 +31,8 @@ Each bench holds the counts of its short form, for CI, in a block after `* Count
 | vref | 10 points per decade | 50 points per decade |
 | loop | 20 points per decade | 50 points per decade (`form` long) |
 
+The settle bench's figures at ss_hot with +1 nA depend on the time step: at its 2.5 us step the tail's extreme lies 16 ms after the step, at a 0.625 us step the tail holds a plateau about 0.25 mV above the rest to the span's end. `tests/csa_settle.test` runs both, and the design review (DR20) gives the figures.
+
 Each kind of figure is compared with a hand calculation on an ideal core in `tests/csa_benches.test` and `tests/csa_loop.test`, whose cores are in `tests/cases/csa/` and `tests/cases/loop/`. The signoff benches add no wiring capacitance at N2, where the sizing study adds 30 fF, so their phase margin at tt is 67.3 deg against the study's 65.4 deg.
 
 `make datasheet` runs signoff on the preamplifier and writes `doc/datasheet.md` from its spec table with `doc/datasheet.tcl`, from a clean checkout.
