@@ -14,7 +14,9 @@ if {[file exists $misses_file]} {
     foreach line [split [read $handle] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
+        # The test's name, then the reason as written
+        regexp {^(\S+)\s*(.*)$} $line -> name reason
+        dict set misses $name $reason
     }
     close $handle
 }

@@ -30,6 +30,12 @@ test runner_listed_miss {a listed miss is named with its reason} -body {
     string match "*FAIL sum_wrong (listed miss: the expected sum is wrong on purpose)*" \
         [lindex [run_suite mixed] 2]
 } -result 1
+test runner_reason_as_written {a listed reason with quotes, braces and a semicolon is printed as written} -body {
+    set result [run_suite quoted]
+    list [lindex $result 0] [lindex $result 1] [string match \
+        {*FAIL text_wrong (listed miss: a reason with "quotes", {braces} and a semicolon; as written)*} \
+        [lindex $result 2]]
+} -result {0 {0 passed, 1 failed} 1}
 test runner_unlisted {an unlisted failure fails the run} -body {
     string match "*unlisted failure: product_wrong*" [lindex [run_suite mixed] 2]
 } -result 1
