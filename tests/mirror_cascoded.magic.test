@@ -7,52 +7,10 @@ configure -verbose pe
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells mirror_cascoded.tcl]
 set scratch [file join $root build tests mirror_cascoded]
+source [file join $root tests lib cells.tcl]
+cells::bind mirror_cascoded
 file delete -force $scratch
 puts "running mirror_cascoded tests in $scratch"
-
-# Draw one case into its own folder and return the result
-proc draw_case {cell params} {
-    set outdir [file join $::scratch $cell]
-    if {[catch {mirror_cascoded $cell $params $outdir} message]} {
-        return [list error $message files [llength [glob -nocomplain -directory $outdir *]]]
-    }
-    return [list ok [file join $outdir $cell]]
-}
-
-# Expect a refusal that names the parameter and writes nothing
-proc refused {cell params pattern} {
-    set result [draw_case $cell $params]
-    if {[lindex $result 0] ne "error"} {
-        return "drawn, not refused"
-    }
-    if {![string match $pattern [dict get $result error]]} {
-        return "wrong message: [dict get $result error]"
-    }
-    if {[dict get $result files] != 0 || [file exists [file join $::scratch $cell]]} {
-        return "files written"
-    }
-    return refused
-}
-
-# Expect a drawn cell with its layout and reference netlist
-proc drawn {cell params} {
-    set result [draw_case $cell $params]
-    if {[lindex $result 0] ne "ok"} {
-        return $result
-    }
-    set base [lindex $result 1]
-    if {![file exists $base.mag] || ![file exists [draw::reference [file dirname $base] [file tail $base]]]} {
-        return "files missing"
-    }
-    return drawn
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 set nmos {type sg13_lv_nmos w 1 l 0.5 ratio 3 lc 0.5}
 

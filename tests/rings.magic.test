@@ -8,34 +8,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells ring_substrate.tcl]
 source [file join $root cells ring_nwell.tcl]
 set scratch [file join $root build tests rings]
+source [file join $root tests lib cells.tcl]
+cells::bind
 file delete -force $scratch
 file mkdir $scratch
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 puts "running ring tests in $scratch"
-
-# Draw one case into its own folder and return the result
-proc draw_case {procedure cell params} {
-    set outdir [file join $::scratch $cell]
-    if {[catch {$procedure $cell $params $outdir} message]} {
-        return [list error $message files [llength [glob -nocomplain -directory $outdir *]]]
-    }
-    return [list ok [file join $outdir $cell]]
-}
-
-# Expect a refusal that names the parameter and writes nothing
-proc refused {procedure cell params pattern} {
-    set result [draw_case $procedure $cell $params]
-    if {[lindex $result 0] ne "error"} {
-        return "drawn, not refused"
-    }
-    if {![string match $pattern [dict get $result error]]} {
-        return "wrong message: [dict get $result error]"
-    }
-    if {[dict get $result files] != 0 || [file exists [file join $::scratch $cell]]} {
-        return "files written"
-    }
-    return refused
-}
 
 # Write the GDS of a loaded cell and run the closed-ring check on it
 proc ring_check {cell kind w h} {
@@ -46,13 +24,6 @@ proc ring_check {cell kind w h} {
         return "refused: [lindex [split [string trim $output] \n] 0]"
     }
     return [string trim $output]
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Limits, just past and just inside

@@ -8,40 +8,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells route_shielded.tcl]
 source [file join $root tests lib spice.tcl]
 set scratch [file join $root build tests route_shielded]
+source [file join $root tests lib cells.tcl]
+cells::bind route_shielded
 file delete -force $scratch
 file mkdir $scratch
 puts "running route_shielded tests in $scratch"
-
-# Draw one case into its own folder and return the result
-proc draw_case {cell params} {
-    set outdir [file join $::scratch $cell]
-    if {[catch {route_shielded $cell $params $outdir} message]} {
-        return [list error $message files [llength [glob -nocomplain -directory $outdir *]]]
-    }
-    return [list ok [file join $outdir $cell]]
-}
-
-# Expect a refusal that names the parameter and writes nothing
-proc refused {cell params pattern} {
-    set result [draw_case $cell $params]
-    if {[lindex $result 0] ne "error"} {
-        return "drawn, not refused"
-    }
-    if {![string match $pattern [dict get $result error]]} {
-        return "wrong message: [dict get $result error]"
-    }
-    if {[dict get $result files] != 0 || [file exists [file join $::scratch $cell]]} {
-        return "files written"
-    }
-    return refused
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # Limits, just past and just inside
 set base {metal 3 length 10}
