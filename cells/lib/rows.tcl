@@ -219,8 +219,7 @@ proc rows::stack {x y} {
     # Metal2 of 0.4 by 0.4 um keeps above the 0.144 um2 of M2.d
     draw::rect m2 [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]
     draw::rect via1 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
-    draw::rect via2 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
-    draw::rect m3 [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] [expr {$y + 150}]
+    via2 $x $y
 }
 
 # Via2 and Metal3 on a Metal2 bus, centred at x, y
