@@ -1,7 +1,10 @@
 # Headroom lines of the pulse bench
 
+namespace eval headroom {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
 foreach library {reference corners runner sweep tables core benches evaluate report targets feedback netlist} {
-    source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing lib $library.tcl]
+    source [file join $headroom::root sizing lib $library.tcl]
 }
 
 # Lines that give the least VDS - VDSsat in mV of the transistors that the
@@ -64,7 +67,7 @@ proc write_headroom {bench netlist} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set here [file dirname [file normalize [info script]]]
-    write_headroom [file join $here pulse.sp] [file join [file dirname [file dirname $here]] blocks csa csa.spice]
-    puts "wrote the headroom lines of [file join $here pulse.sp]"
+    set bench [file join $headroom::root benches csa pulse.sp]
+    write_headroom $bench [file join $headroom::root blocks csa csa.spice]
+    puts "wrote the headroom lines of $bench"
 }

@@ -24,9 +24,10 @@ Cdrive aout drive 1u
 Vdrive drive 0 dc 0 ac 1
 
 .control
-* The tail's extreme lies about 16 ms after the step at ss_hot with +1 nA,
-* and a step coarser than the long form's 2.5 us moves it, so the short form
-* keeps that step over 30 ms
+* The tail's extreme lies about 16 ms after the step at ss_hot with +1 nA
+* at the long form's 2.5 us step, and the tail's figures move with the step
+* (finer or coarser, the design review's DR20), so the short form keeps that
+* step over 30 ms
 * Counts of the short form
 let span = 30m
 let points = 12000

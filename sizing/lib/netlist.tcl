@@ -11,6 +11,9 @@ namespace eval sizing::netlist {
     variable terminals {mos 4 res 3 mim 2}
 }
 
+# The loop bench's rewiring of the subcircuit for Tian's probe
+source [file join $sizing::netlist::root benches csa loop.tcl]
+
 # The .param values of a sizes file as name to number, lengths in um (a
 # suffix u), capacitances in F (a suffix f) and counts without a suffix
 proc sizing::netlist::sizes {path} {
@@ -242,9 +245,8 @@ proc sizing::netlist::includes {design} {
 # as csa_probed with a port G1 after the others and the gate of every MOS
 # on AIN moved to G1, so that a probe can sit between AIN and the input
 # FET's gate. Nothing else of the subcircuit changes. The rewiring is the
-# signoff loop bench's, benches/csa/loop.tcl; the copy holds the
-# subcircuit alone, since the bench's deck includes the netlist too.
-source [file join $sizing::netlist::root benches csa loop.tcl]
+# signoff loop bench's, benches/csa/loop.tcl (sourced at the top); the copy
+# holds the subcircuit alone, since the bench's deck includes the netlist too.
 proc sizing::netlist::probed {path} {
     if {![file readable $path]} {
         error "sizing: no netlist $path"

@@ -52,7 +52,7 @@ A wrong parameter stops the procedure with a message before any file is written.
 | `dummies` | 0 to 4 |
 | `ties` | 0 or 1 |
 
-The cell of `cap_array` has the ports PLUS, the top plates on TopMetal1, and MINUS, the bottom plate on Metal5, both labelled in the top cell (PLUS where its lead leaves the top edge, MINUS at the lower left corner). The bottom plate is one Metal5 sheet under the whole array. Each TopMetal1 plate is inset 1.04 um from its MIM, and the MIMs are 2.84 um apart, so the lead of PLUS can run out between two dummies of the ring. Both plates of a dummy are on MINUS, where LVS drops them as shorted. The sheet carries all of the array's capacitance to the substrate, so join MINUS to the quieter, low-impedance node. The wiring between the plates adds to the capacitance of the units, 3.4 % on the four 5.72 um units of Cf and under 1 % on units of 20 um and more. The ring more than doubles the area of a small array (CG's sixteen units take 0.023 mm2 with the ring, more than the 0.02 mm2 stretch row of the whole preamplifier), so leave it out with `ring 0` where matching does not matter.
+The cell of `cap_array` has the ports PLUS, the top plates on TopMetal1, and MINUS, the bottom plate on Metal5, both labelled in the top cell (PLUS where its lead leaves the top edge, MINUS at the lower left corner). The bottom plate is one Metal5 sheet under the whole array. Each TopMetal1 plate is inset 1.04 um from its MIM, and the MIMs are 2.84 um apart, so the lead of PLUS can run out between two dummies of the ring. Both plates of a dummy are on MINUS, where LVS drops them as shorted. The sheet carries all of the array's capacitance to the substrate, so join MINUS to the quieter, low-impedance node. The wiring between the plates adds to the capacitance of the units, 3.4 % on the four 5.72 um units of Cf and under 1 % on units of 20 um and more, in `signoff run signoff/primitives.toml` of the CI run at 15ae435. The ring more than doubles the area of a small array (in the same run CG's sixteen units take 0.023 mm2 with the ring, more than the 0.02 mm2 stretch row of the whole preamplifier), so leave it out with `ring 0` where matching does not matter.
 
 | Parameter | Allowed |
 |---|---|
