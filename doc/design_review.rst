@@ -22,10 +22,12 @@ changed one element at a time. Those of DR28 to DR32 come from hand
 calculations, and from ngspice runs where a hand calculation could not settle
 a case.
 
-The project at present holds its skeleton, CI, the mos_fingers and cap_array primitives,
+The project at present holds its skeleton, CI, the mos_fingers, mirror_cascoded,
+cap_array, ring_substrate, ring_nwell and route_shielded primitives,
 the sizing study, which sizes the core and its DC feedback on the schematic,
-and the preamplifier's hand-written netlist ``blocks/csa/csa.spice``, which
-the study runs as its chosen design. Figures in the Status column come from
+the preamplifier's hand-written netlist ``blocks/csa/csa.spice``, which
+the study runs as its chosen design, and the signoff benches of that netlist
+on the schematic. Figures in the Status column come from
 the sizing report written at commit ab44684, whose every figure equals that of the report written at 6a787ac, which the rows below name, except DR26, DR29 and DR30, which name the report written at 194aa5b with the servo's start-up timer, with the chosen servo feedback
 and its rest reference from VREF in place unless a status says otherwise. The study sizes the core at the seven corners and at six
 crossings, with an analysis-only DC servo in place of the DC feedback. The
