@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lib draw.tcl]
 # TopMetal1 strap can run in the 2.84 um gap between two MIMs and keep the
 # TopMetal1 space (TM1.b) to both plates and the TopMetal1 space to MIM
 # (MIM.e). PLUS leaves the array through one such gap in the ring.
-proc cap_array {cell params {outdir build/cells}} {
+proc cap_array {cell params {outdir build/own}} {
     set name cap_array
 
     # Check parameters before anything is drawn

@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] lib rows.tcl]
 # The cascode row's output and reference units share no strip: an
 # isolating gate on B stands between them. The bottom devices' gates are on
 # IN, the reference's cascode drain, and the cascodes' gates on VC.
-proc mirror_cascoded {cell params {outdir build/cells}} {
+proc mirror_cascoded {cell params {outdir build/own}} {
     set name mirror_cascoded
 
     # Check parameters before anything is drawn

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lib rows.tcl]
 # Dummies have their gate and outer diffusion on B, so they stay off for
 # either type. The tie row runs under the whole device, which keeps the far
 # edge of the widest finger within the 20 um of LU.a and LU.b.
-proc mos_fingers {cell params {outdir build/cells}} {
+proc mos_fingers {cell params {outdir build/own}} {
     set name mos_fingers
 
     # Check parameters before anything is drawn

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] lib draw.tcl]
 # the plane a strip on the metal below joins them at the left end. A
 # victim wire beyond the upper shield, on the signal's metal, serves the
 # characterisation of the coupling.
-proc route_shielded {cell params {outdir build/cells}} {
+proc route_shielded {cell params {outdir build/own}} {
     set name route_shielded
 
     # Check parameters before anything is drawn

@@ -70,26 +70,58 @@ proc datasheet::values {path row} {
 
 # The least value at the places whose name holds a pattern, and its place
 proc datasheet::least {values pattern} {
-    set least ""
+    return [extreme $values $pattern <]
+}
+
+# The greatest value at the places whose name holds a pattern, and its place
+proc datasheet::greatest {values pattern} {
+    return [extreme $values $pattern >]
+}
+
+# The value that beats every other by a comparison, and its place
+proc datasheet::extreme {values pattern comparison} {
+    set best ""
     dict for {where value} $values {
         if {![string match $pattern $where]} continue
-        if {$least eq "" || $value < $least} {
-            set least $value
+        if {$best eq "" || [::tcl::mathop::$comparison $value $best]} {
+            set best $value
             set place $where
         }
     }
-    if {$least eq ""} {
+    if {$best eq ""} {
         error "datasheet: no value at a place that matches $pattern"
     }
-    return [list $least $place]
+    return [list $best $place]
+}
+
+# Two rows for a figure with no limit, one for each hookup of the detector:
+# the least allowed VREF noise, or the largest gain from VREF
+proc datasheet::hookup_rows {row noise charge} {
+    set unit [dict get $row Unit]
+    switch -- $unit {
+        nV/rtHz {set values $noise; set pick least; set bound least}
+        fC/V {set values $charge; set pick greatest; set bound largest}
+        default {error "datasheet: a row with no limit has the unit '$unit', neither nV/rtHz nor fC/V"}
+    }
+    set result {}
+    foreach pattern {*to_vss=0* *to_vss=1*} return_to {VREF VSS} {
+        lassign [$pick $values $pattern] value place
+        lappend result [list "[dict get $row Row]: CD returned to $return_to, the $bound" \
+            [dict get $row Limit] $value $unit $place [dict get $row Status]]
+    }
+    return $result
 }
 
 # The datasheet's text from the spec table and the values
-proc datasheet::text {rows values command commit} {
-    lassign [least $values "*to_vss=0*"] vref_noise vref_at
-    lassign [least $values "*to_vss=1*"] vss_noise vss_at
+proc datasheet::text {rows noise charge command commit} {
+    lassign [least $noise "*to_vss=0*"] vref_noise vref_at
+    lassign [least $noise "*to_vss=1*"] vss_noise vss_at
     set table {}
     foreach row $rows {
+        if {[dict get $row Limit] eq "no limit"} {
+            lappend table {*}[hookup_rows $row $noise $charge]
+            continue
+        }
         lappend table [list [dict get $row Row] [dict get $row Limit] [dict get $row Worst] \
             [dict get $row Unit] [dict get $row Where] [dict get $row Status]]
     }
@@ -113,7 +145,7 @@ The preamplifier `csa` in `blocks/csa/csa.spice` is a charge-sensitive amplifier
 
 ## Figures
 
-Each row holds at the seven corners, or over 30 mismatch samples at tt where it says so. Where gives the corner and conditions of the worst value.
+Each row holds at the seven corners, or over 30 mismatch samples at tt where it says so. Where gives the corner and conditions of the worst value. The rows of the VREF bench have no limit, and each is given for either hookup of the detector with the bound that a user needs: the least allowed noise on VREF and the largest gain from it.
 
 " [sizing::report::table {Row Limit Worst Unit Where Status} $table] \n]
 }
@@ -128,8 +160,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         sizing::report::require_clean $root [list $output]
     }
     set commit [sizing::report::commit $root [list $output]]
+    set values [file join $spec values.csv]
     set text [datasheet::text [datasheet::table [file join $spec table.md]] \
-        [datasheet::values [file join $spec values.csv] vref_allowed_noise] "make datasheet" $commit]
+        [datasheet::values $values vref_allowed_noise] [datasheet::values $values vref_charge] \
+        "make datasheet" $commit]
     set handle [open $output w]
     puts -nonewline $handle $text
     close $handle

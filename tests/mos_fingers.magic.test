@@ -192,4 +192,18 @@ test layout_ties_off {ties 0 leaves out the tie diffusion} -body {
     regexp {<< psubdiffcont >>} $text
 } -result 0
 
+# A call without a folder draws into build/own below the working folder,
+# which make layout does not empty
+test default_folder {a call without a folder writes build/own} -body {
+    set here [pwd]
+    set work [file join $scratch default_folder]
+    file mkdir $work
+    cd $work
+    set result [catch {mos_fingers default_pair $nmos} message]
+    cd $here
+    list $result [file exists [file join $work build own default_pair.mag]] \
+        [file exists [file join $work build own reference default_pair.spice]] \
+        [file exists [file join $work build cells]]
+} -result {0 1 1 0}
+
 cleanupTests

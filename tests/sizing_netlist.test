@@ -263,17 +263,17 @@ test sizing_netlist-5.1 {every run of the reproduction with the DC feedback incl
     set counts
 } -result {feedback 1 0 core 0 1}
 
-test sizing_netlist-6.1 {the example bench runs as it stands and repeats the committed report's rest point, supply current and rise time at tt} -body {
+test sizing_netlist-6.1 {the example bench runs as it stands and repeats the committed report's rest point, supply current and rise time at tt, each printed in its unit} -body {
     set output [exec make -s -C $root csa-example 2>@1]
     set report [contents [file join $root doc sizing.md]]
     set design [sizing::reproduce::row $report [dict get $sizing::reproduce::tables design] tt]
     set feedback [sizing::reproduce::row $report [dict get $sizing::reproduce::tables feedback] {tt {no leakage}}]
     # The step is 4 fC over the 0.2 pF of Cf, less the charge that the efficiency loses
     set step [expr {4e-15 / 0.2e-12 * 1e3 * [dict get $design {Efficiency (%)}] / 100}]
-    list [expr {abs([spice::figure $output aout_rest] - [dict get $feedback {AOUT (V)}]) <= 0.002}] \
-        [expr {abs([spice::figure $output supply_current] - [dict get $design {Supply (uA)}]) <= 0.5}] \
-        [expr {abs([spice::figure $output rise_time] - [dict get $design {Rise time (ns)}]) <= 0.3}] \
-        [expr {abs([spice::figure $output step] - $step) <= 0.02 * $step}]
+    list [expr {abs([spice::figure_in $output aout_rest V] - [dict get $feedback {AOUT (V)}]) <= 0.002}] \
+        [expr {abs([spice::figure_in $output supply_current uA] - [dict get $design {Supply (uA)}]) <= 0.5}] \
+        [expr {abs([spice::figure_in $output rise_time ns] - [dict get $design {Rise time (ns)}]) <= 0.3}] \
+        [expr {abs([spice::figure_in $output step mV] - $step) <= 0.02 * $step}]
 } -result {1 1 1 1}
 
 cleanupTests

@@ -27,6 +27,20 @@ test spice-1.4 {figure refuses a missing name} -body {
     spice::figure "current_ratio = 8\n" gm_id
 } -returnCodes error -result {ngspice printed no figure gm_id}
 
+test spice-1.5 {figure_in reads a figure in its unit} -body {
+    spice::figure_in "rise_time = 1 ms\nrise_time = 36.27 ns" rise_time ns
+} -result 36.27
+test spice-1.6 {figure_in refuses another unit, no unit, a garbled value and a missing name} -body {
+    set result {}
+    foreach {output} [list "rise_time = 36.27 us" "rise_time = 36.27" "rise_time = nan ns" "step = 1 mV"] {
+        catch {spice::figure_in $output rise_time ns} message
+        lappend result $message
+    }
+    join $result \n
+} -result {ngspice printed rise_time in us, not ns
+ngspice printed no figure rise_time in a unit
+ngspice printed a garbled figure rise_time = 'nan'
+ngspice printed no figure rise_time in a unit}
 test spice-2.1 {deck puts the title first} -body {
     lrange [split [spice::deck check mos_ss {} "R1 1 0 1k"] \n] 0 0
 } -result {{* check}}

@@ -24,6 +24,27 @@ proc spice::figure {output name} {
     return [expr {double($value)}]
 }
 
+# Read a figure printed as "name = number unit", in that unit only
+proc spice::figure_in {output name unit} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s+(\S+)\s*$} $line -> key value given] && $key eq $name} {
+            lappend values [list $value $given]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "ngspice printed no figure $name in a unit"
+    }
+    lassign [lindex $values end] value given
+    if {$given ne $unit} {
+        error "ngspice printed $name in $given, not $unit"
+    }
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "ngspice printed a garbled figure $name = '$value'"
+    }
+    return [expr {double($value)}]
+}
+
 # Join a title, the model corner, includes and a deck body
 proc spice::deck {title corner includes body} {
     set lines [list "* $title" \

@@ -12,13 +12,13 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.
 % mos_fingers my_pair {type sg13_lv_nmos w 2 l 0.5 fingers 4} build/mine
 ```
 
-This writes `build/mine/my_pair.mag` and `build/mine/reference/my_pair.spice`. The output folder defaults to `build/cells`.
+This writes `build/mine/my_pair.mag` and `build/mine/reference/my_pair.spice`. Without a folder the procedure writes into `build/own` below Magic's working folder. Keep your own cells out of `build/cells`, because `make layout` empties it before it draws the project's cases, and note that `make clean` removes the whole of `build/`.
 
 ## Status
 
 Six primitives are drawn so far: `mos_fingers`, `mirror_cascoded`, `cap_array`, `ring_substrate`, `ring_nwell` and `route_shielded`. The three parameter sets of `mos_fingers` in `tests/cases/mos_fingers.cases` (a slice of the input FET, a slice of the bias source and the kit's smallest device), and four more at the edges of its parameter range, are judged for DRC and LVS by `signoff`. The three parameter sets also have characterisation rows (drain current against one kit finger, and gm/ID at the current density of their device) at the seven corners. The three parameter sets of `mirror_cascoded` in `tests/cases/mirror_cascoded.cases` (the plan's 11:1 bias source, a 4:1 pMOS mirror and the smallest one) pass DRC and LVS, and the first two have rows for their output over reference current at the seven corners and its spread over 30 mismatch samples. The three parameter sets of `cap_array` in `tests/cases/cap_array.cases` (Cf and the servo's integrator CG, each in its dummy ring, and the integrator CH without one), and five more at the edges of its range, are judged the same way. Each of the three has a row for its capacitance between the ports over the kit's value for the area and edge of its units. The rings and the route pass DRC; signoff's LVS cannot judge a cell without a device, so that item is a tool row in `signoff/pending`, and the route has a row for the coupling that its shield removes.
 
-The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. A start-up timer in the servo slews its integrators for the first milliseconds after power-up, so the start-up ends within 5 mV of the rest point at every corner and crossing. The design with the servo in place misses the saturation margin and the ENC targets, and the servo misses its rest margin, its margin at 1 nA and its own noise. The report gives each miss with its worst figure, and `signoff/pending` lists them.
+The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. A start-up timer in the servo slews its integrators for the first milliseconds after power-up, so the start-up ends within 5 mV of the rest point at every corner and crossing. The design with the servo in place misses the study's saturation margin and its own ENC target of 300 e (the specification's 400 e is met at every corner and crossing), and the servo misses its rest margin, its margin at 1 nA and its own noise. The report gives each miss with its worst figure, and `signoff/pending` lists them.
 
 `signoff/csa.toml` judges the preamplifier's netlist on the schematic with the pulse, noise, psrr, settle, loop, leakage, step and vref benches of `benches/csa/` (see `benches/csa/README.md`), at the seven corners and over 30 mismatch samples, against the locked rows and the project's own rows for leakage of either sign, the rest headroom and the slow loop's undershoot. Until the layout exists no row can be met, so signoff's verdict on it is SIGNOFF OPEN at best. `doc/datasheet.md` gives the ports and the figures of one such run. The preamplifier's layout, the other primitives and the other views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
@@ -37,7 +37,7 @@ The cell of `mos_fingers` has the ports D, G, S and B, labelled on metal in the 
 
 The cell of `mirror_cascoded` has the ports IN, OUT, VC, S and B (IN, OUT and S on Metal2, VC and B on Metal1). Its bottom devices' gates are on IN, the reference's cascode drain, and its cascodes' gates on VC, which the level above biases so that the bottom devices stay saturated (a diode of one cascode unit 0.15 V above S does at every corner, as in `benches/primitives/mirror_cascoded_bias.sp`). Each unit is two fingers around its drain, so the output has N times the reference's fingers. In the cascode row a gate on B isolates the reference's unit from the outputs', and Metal3 straps join the rows. The rows' strips, buses, gate bars and tie rows are drawn by `rows::finger_row` in `cells/lib/rows.tcl`, which `mos_fingers` uses as well.
 
-The route's ports are SIG and SHIELD, and VICTIM where there is one, on its metal. Its bench gives the coupling from the signal to a victim 1 um beyond the shield over that to the same victim beside a bare signal, from signoff's extracted netlists: Magic's extraction couples a wire only to its nearest neighbour, so the shielded figure is about 1e-23 fF, and the bare one 1.21 fF, the kit's Metal3 sidewall coefficient over the 1.6 um gap.
+The route's ports are SIG and SHIELD, and VICTIM where there is one, on its metal. Its bench gives the coupling from the signal to a victim 1 um beyond the shield over that to the same victim beside a bare signal, from signoff's extracted netlists: Magic's extraction couples a wire only to its nearest neighbour, so in `signoff run signoff/primitives.toml` at c118425 the shielded coupling is 1.3e-23 fF and the bare one 1.2077 fF, which the kit's Metal3 sidewall coefficient over the 1.6 um gap gives by hand as 1.2115 fF (`tests/route_shielded.magic.test`).
 
 The guard rings and the route hold no device, so signoff's LVS, which needs one, cannot judge them; `cells/check_ring.py` checks on each drawn ring's GDS that its diffusion and Metal1 each form one closed ring around the inner area, and that an n-well ring's well is a ring over its diffusion, and `signoff/pending` lists their LVS as a tool row.
 
@@ -70,7 +70,7 @@ The cell of `cap_array` has the ports PLUS, the top plates on TopMetal1, and MIN
 | AIN | input | the detector (about 5 pF); gate of the input FET and one plate of Cf |
 | AOUT | output | up to 0.5 pF of load; rests at 0.604 V at tt (`doc/sizing.md`) |
 | VDD | supply | 1.2 V (1.08 V to 1.32 V) for the bias, the cascodes, the load and the DC feedback |
-| VREF | supply | 1.2 V on its own filtered feed, never joined to VDD: source and n-well of the input FET, and under 1 uA (0.74 uA at ss_cold to 0.9 uA at ff_hot in `doc/sizing.md`) for the DC feedback's rest reference. Return the detector to VREF for AC, since noise on VREF reaches the output about 26 times over with the detector returned to VSS (see the allowed VREF noise in `doc/sizing.md`) |
+| VREF | supply | 1.2 V on its own filtered feed, never joined to VDD: source and n-well of the input FET, and under 1 uA for the DC feedback's rest reference, the currents of RP and RS (0.484 uA and 0.256 uA at ss_cold, 0.584 uA and 0.321 uA at ff_hot, in the table of the feedback's currents in `doc/sizing.md`). Return the detector to VREF for AC, since noise on VREF reaches the output about 26 times over with the detector returned to VSS (see the allowed VREF noise in `doc/sizing.md`) |
 | VSS | ground | 0 V |
 | IBIAS | input | 6.4 uA into the pin from the chip's bias generator |
 
@@ -80,7 +80,11 @@ The instance line is `Xcsa AIN AOUT VDD VREF VSS IBIAS csa` after `.include bloc
 make csa-example    # runs benches/csa/csa_tt.sp in build/csa_example/
 ```
 
-The figures at other corners, and the block's known misses, are in `doc/sizing.md`.
+At c118425 it printed an AOUT rest point of 0.6044 V, a supply current of 112.38 uA, an output step of 19.93 mV and a rise time of 36.27 ns.
+
+The kit's resistor model prints `WARNING: V(i2,c) voltage is greater than specified by vmax`, in that run four times, each for XRFL3 of the VL filter. The same warning with `V(i1,c)` names the resistor's other end. The model warns when the voltage between a resistor end and its body exceeds `vmax`, which the kit's model card leaves at the model's default of 9.9e9 V. No node of the solution comes near that: in the same run the VL chain lies between 0.3208 and 0.3215 V and the rest resistor between 0.385 and 0.602 V. The warning therefore comes from a trial point of the solver's iterations before it converges, and it does not affect the figures.
+
+The deck runs at tt, 27 C and 1.2 V with the typical resistor and capacitor libraries (`res_typ`, `cap_typ`). signoff's seven corners also use the typical resistors and capacitors, and only the crossings of the sizing study set them the other way. To run the deck at another corner, copy it and change the section of each `.lib` line (`mos_ss` or `mos_ff`, `res_bcs` or `res_wcs`, `cap_bcs` or `cap_wcs`), the `.temp` line and the supplies. The figures at other corners, and the block's known misses, are in `doc/sizing.md`.
 
 ## Tools
 
@@ -103,6 +107,7 @@ The specification names OpenVAF for the Verilog-A view. The machine serves OpenV
 ```
 make              # draw every primitive, run signoff on every configuration and repeat the chosen design at tt
 make test         # unit tests, then signoff run on every configuration, then the pending list
+make unit         # the unit tests alone
 make sizing-doc   # the whole sizing study, which writes doc/sizing.md and blocks/csa/sizes.spice
 make csa-example  # the preamplifier's example deck at tt
 make csa-long     # signoff on the preamplifier with the long forms of its benches, outside CI
@@ -111,7 +116,7 @@ make datasheet    # signoff on the preamplifier, then doc/datasheet.md from its 
 
 `make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml` and `signoff run signoff/csa.toml`. Everything that is generated goes under `build/`, which is never committed.
 
-The whole sizing study runs outside CI, on every core of the machine (set `SIZING_WORKERS` for fewer). Its time is given in the report "CI time of make test". `make sizing-doc` writes the committed report and sizes file, and it refuses to start from a checkout with uncommitted changes, so the report always names a commit from which the same command writes it again. `make sizing` writes the same report and sizes file into `build/sizing/` from any checkout, for a look at a change before it is committed. Both sweep the devices into `build/sizing/tables/` first.
+The whole sizing study runs outside CI, on every core of the machine (set `SIZING_WORKERS` for fewer). Its time is given in `doc/ci-time.md`, beside the time of CI. `make sizing-doc` writes the committed report and sizes file, and it refuses to start from a checkout with uncommitted changes, so the report always names a commit from which the same command writes it again. `make sizing` writes the same report and sizes file into `build/sizing/` from any checkout, for a look at a change before it is committed. Both sweep the devices into `build/sizing/tables/` first.
 
 `make reproduce` builds the core that `blocks/csa/sizes.spice` records from the same tables and runs it at tt with the study's own procedures, then runs the block's netlist `blocks/csa/csa.spice` with the DC feedback and its targets at tt, and writes `build/sizing/reproduce/sizing.md`. The unit tests compare its figures with the committed report, each within the tolerance that `sizing/lib/reproduce.tcl` states, and its sizes file with the committed one. A change to the script, the benches or the sizes that the committed report does not show therefore fails `make test`, and the report must be written again with `make sizing-doc`.
 
@@ -121,11 +126,13 @@ The whole sizing study runs outside CI, on every core of the machine (set `SIZIN
 
 | Path | Contents |
 |---|---|
-| `cells/` | one primitive procedure per file, `cells/lib/` shared drawing helpers, `cells/build.tcl` which draws every case |
+| `cells/` | one primitive procedure per file, `cells/lib/` shared drawing helpers, `cells/build.tcl` which draws every case, and `cells/check_ring.py`, the closed-ring check of the guard rings, a check that lives beside the procedures it checks |
 | `blocks/csa/` | the preamplifier: `csa.spice`, its hand-written netlist, and `sizes.spice`, the sizes that the sizing study writes |
 | `sizing/` | the sizing study, the reproduction at tt, their libraries, the device sweep deck and the benches |
+| `benches/csa/` | the preamplifier's signoff benches, their long forms and the example deck (see `benches/csa/README.md`) |
 | `benches/primitives/` | characterisation benches of the primitives |
 | `checks/` | the project's own checks (the isolation check and the layout margins), not written yet |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
-| `tests/` | tcltest files, `cases/` (parameter sets), `fixtures/`, `faults/` |
-| `doc/` | design review status and reports |
+| `tests/` | tcltest files, `all.tcl` (the runner) and `run` (what `make test` calls), `lib/` (helpers shared by the test files), `cases/` (parameter sets and decks that the project writes), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs), and `misses`, the failing cases that stay in as listed misses with their reasons |
+| `.ci/` | `run`, which CI calls on a fresh clone: it installs the packages, checks the tools and calls `make test` |
+| `doc/` | the design review's status (`design_review.rst`), the sizing report (`sizing.md`), the datasheet and its generator, and the CI times (`ci-time.md`) |

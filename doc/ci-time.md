@@ -21,6 +21,9 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | 47e2736 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 664.1 s | 1237.6 s + 30.6 s | 21.14 |
 | 24c9d86 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 918.5 s | 1732.7 s + 40.1 s | 29.55 |
 | 15ae435 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 953.1 s | 1805.5 s + 38.0 s | 30.73 |
+| 86f43bc | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1107.4 s | 2058.2 s + 43.9 s | 35.04 |
+| 8cd8707 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1138.4 s | 2106.2 s + 44.8 s | 35.85 |
+| c118425 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1158.9 s | 2157.9 s + 45.1 s | 36.72 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -54,16 +57,18 @@ At 24c9d86 the suite runs the same signoff configurations and benches as at 47e2
 
 At 15ae435 the settle bench's short form follows the step over 30 ms with 12000 points, where it followed it over 10 ms with 4000, and the suite is otherwise that of 24c9d86 (`434 passed, 1 failed`). Nothing else ran on the machine. Its CPU time is 72.8 s above that of 24c9d86, about what the settle bench's 21 longer runs add, so the sharing at 24c9d86 did not raise that run's CPU time much, and the rise of both runs over 47e2736's 1237.6 s for the same work before the settle change is not explained by it; its cause was not studied.
 
+At 86f43bc the suite also runs the settle bench on the block at ss_hot with +1 nA at the bench's step and at a quarter of it (`tests/csa_settle.test`), whose two cases that disagree stay in as listed misses (`437 passed, 3 failed`). At 8cd8707 the runner reads each listed miss's reason as written, with one runner case more (`438 passed, 3 failed`). At c118425 the primitives share their test helpers and reference writer, and no cell, bench or test was added or dropped (`438 passed, 3 failed`). Nothing else ran on the machine during these three runs, and each ended with SIGNOFF OPEN for both configurations, every failing item pending.
+
 ## The sizing study outside CI
 
 `make sizing-doc` at b5cfbc3, on a fresh clone with `SIZING_WORKERS=7 taskset -c 1-7 /usr/bin/time -v make sizing-doc`, swept the devices and ran the whole study in 802.2 s of wall time, with 1448.0 s + 41.7 s of CPU time (24.8 core-minutes). Its CPU time was 1.85 times its wall time, so on average fewer than two of the seven workers were busy. That run wrote the sizing report that the one of 43a319a replaced.
 
-`make sizing-doc` at 43a319a, on a fresh clone with `SIZING_WORKERS=6 taskset -c 2-7 /usr/bin/time -v make sizing-doc`, ran in 1059.7 s of wall time, with 1886.2 s + 49.4 s of CPU time (32.3 core-minutes), 1.82 times its wall time. It ran the same study as at b5cfbc3 with the chosen design's runs on the block's netlist, and shared the machine with unit test runs on cores 0 and 1, so its times are not comparable with those of b5cfbc3. That run wrote the committed sizing report.
+`make sizing-doc` at 43a319a, on a fresh clone with `SIZING_WORKERS=6 taskset -c 2-7 /usr/bin/time -v make sizing-doc`, ran in 1059.7 s of wall time, with 1886.2 s + 49.4 s of CPU time (32.3 core-minutes), 1.82 times its wall time. It ran the same study as at b5cfbc3 with the chosen design's runs on the block's netlist, and shared the machine with unit test runs on cores 0 and 1, so its times are not comparable with those of b5cfbc3. That run wrote the sizing report committed at the time, which a later run's report replaced.
 
-`make sizing-doc` at 660de79, on a fresh clone with `SIZING_WORKERS=7 taskset -c 1-7 /usr/bin/time -v make sizing-doc`, ran in 1016.9 s of wall time, with 1684.2 s + 64.4 s of CPU time (29.1 core-minutes), 1.72 times its wall time. Besides the study of 43a319a it compares the servo's two rest references at thirteen corners and crossings and three leakages, and runs the window bench with every corner of the chosen design. Nothing else ran on the machine while it ran. That run wrote the committed sizing report. An earlier run at af4d9d0, timed the same way, took 975.2 s of wall time and 1605.1 s + 55.4 s of CPU time (27.7 core-minutes) while probe runs of single ngspice processes shared cores 1 to 7 with it for part of the run; its report was not committed.
+`make sizing-doc` at 660de79, on a fresh clone with `SIZING_WORKERS=7 taskset -c 1-7 /usr/bin/time -v make sizing-doc`, ran in 1016.9 s of wall time, with 1684.2 s + 64.4 s of CPU time (29.1 core-minutes), 1.72 times its wall time. Besides the study of 43a319a it compares the servo's two rest references at thirteen corners and crossings and three leakages, and runs the window bench with every corner of the chosen design. Nothing else ran on the machine while it ran. That run wrote the sizing report committed at the time, which a later run's report replaced. An earlier run at af4d9d0, timed the same way, took 975.2 s of wall time and 1605.1 s + 55.4 s of CPU time (27.7 core-minutes) while probe runs of single ngspice processes shared cores 1 to 7 with it for part of the run; its report was not committed.
 
-`make sizing-doc` at 6a787ac, timed the same way as at 660de79, ran in 832.7 s of wall time, with 1699.2 s + 60.0 s of CPU time (29.3 core-minutes). Besides the study of 660de79 it takes the chosen design's operating point from four starts at thirteen corners and crossings and three leakages and over 30 mismatch samples at tt, each sample with its own start-up, and runs the leakage bench at two corners. One unit test file ran on core 0 for part of the run. That run wrote the committed sizing report. Runs at 13590e3 (1093.0 s, 2178.4 s + 70.9 s, 37.5 core-minutes), at a581df8 (1035.5 s, 2202.4 s + 69.8 s, 37.9 core-minutes) and at 027a789 (1090.9 s wall) wrote reports that were committed and then replaced, or, for 027a789, not committed; which probe runs shared the machine with them was not recorded.
+`make sizing-doc` at 6a787ac, timed the same way as at 660de79, ran in 832.7 s of wall time, with 1699.2 s + 60.0 s of CPU time (29.3 core-minutes). Besides the study of 660de79 it takes the chosen design's operating point from four starts at thirteen corners and crossings and three leakages and over 30 mismatch samples at tt, each sample with its own start-up, and runs the leakage bench at two corners. One unit test file ran on core 0 for part of the run. That run wrote the sizing report committed at the time, which a later run's report replaced. Runs at 13590e3 (1093.0 s, 2178.4 s + 70.9 s, 37.5 core-minutes), at a581df8 (1035.5 s, 2202.4 s + 69.8 s, 37.9 core-minutes) and at 027a789 (1090.9 s wall) wrote reports that were committed and then replaced, or, for 027a789, not committed; which probe runs shared the machine with them was not recorded.
 
-`make sizing-doc` at ab44684, timed the same way, ran in 1063.7 s of wall time, with 2019.9 s + 77.5 s of CPU time (35.0 core-minutes), while nothing else ran on cores 1 to 7. Its report differs from the one of 6a787ac in the header and in the wording of the window's rule and column; every figure is the same. That run wrote the committed sizing report.
+`make sizing-doc` at ab44684, timed the same way, ran in 1063.7 s of wall time, with 2019.9 s + 77.5 s of CPU time (35.0 core-minutes), while nothing else ran on cores 1 to 7. Its report differs from the one of 6a787ac in the header and in the wording of the window's rule and column; every figure is the same. That run wrote the sizing report committed at the time, which a later run's report replaced.
 
 `make sizing-doc` at 194aa5b, timed the same way, ran in 888.8 s of wall time, with 1854.5 s + 71.0 s of CPU time (32.1 core-minutes). Besides the study of ab44684 it compares the servo's two start-up paths at three corners and three leakages. A one-bench signoff run of a few seconds on core 0 shared the machine with it. That run wrote the committed sizing report. Runs at 83b9cb1 (1001.3 s, 2033.0 s + 75.2 s, 35.1 core-minutes) and at a505207 (990.2 s wall) wrote reports that were not committed: the first had a bug in the leakage table's last columns and two mismatch samples whose start-up stopped at an abstol of 1e-14, the second two others at 1e-13.
