@@ -103,11 +103,13 @@ proc datasheet::hookup_rows {row noise charge} {
         fC/V {set values $charge; set pick greatest; set bound largest}
         default {error "datasheet: a row with no limit has the unit '$unit', neither nV/rtHz nor fC/V"}
     }
+    # Drop the row's own note of the two hookups, which each row now names
+    regsub {,[^,]*\(to_vss 0\).*$} [dict get $row Row] {} name
     set result {}
     foreach pattern {*to_vss=0* *to_vss=1*} return_to {VREF VSS} {
         lassign [$pick $values $pattern] value place
-        lappend result [list "[dict get $row Row]: CD returned to $return_to, the $bound" \
-            [dict get $row Limit] $value $unit $place [dict get $row Status]]
+        lappend result [list "$name, CD returned to $return_to, the $bound" \
+            [dict get $row Limit] [format %.5g $value] $unit $place [dict get $row Status]]
     }
     return $result
 }

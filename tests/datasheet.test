@@ -48,7 +48,7 @@ test datasheet-2.3 {the largest VREF gain of each hookup is found, in either ord
         lappend result [datasheet::greatest $values *to_vss=0*] [datasheet::greatest $values *to_vss=1*]
     }
     set result
-} -result {{329.1 {ff_hot cd=5p cl=0.5p to_vss=0}} {5345.7 {ss_cold cd=5p cl=0.5p to_vss=1}} {329.1 {ff_hot cd=5p cl=0.5p to_vss=0}} {5345.7 {ss_cold cd=5p cl=0.5p to_vss=1}}}
+} -result {{329.10412345 {ff_hot cd=5p cl=0.5p to_vss=0}} {5345.7 {ss_cold cd=5p cl=0.5p to_vss=1}} {329.10412345 {ff_hot cd=5p cl=0.5p to_vss=0}} {5345.7 {ss_cold cd=5p cl=0.5p to_vss=1}}}
 
 # The figures of both VREF rows from the test values
 proc datasheet_text {table} {
@@ -67,12 +67,12 @@ test datasheet-3.1 {the ports table keeps VREF off VDD, names it the detector's 
         [string match "*| ENC, CD 5 pF | at most 400 | 350.79 | e | ff_hot cd=5p cl=0.5p | met on the schematic |*" $text]
 } -result {1 1 1 1 1 1}
 
-test datasheet-3.2 {each row with no limit becomes two, with the bound of each hookup and its corner} -body {
+test datasheet-3.2 {each row with no limit becomes two, with the bound of each hookup to five digits and its corner} -body {
     set text [datasheet_text table.md]
-    list [string match "*| white noise density on VREF: CD returned to VREF, the least | no limit | 50.5 | nV/rtHz | ss_cold cd=5p cl=0.5p to_vss=0 |*" $text] \
-        [string match "*| white noise density on VREF: CD returned to VSS, the least | no limit | 3.1523 | nV/rtHz | ss_cold cd=5p cl=0.5p to_vss=1 |*" $text] \
-        [string match "*| gain from VREF to AOUT referred to the input as charge: CD returned to VREF, the largest | no limit | 329.1 | fC/V | ff_hot cd=5p cl=0.5p to_vss=0 |*" $text] \
-        [string match "*| gain from VREF to AOUT referred to the input as charge: CD returned to VSS, the largest | no limit | 5345.7 | fC/V | ss_cold cd=5p cl=0.5p to_vss=1 |*" $text] \
+    list [string match "*| white noise density on VREF, CD returned to VREF, the least | no limit | 50.5 | nV/rtHz | ss_cold cd=5p cl=0.5p to_vss=0 |*" $text] \
+        [string match "*| white noise density on VREF, CD returned to VSS, the least | no limit | 3.1523 | nV/rtHz | ss_cold cd=5p cl=0.5p to_vss=1 |*" $text] \
+        [string match "*| gain from VREF to AOUT referred to the input as charge, CD returned to VREF, the largest | no limit | 329.1 | fC/V | ff_hot cd=5p cl=0.5p to_vss=0 |*" $text] \
+        [string match "*| gain from VREF to AOUT referred to the input as charge, CD returned to VSS, the largest | no limit | 5345.7 | fC/V | ss_cold cd=5p cl=0.5p to_vss=1 |*" $text] \
         [string match "*| 51.437 |*" $text] [string match "*| 327.26 |*" $text]
 } -result {1 1 1 1 0 0}
 
