@@ -206,7 +206,7 @@ Findings of the reviews
      - With two real poles a and b = r a, the undershoot is r^-((r+1)/(r-1)) and its lowest point comes at 2 ln(r)/(b - a). At Rf Cf of 100 us and r of 20 the true undershoot is 3.65 %. A 300 us span reads 0 %, because the output has not yet crossed the rest level.
      - The settle bench runs for at least 20 Rf Cf and fails when the lowest point lies in the last tenth of its span. The undershoot bound is 5 % with real poles, because 1 % would take r of about 90.
      - A cross-check of the settle measurement on a second-order circuit of known poles, ``csa_benches-4.1`` and ``4.2`` in ``tests/csa_benches.test``, and the project's own undershoot rows of ``signoff/csa.toml``.
-     - The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points, a 2.5 us step, in its short form and over 80 ms in its long form. Its own rows fail a span under 20 Rf Cf (``settle_span``) and an extreme in the last tenth of the span (``undershoot_late``). The datasheet's signoff run at 1384e5e gives a span of at least 240.83 Rf Cf (ss_hot, -1 nA) and puts the extreme at most at 0.536 of the span (ss_hot, +1 nA). That verdict depends on the time step. At a 0.625 us step the same case settles about 0.25 mV above the rest, and the greatest point of that plateau lies at the span's end. ``tests/csa_settle.test`` runs the bench on the block at both steps, and its cases ``csa_settle-1.2`` and ``1.3`` are listed misses (1.80 % at 2.5 us against 1.29 % at 0.625 us). ``undershoot_late`` therefore stays undecided on the schematic (``csa:spec:undershoot_late/schematic`` in ``signoff/pending``), and the cause, the solver's or the servo's, is not found. In the DC feedback study of the sizing report written at 194aa5b the span is 80 ms, and the servo meets the demand at every corner, crossing and leakage, with a largest undershoot of 4.18 % at ff_hot_high with -1 nA. The undershoot measurement is held to r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``, and the signoff bench's undershoot and the time of its extreme on an ideal core of poles a = 1/(200 us) and 4 a in ``csa_benches-4.1`` and ``4.2``, within 2 %.
+     - The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points, a 2.5 us step, in its short form and over 80 ms in its long form. Its own rows fail a span under 20 Rf Cf (``settle_span``) and an extreme in the last tenth of the span (``undershoot_late``). The datasheet's signoff run at 1384e5e gives a span of at least 240.83 Rf Cf (ss_hot, -1 nA) and puts the extreme at most at 0.536 of the span (ss_hot, +1 nA). That verdict depends on the time step. At a 0.625 us step the same case settles about 0.25 mV above the rest, and the greatest point of that plateau lies at the span's end. ``tests/csa_settle.test`` runs the bench on the block at both steps, and its cases ``csa_settle-1.2`` and ``1.3`` are listed misses (1.80 % at 2.5 us against 1.29 % at 0.625 us). ``undershoot_late`` is therefore met on the schematic only at the bench's own step, and the row after extraction, ``csa:spec:undershoot_late`` in ``signoff/pending``, gives the disagreement; the cause, the solver's or the servo's, is not found. In the DC feedback study of the sizing report written at 194aa5b the span is 80 ms, and the servo meets the demand at every corner, crossing and leakage, with a largest undershoot of 4.18 % at ff_hot_high with -1 nA. The undershoot measurement is held to r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``, and the signoff bench's undershoot and the time of its extreme on an ideal core of poles a = 1/(200 us) and 4 a in ``csa_benches-4.1`` and ``4.2``, within 2 %.
    * - DR21
      - Leakage of either sign reaches no gating row.
      - serious
@@ -425,8 +425,8 @@ Status of the cases
        (see DR17 and DR20). The settle bench of ``signoff/csa.toml`` gives at
        most 3.679 % over its 30 ms span in the datasheet's signoff run at
        1384e5e. Whether the extreme lies before the span's last tenth depends
-       on the time step, so ``undershoot_late`` is listed as undecided under
-       ``csa:spec:undershoot_late/schematic``.
+       on the time step, which ``csa:spec:undershoot_late`` in
+       ``signoff/pending`` gives.
    * - 5, the supply limits
      - Holds
      - The sizing script runs its own decks at the crossings at 1.08 V and
