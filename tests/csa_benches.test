@@ -111,9 +111,9 @@ test csa_benches-1.4 {the rise time of one pole of 20 ns is 2.197 tau, within 1 
     spice::compare $measured $expected 0.01
 } -result {within 1.0 %}
 
-test csa_benches-1.5 {the supply current is 100 uA from VDD, 10 uA from VREF and IBIAS once, within 0.2 %} -body {
-    # 1.2 V over 12 kOhm and 120 kOhm, and the 6.4 uA that the bench draws from VDD
-    set expected [expr {1.2 / 12e3 * 1e6 + 1.2 / 120e3 * 1e6 + 6.4}]
+test csa_benches-1.5 {the supply current is 10 uA from VDD, 100 uA from VREF and IBIAS once, within 0.2 %} -body {
+    # 1.2 V over 120 kOhm and 12 kOhm, and the 6.4 uA that the bench draws from VDD
+    set expected [expr {1.2 / 120e3 * 1e6 + 1.2 / 12e3 * 1e6 + 6.4}]
     set measured [bench_figure [file join $benches pulse.sp] supply_branches.sp supply_current]
     puts [format "  supply current %.3f uA, expected %.3f uA" $measured $expected]
     spice::compare $measured $expected 0.002

@@ -35,6 +35,16 @@ let span = 100u
 let settled = 10u
 
 op
+* Stop unless this is the working point. Over the seven corners and 30
+* samples it draws 64.5 uA (tt, sample 25) to 70.4 uA into VREF, where a
+* bias-off state or the snapshot of a failed Newton solve draws a few uA at
+* most (signoff run signoff/csa.toml at c118425). The bound is half the least
+let vref_current = 0
+let vref_current = -i(vref) * 1e6
+if not (vref_current >= 32)
+  echo "Error: operating point refused, $&vref_current uA into VREF, under the working point's bound of 32 uA"
+  quit 1
+end
 * Charge gain at the shaper's centre, in V per C
 ac lin 1 159.155k 159.155k
 let charge_gain = mag(v(aout)) * 2 * pi * 159.155e3

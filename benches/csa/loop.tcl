@@ -130,6 +130,16 @@ proc loop::deck {header netlist points} {
         "Cl aout 0 {cl}" \
         ".control" \
         "op" \
+        "* Stop unless this is the working point. Over the seven corners and 30" \
+        "* samples it draws 64.5 uA (tt, sample 25) to 70.4 uA into VREF, where a" \
+        "* bias-off state or the snapshot of a failed Newton solve draws a few uA at" \
+        "* most (signoff run signoff/csa.toml at c118425). The bound is half the least" \
+        "let vref_current = 0" \
+        "let vref_current = -i(vref) * 1e6" \
+        "if not (vref_current >= 32)" \
+        {  echo "Error: operating point refused, $&vref_current uA into VREF, under the working point's bound of 32 uA"} \
+        "  quit 1" \
+        "end" \
         "alter vprobe acmag=1" \
         "ac dec $points 100 10g" \
         "let tv = -v(ain) / v(gate)" \
@@ -190,14 +200,17 @@ proc loop::main {form} {
     close $handle
     set ::env(OMP_NUM_THREADS) 1
     cd $folder
-    if {[catch {exec ngspice -b loop.sp > loop.log 2>@1} message]} {
-        error "loop: ngspice failed: $message"
-    }
+    set failed [catch {exec ngspice -b loop.sp > loop.log 2>@1} message]
+
+    # Report the log's error first, since a refused operating point also stops ngspice
     set handle [open loop.log]
     set log [read $handle]
     close $handle
     if {[regexp -line {^.*(Error|error:).*$} $log line]} {
         error "loop: ngspice reported: $line"
+    }
+    if {$failed} {
+        error "loop: ngspice failed: $message"
     }
     puts "phase_margin = [format %.3f [least_margin [rows loop.txt]]]"
 }

@@ -22,6 +22,16 @@ Vtp tp 0 dc 0 ac 0
 let points = 10
 
 op
+* Stop unless this is the working point. Over the seven corners and 30
+* samples it draws 64.5 uA (tt, sample 25) to 70.4 uA into VREF, where a
+* bias-off state or the snapshot of a failed Newton solve draws a few uA at
+* most (signoff run signoff/csa.toml at c118425). The bound is half the least
+let vref_current = 0
+let vref_current = -i(vref) * 1e6
+if not (vref_current >= 32)
+  echo "Error: operating point refused, $&vref_current uA into VREF, under the working point's bound of 32 uA"
+  quit 1
+end
 alter vtp acmag=1
 ac dec $&points 10k 1meg
 let signal = mag(v(aout))

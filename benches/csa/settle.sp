@@ -33,6 +33,16 @@ let span = 30m
 let points = 12000
 
 op
+* Stop unless this is the working point. Over the seven corners and 30
+* samples it draws 64.5 uA (tt, sample 25) to 70.4 uA into VREF, where a
+* bias-off state or the snapshot of a failed Newton solve draws a few uA at
+* most (signoff run signoff/csa.toml at c118425). The bound is half the least
+let vref_current = 0
+let vref_current = -i(vref) * 1e6
+if not (vref_current >= 32)
+  echo "Error: operating point refused, $&vref_current uA into VREF, under the working point's bound of 32 uA"
+  quit 1
+end
 ac lin 1 1meg 1meg
 let cf = imag(i(vhold)) / (2 * pi * 1e6)
 alter chold c = 1e-21

@@ -10,6 +10,9 @@ Rout x AOUT 10k
 Cf AIN AOUT 0.2p
 Rf AIN AOUT 1e15
 
+* The working point's current into VREF, which every bench asks for
+Iworking VREF VSS dc 65u
+
 * Bias pin
 Rbias IBIAS VSS 10k
 .ends csa

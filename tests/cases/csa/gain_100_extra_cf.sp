@@ -11,6 +11,9 @@ Cf AIN AOUT 0.2p
 Rf AIN AOUT 1e15
 Cextra AIN AOUT 0.05p
 
+* The working point's current into VREF, which every bench asks for
+Iworking VREF VSS dc 65u
+
 * Bias pin
 Rbias IBIAS VSS 10k
 .ends csa

@@ -8,6 +8,9 @@ Cf AIN AOUT 0.2p
 * DC path for the leakage, a G source that .noise treats as noiseless
 Gdc AIN AOUT AIN AOUT 1n
 
+* The working point's current into VREF, which every bench asks for
+Iworking VREF VSS dc 65u
+
 * Bias pin
 Gbias IBIAS VSS IBIAS VSS 0.1m
 .ends csa

@@ -10,9 +10,10 @@ Rout x AOUT 10k
 Cf AIN AOUT 0.2p
 Rf AIN AOUT 1e15
 
-* Branches of 100 uA from VDD and 10 uA from VREF
-Rsupply VDD VSS 12k
-Rreference VREF VSS 120k
+* Branches of 10 uA from VDD and 100 uA from VREF, the latter above the
+* working current that every bench asks for
+Rsupply VDD VSS 120k
+Rreference VREF VSS 12k
 
 * Bias pin
 Rbias IBIAS VSS 10k

@@ -9,6 +9,9 @@ Rf AIN AOUT 1e15
 * Coupling from the supply
 Cc VDD AIN 5f
 
+* The working point's current into VREF, which every bench asks for
+Iworking VREF VSS dc 65u
+
 * Bias pin
 Rbias IBIAS VSS 10k
 .ends csa

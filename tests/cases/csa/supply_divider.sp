@@ -9,6 +9,9 @@ Rf AIN x 1e15
 * Supply share outside the loop
 Esupply AOUT x VDD VSS 0.005
 
+* The working point's current into VREF, which every bench asks for
+Iworking VREF VSS dc 65u
+
 * Bias pin
 Rbias IBIAS VSS 10k
 .ends csa

@@ -24,6 +24,9 @@ Rout out AOUT 10k
 * AIN is 1e-3 of the 4 fC, which moves the poles by as much
 Cf AIN AOUT 0.1f
 
+* The working point's current into VREF, which every bench asks for
+Iworking VREF VSS dc 65u
+
 * Bias pin
 Rbias IBIAS VSS 10k
 .ends csa

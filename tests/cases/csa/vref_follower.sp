@@ -6,6 +6,9 @@ Eamp AOUT VREF AIN VREF -1e5
 Cf AIN AOUT 0.2p
 Rf AIN AOUT 1e15
 
+* The working point's current into VREF, which every bench asks for
+Iworking VREF VSS dc 65u
+
 * Bias pin
 Rbias IBIAS VSS 10k
 .ends csa

@@ -12,6 +12,9 @@ R2 n2 0 50k
 C2 n2 0 1.5915p
 Eout AOUT 0 n2 0 1
 
+* The working point's current into VREF, which every bench asks for
+Iworking VREF 0 dc 65u
+
 * Feedback, and a DC path for the operating point
 Cf AIN AOUT 0.2p
 Rdc AIN AOUT 1e12
