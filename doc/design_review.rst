@@ -143,7 +143,7 @@ Findings of the reviews
      - IBIAS is fed from the VDD source, so adding the IBIAS source's current counts 6.4 uA a second time.
      - The figure is the sum of the VDD and VREF source currents.
      - The supply current cross-check against the summed branch currents, ``csa_benches-1.5`` in ``tests/csa_benches.test``.
-     - Built. The pulse bench of ``signoff/csa.toml`` hangs IBIAS from the VDD source and prints the sum of the VDD and VREF source currents. The datasheet's signoff run at 1384e5e gives at most 114.38 uA at ss_cold at the seven corners and 116.28 uA over 30 samples at tt. ``csa_benches-1.5`` runs the bench on an ideal core with 100 uA from VDD, 10 uA from VREF and the IBIAS pin on a resistor, and holds the figure to the hand sum of 116.4 uA, with IBIAS counted once, within 0.2 %.
+     - Built. The pulse bench of ``signoff/csa.toml`` hangs IBIAS from the VDD source and prints the sum of the VDD and VREF source currents. The datasheet's signoff run at 1384e5e gives at most 114.38 uA at ss_cold at the seven corners and 116.28 uA over 30 samples at tt. ``csa_benches-1.5`` runs the bench on an ideal core with 10 uA from VDD, 100 uA from VREF and the IBIAS pin on a resistor, and holds the figure to the hand sum of 116.4 uA, with IBIAS counted once, within 0.2 %.
    * - DR12
      - The Cf measurement has no stated direction.
      - minor
