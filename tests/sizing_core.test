@@ -40,7 +40,7 @@ set design [dict create name small rest 0.62 currents {input 60e-6 sink 85e-6 ca
     [sizing::core::mos M2 sg13_lv_nmos n2 vlf VSS VSS 70.19 2 11 "bias source"] \
     [sizing::core::mos M3 sg13_lv_nmos AOUT g3 n2 VSS 25.6 0.5 4 "folded cascode"] \
     [sizing::core::mos FL1 sg13_lv_nmos fl1 IBIAS vl VSS 0.15 20 1 "VL filter resistor"] \
-    [sizing::core::mim CF AIN AOUT 0.2e-12 "feedback capacitor"]]]
+    [sizing::core::mim CF AIN AOUT 0.2e-12 "feedback capacitor" 4]]]
 
 test sizing_core-1.1 {every target is met just inside its limit} -body {
     verdicts [dict create tt [corner 0.01]]
@@ -74,6 +74,26 @@ test sizing_core-2.1 {a cap_cmim of 0.2 pF is 11.494 um square, and none is refu
     list [format %.3f [sizing::core::mim_side 0.2e-12]] [catch {sizing::core::mim_side 0} message] $message
 } -result {11.494 1 {sizing: a cap_cmim needs a positive capacitance, not 0}}
 
+test sizing_core-2.1b {a capacitor's unit is square, or as wide as its length asks, each side rounded to 0.01 um} -body {
+    list [sizing::core::mim_unit 0.2e-12 4] [sizing::core::mim_unit 12e-12 16] [sizing::core::mim_unit 6e-12 6 20] \
+        [sizing::core::mim_unit 1e-12 1] [sizing::core::mim_unit 0.05e-12 1]
+} -result {{5.72 5.72} {22.31 22.31} {33.19 20.0} {25.77 25.77} {5.72 5.72}}
+
+test sizing_core-2.1c {a capacitor of no unit, of part of a unit, or a unit longer than its capacitance allows stops} -body {
+    set result {}
+    foreach arguments {{0.2e-12 0} {0.2e-12 1.5} {0.2e-12 x} {1e-15 1 75}} {
+        catch {sizing::core::mim_unit {*}$arguments} message
+        lappend result $message
+    }
+    lappend result [catch {sizing::core::mim CF AIN AOUT 0.2e-12 "feedback capacitor" 0} message] $message
+    join $result \n
+} -result {sizing: a capacitor needs a whole number of units, not 0
+sizing: a capacitor needs a whole number of units, not 1.5
+sizing: a capacitor needs a whole number of units, not x
+sizing: no unit of length 75 um gives 1.0 fF
+1
+sizing: CF needs a whole number of units, not 0}
+
 test sizing_core-2.2 {widths are rounded up to the 5 nm grid, finger by finger} -body {
     list [sizing::core::grid 6.381] [sizing::core::grid 6.385] [sizing::core::grid 0.15] \
         [format %.3f [sizing::core::drawn_width 70.19 11]]
@@ -99,7 +119,7 @@ test sizing_core-2.5 {the sizes file holds a .param line for each device} -body 
     set text [read $handle]
     close $handle
     lrange [split [string trim $text] \n] 2 end
-} -result {{.param m2_w=70.235u m2_l=2u m2_ng=11} {.param m3_w=25.6u m3_l=0.5u m3_ng=4} {.param fl1_w=0.15u fl1_l=20u fl1_ng=1} {.param cf_c=200f cf_w=11.494u cf_l=11.494u} {.param i_m1=60u i_m2=85u i_m5=25u}}
+} -result {{.param m2_w=70.235u m2_l=2u m2_ng=11} {.param m3_w=25.6u m3_l=0.5u m3_ng=4} {.param fl1_w=0.15u fl1_l=20u fl1_ng=1} {.param cf_c=200f cf_units=4 cf_w=5.720u cf_l=5.720u} {.param i_m1=60u i_m2=85u i_m5=25u}}
 
 test sizing_core-3.1 {the spec faults cut M2 to 5 fingers and shorten M3 to 0.13 um} -body {
     set faults [sizing::study::faults $design]

@@ -36,12 +36,12 @@ proc every_setting {} {
         span 2e-3 pins {aout 0.62} leak 1e-9 return vref]
 }
 
-test sizing_netlist-1.1 {a netlist of the block's form gives each device its sizes, kind and role} -body {
+test sizing_netlist-1.1 {a netlist of the block's form gives each device its sizes, kind, role and part, and each capacitor its units} -body {
     set netlist [sizing::netlist::parse [file join $cases netlist_small.spice]]
     set result [list [dict get $netlist name] [file tail [dict get $netlist sizes]]]
     foreach device [dict get $netlist devices] {
         set row [list [dict get $device name] [dict get $device kind]]
-        foreach key {type d g s b plus minus w l ng} {
+        foreach key {type d g s b plus minus w l ng units} {
             if {[dict exists $device $key]} {
                 lappend row [dict get $device $key]
             }
@@ -49,11 +49,11 @@ test sizing_netlist-1.1 {a netlist of the block's form gives each device its siz
         if {[dict exists $device c]} {
             lappend row [format %.4g [expr {[dict get $device c] * 1e15}]]
         }
-        lappend row [dict get $device role]
+        lappend row [dict get $device role] [dict get $device part]
         lappend result $row
     }
-    set result
-} -result {small_servo netlist_small_sizes.spice {M1 mos sg13_lv_pmos n2 AIN VREF VREF 20 0.5 2 {input FET}} {M2 mos sg13_lv_nmos AIN IBIAS VSS VSS 1.5 2 1 {feedback: sink from AIN}} {RF res rhigh VSS n2 AOUT 0.5 50 {VL filter resistor}} {CF mim AIN AOUT 151.6 {feedback capacitor}}}
+    lappend result [dict get $netlist nets]
+} -result {small_servo netlist_small_sizes.spice {M1 mos sg13_lv_pmos n2 AIN VREF VREF 20 0.5 2 {input FET} xcore} {CF mim AIN AOUT 10.0 10.0 2 303.2 {feedback capacitor} xcore} {RF res rhigh VSS vl vlf 0.5 50 {VL filter resistor} xbias} {M2 mos sg13_lv_nmos AIN fb_x VSS VSS 1.5 2 1 {feedback: sink from AIN} xservo} {fb_x xservo.fb_x}}
 
 test sizing_netlist-1.2 {a sizes file given in place of the included one gives the values} -body {
     set netlist [sizing::netlist::parse [file join $cases netlist_small.spice] [file join $cases netlist_small_sizes_wide.spice]]
@@ -63,23 +63,50 @@ test sizing_netlist-1.2 {a sizes file given in place of the included one gives t
 
 test sizing_netlist-1.3 {every departure from the block's form stops, each with its reason} -body {
     set result {}
-    foreach name {ports missing_param hv multiplier literal ideal nodes no_include no_ends no_role no_name nowhere} {
+    foreach name {ports part_ports missing_param hv multiplier literal ideal nodes no_include no_ends no_role no_name nowhere} {
         catch {sizing::netlist::parse [file join $cases netlist_$name.spice]} message
         lappend result [regsub -all {/\S*/} $message {}]
     }
     join $result \n
-} -result {sizing: netlist_ports.spice line 5 has the subcircuit csa AIN AOUT VREF VDD VSS IBIAS, not csa AIN AOUT VDD VREF VSS IBIAS
+} -result {sizing: netlist_ports.spice line 23 has the subcircuit csa AIN AOUT VREF VDD VSS IBIAS, not csa AIN AOUT VDD VREF VSS IBIAS
+sizing: netlist_part_ports.spice line 13 has the subcircuit csa_bias IBIAS VDD VSS VL VLF VH VHF, not csa_bias IBIAS VDD VSS VL VLF VH VHF VCP
 sizing: netlist_small_sizes.spice has no rf_length for RF of netlist_missing_param.spice
-sizing: netlist_hv.spice line 9 uses no device of the kit that the block may use: XM2 AIN IBIAS VSS VSS sg13_hv_nmos w={m2_w} l={m2_l} ng={m2_ng}
-sizing: netlist_multiplier.spice line 9 gives M2 m=2, not a parameter of the sizes file
+sizing: netlist_hv.spice line 20 uses no device of the kit that the block may use: XM2 AIN fb_x VSS VSS sg13_hv_nmos w={m2_w} l={m2_l} ng={m2_ng}
+sizing: netlist_multiplier.spice line 20 gives M2 m=2, not a parameter of the sizes file
 sizing: netlist_literal.spice line 7 gives M1 w=20u, not a parameter of the sizes file
-sizing: netlist_ideal.spice line 11 is not an instance of a kit device: RF n2 AOUT 1G
-sizing: netlist_nodes.spice line 9 gives M2 3 nodes, not 4
+sizing: netlist_ideal.spice line 15 is not an instance of a kit device: RF VL VLF 1G
+sizing: netlist_nodes.spice line 20 gives M2 3 nodes, not 4
 sizing: netlist_no_include.spice includes no sizes file
 sizing: netlist_no_ends.spice has no whole subcircuit csa
 sizing: netlist_no_role.spice line 6 has no comment line above it that names its role
 sizing: netlist_no_name.spice does not name its design in parentheses on its first line
 sizing: no netlist netlist_nowhere.spice}
+
+test sizing_netlist-1.3b {a part missing, a unit missing, out of order, apart or unlike the others, a count of units that the sizes do not give, a device outside every part, a part joined to the wrong nets and a net that two parts share stop, each with its reason} -body {
+    set result {}
+    foreach name {no_part no_instance unit_missing unit_order unit_apart unit_nodes unit_params outside top_device instance_nodes shared_net top_net} {
+        catch {sizing::netlist::parse [file join $cases netlist_$name.spice]} message
+        lappend result [regsub -all {/\S*/} $message {}]
+    }
+    foreach name {three_units no_units} {
+        catch {sizing::netlist::parse [file join $cases netlist_small.spice] [file join $cases netlist_small_sizes_$name.spice]} message
+        lappend result [regsub -all {/\S*/} $message {}]
+    }
+    join $result \n
+} -result {sizing: netlist_no_part.spice has no subcircuit csa_bias, the part Xbias of csa
+sizing: the subcircuit csa of netlist_no_instance.spice has no instance Xbias of csa_bias
+sizing: netlist_unit_missing.spice has XCF3 where the unit XCF2 of CF is due
+sizing: netlist_unit_order.spice has XCF2 where the unit XCF1 of CF is due
+sizing: netlist_unit_apart.spice has XCF2 apart from the other units of CF
+sizing: XCF2 of netlist_unit_nodes.spice has the minus VSS, not AOUT as XCF1
+sizing: XCF2 of netlist_unit_params.spice takes cf_w and rf_l, not the width and length of one capacitor
+sizing: netlist_outside.spice line 4 is a device outside any part: XM9 vl vl VSS VSS sg13_lv_nmos w={m2_w} l={m2_l} ng={m2_ng}
+sizing: netlist_top_device.spice line 28 is a device outside any part: XM9 AIN vl VSS VSS sg13_lv_nmos w={m2_w} l={m2_l} ng={m2_ng}
+sizing: netlist_instance_nodes.spice line 25 joins Xbias as IBIAS VDD VSS vlf vl vh vhf vcp csa_bias, not IBIAS VDD VSS vl vlf vh vhf vcp csa_bias
+sizing: netlist_shared_net.spice has the net fb_x inside both xcore and xservo
+sizing: M2 of netlist_top_net.spice has the net vh inside xservo, a net of csa too
+sizing: netlist_small.spice has 2 units of CF, where netlist_small_sizes_three_units.spice gives cf_units=3
+sizing: netlist_small_sizes_no_units.spice has no whole number cf_units for CF of netlist_small.spice}
 
 test sizing_netlist-1.4 {a garbled or missing sizes file stops} -body {
     set result {}
@@ -134,6 +161,8 @@ test sizing_netlist-2.2 {the block's netlist holds the devices, nodes, sizes and
     foreach old [dict get $typed devices] new [dict get $netlist devices] {
         set name [dict get $old name]
         foreach key [dict keys $old] {
+            # A capacitor's units are compared by their count and sides
+            if {$key in {c length}} continue
             set was [dict get $old $key]
             set is [dict get $new $key]
             # The typed input FET's gate is the port G1, which each bench joins to AIN
@@ -143,12 +172,12 @@ test sizing_netlist-2.2 {the block's netlist holds the devices, nodes, sizes and
             if {$key eq "w" && [dict get $old kind] eq "mos"} {
                 set was [sizing::core::drawn_width $was [dict get $old ng]]
             }
-            if {$key eq "c"} {
-                set was [sizing::core::mim_side $was]
-                set is [sizing::core::mim_side $is]
-                # The typed side is rounded to 1 nm
-                if {abs($was - $is) > 0.0006} {
-                    lappend differences "$name side $was against $is"
+            if {$key eq "units"} {
+                set length [expr {[dict exists $old length] ? [dict get $old length] : ""}]
+                set typed_sides [sizing::core::mim_unit [dict get $old c] $was $length]
+                set netlist_sides [list [dict get $new w] [dict get $new l]]
+                if {$was != $is || $typed_sides ne $netlist_sides} {
+                    lappend differences "$name has $was units of $typed_sides against $is of $netlist_sides"
                 }
                 continue
             }
@@ -173,12 +202,12 @@ test sizing_netlist-2.2 {the block's netlist holds the devices, nodes, sizes and
     join $differences \n
 } -result {}
 
-test sizing_netlist-3.1 {the loop bench's copy differs from the netlist's subcircuit only in its name, the port G1 and the input FET's gate} -body {
+test sizing_netlist-3.1 {the loop bench's copy is the netlist's subcircuit flattened, and differs from it only in its name, the port G1 and the input FET's gate} -body {
     set copy [split [sizing::netlist::probed $block] \n]
-    set lines [split [contents $block] \n]
-    set first [lsearch -glob $lines .subckt*]
-    set last [lsearch -glob $lines .ends*]
-    set original [lrange $lines $first $last]
+    set flat [spice::flatten [contents $block] csa]
+    set original [concat [list ".subckt csa AIN AOUT VDD VREF VSS IBIAS"] \
+        [lmap device $flat {join [concat [list [dict get $device name]] [dict get $device nodes] [dict get $device model] [dict get $device params]]}] \
+        [list ".ends csa"]]
     set differences {}
     foreach was $original is $copy {
         if {$was ne $is} {
@@ -186,7 +215,7 @@ test sizing_netlist-3.1 {the loop bench's copy differs from the netlist's subcir
         }
     }
     list [llength $original] [llength $copy] $differences
-} -result {136 136 {{.subckt csa_probed AIN AOUT VDD VREF VSS IBIAS G1} {XM1 n2 G1 VREF VREF sg13_lv_pmos w={m1_w} l={m1_l} ng={m1_ng}} {.ends csa_probed}}}
+} -result {96 96 {{.subckt csa_probed AIN AOUT VDD VREF VSS IBIAS G1} {Xxcore_XM1 n2 G1 VREF VREF sg13_lv_pmos w={m1_w} l={m1_l} ng={m1_ng}} {.ends csa_probed}}}
 
 test sizing_netlist-3.2 {a file without a MOS gate on AIN gives no copy for the loop bench} -body {
     catch {sizing::netlist::probed [file join $cases netlist_small_sizes.spice]} message
@@ -237,6 +266,43 @@ test sizing_netlist-4.3 {sizes other than the included ones are included after t
     list [regsub -all {/\S*/} [sizing::netlist::includes $design] {}] [regsub -all {/\S*/} [sizing::netlist::includes $same] {}]
 } -result {{.include netlist_small.spice
 .include netlist_small_sizes_wide.spice} {.include netlist_small.spice}}
+
+test sizing_netlist-4.5 {the benches of the block's netlist name each device, unit and inner net below its part, and the loop bench's copy by its flat name} -body {
+    set design [sizing::netlist::design [small_core regulated] servo]
+    set nodeset [join {.nodeset {+ v(aout)=0.62} {+ v(xcore.n2)=0.36} {+ v(xcore.fb_g)=1.0} {+ v(xcore.fb_h)=1.1}
+        {+ v(xcore.vlf)=0.32} {+ v(xcore.vhf)=0.76} {+ v(xcore.xcore.n1)=0.97} {+ v(xcore.xbias.vh1)=0.33}
+        {+ v(xcore.xbias.xrfl1.dt)=0} {+ v(xcore.xservo.fb_vpb)=0.94}} \n]
+    set settings [dict replace [every_setting] nodeset $nodeset names $nodeset]
+    set noise [sizing::benches::deck noise $design $tt $settings]
+    set loop [sizing::benches::deck loop $design $tt $settings]
+    set startup [sizing::benches::deck startup $design $tt $settings]
+    set cf [sizing::benches::deck cf $design $tt $settings]
+    list [regexp -inline -line {^let n1_state = .*$} $noise] [regexp -inline -line {^let margin_m1 = .*$} $noise] \
+        [regexp -all {onoise_r\.xcore\.xservo\.xcg[0-9]+\.r1} $noise] [regexp -all {onoise_r\.xcore\.xservo\.xch[0-9]+\.r1} $noise] \
+        [regexp -inline -line {^let n1_state = .*$} $loop] [regexp -inline -line {^let margin_m1 = .*$} $loop] \
+        [regexp -all -inline -line {^\+ v\(xcore\.x[a-z_.0-9]+\)=.*$} $loop] \
+        [regexp -all -inline -line {^print v\(xcore\.x[^)]*\)} $startup] [regexp -all -inline -line {^Vhold_\S+ \S+} $cf]
+} -result {{{let n1_state = v(xcore.xcore.n1)}} {{let margin_m1 = (@n.xcore.xcore.xm1.nsg13_lv_pmos[vds] - @n.xcore.xcore.xm1.nsg13_lv_pmos[vdss]) * 1e3}} 16 6 {{let n1_state = v(xcore.xcore_n1)}} {{let margin_m1 = (@n.xcore.xxcore_xm1.nsg13_lv_pmos[vds] - @n.xcore.xxcore_xm1.nsg13_lv_pmos[vdss]) * 1e3}} {{+ v(xcore.xcore_n1)=0.97} {+ v(xcore.xbias_vh1)=0.33} {+ v(xcore.xxbias_xrfl1.dt)=0} {+ v(xcore.xservo_fb_vpb)=0.94}} {{print v(xcore.xcore.n1)} {print v(xcore.xbias.vh1)} {print v(xcore.xservo.fb_vpb)}} {{Vhold_fb_g xcore.fb_g} {Vhold_fb_h xcore.fb_h} {Vhold_vlf xcore.vlf} {Vhold_vhf xcore.vhf}}}
+
+test sizing_netlist-4.6 {every device of the block's netlist lies in the part that its role names: the DC feedback in the servo, M1 to M7, Cf and CC in the core, the rest in the bias} -body {
+    set misplaced {}
+    set counts {}
+    foreach device [dict get [sizing::netlist::parse $block] devices] {
+        set name [dict get $device name]
+        if {[string match feedback:* [dict get $device role]]} {
+            set part xservo
+        } elseif {[regexp {^(M[1-7]|CF|CC)$} $name]} {
+            set part xcore
+        } else {
+            set part xbias
+        }
+        dict incr counts [dict get $device part]
+        if {[dict get $device part] ne $part} {
+            lappend misplaced "$name in [dict get $device part]"
+        }
+    }
+    list $counts $misplaced
+} -result {{xcore 9 xbias 15 xservo 47} {}}
 
 test sizing_netlist-4.4 {ngspice keeps the later of two top-level .param lines, which the sizes given after the netlist rely on} -body {
     spice::figure [spice::run [file join $root build tests netlist param_order] [contents [file join $cases param_order.sp]]] kept

@@ -30,9 +30,7 @@ proc headroom_lines {netlist} {
     foreach {rule condition} {always "" plus "leak_now > 0" minus "leak_now < 0"} {
         set body {}
         foreach device [dict get $groups $rule] {
-            set name [string tolower [dict get $device name]]
-            set model [dict get $device type]
-            set at "@n.xdut.x$name.n$model"
+            set at "@n.[lindex [sizing::benches::instances $device xdut] 0].n[dict get $device type]"
             lappend body "let margin = -1e6" "let margin = ($at\[vds\] - $at\[vdss\]) * 1e3" \
                 "if margin < headroom" "  let headroom = margin" "  set least = X[dict get $device name]" "end"
         }

@@ -5,67 +5,61 @@ namespace eval loop {
     variable points {short 20 long 50}
     variable models {sg13_lv_nmos sg13_lv_pmos}
 }
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
-# A copy of the netlist's subcircuit csa as csa_probed, with a port G1
-# after the others and every input of AIN moved to it: the gate of each
-# kit MOS, and the controlling input of each E or G source. Returns the
-# text and the count of inputs moved.
+# A copy of the netlist's subcircuit csa, flattened, as csa_probed in
+# its place, with a port G1 after the others and every input of AIN moved
+# to it: the gate of each kit MOS, and the controlling input of each E or
+# G source. Returns the text and the count of inputs moved.
 proc loop::probed {text} {
     variable models
+    if {[catch {spice::flatten $text csa} devices]} {
+        error "loop: [regsub {^spice: } $devices {}]"
+    }
+    set ports [dict get [spice::subcircuits $text] csa ports]
+
+    # Move every input of AIN
+    set body {}
+    set moved 0
+    foreach device $devices {
+        set nodes [dict get $device nodes]
+        set letter [string tolower [string index [dict get $device name] 0]]
+        if {$letter eq "x" && [string tolower [dict get $device model]] in $models
+                && [string equal -nocase [lindex $nodes 1] AIN]} {
+            lset nodes 1 G1
+            incr moved
+        } elseif {$letter in {e g} && [lsearch -nocase -exact [lrange $nodes 2 3] AIN] >= 0} {
+            foreach index {2 3} {
+                if {[string equal -nocase [lindex $nodes $index] AIN]} {
+                    lset nodes $index G1
+                }
+            }
+            incr moved
+        }
+        lappend body [join [concat [list [dict get $device name]] $nodes [dict get $device model] [dict get $device params]]]
+    }
+    if {$moved == 0} {
+        error "loop: no input device of the subcircuit csa has its gate on AIN"
+    }
+
+    # Put the copy where the subcircuit csa stands
     set result {}
     set inside 0
-    set found 0
-    set moved 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "csa"} {
-            if {$found} {
-                error "loop: the netlist has a second subcircuit csa"
-            }
             set inside 1
-            set found 1
-            lappend result "[join [lreplace $words 1 1 csa_probed]] G1"
+            lappend result [join [concat .subckt csa_probed $ports G1]] {*}$body ".ends csa_probed"
             continue
         }
-        if {!$inside} {
-            lappend result $line
-            continue
-        }
-        if {$first eq ".ends"} {
-            lappend result ".ends csa_probed"
-            set inside 0
-            continue
-        }
-        switch -glob -- $first {
-            x* {
-                if {[llength $words] >= 6 && [lindex $words 5] in $models && [lindex $words 2] eq "AIN"} {
-                    set line [join [lreplace $words 2 2 G1]]
-                    incr moved
-                }
+        if {$inside} {
+            if {$first eq ".ends"} {
+                set inside 0
             }
-            e* - g* {
-                if {[llength $words] >= 5 && ([lindex $words 3] eq "AIN" || [lindex $words 4] eq "AIN")} {
-                    foreach index {3 4} {
-                        if {[lindex $words $index] eq "AIN"} {
-                            lset words $index G1
-                        }
-                    }
-                    set line [join $words]
-                    incr moved
-                }
-            }
+            continue
         }
         lappend result $line
-    }
-    if {!$found} {
-        error "loop: the netlist has no subcircuit csa"
-    }
-    if {$inside} {
-        error "loop: the subcircuit csa has no .ends"
-    }
-    if {$moved == 0} {
-        error "loop: no input device of the subcircuit csa has its gate on AIN"
     }
     return [list [join $result \n] $moved]
 }

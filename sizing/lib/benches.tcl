@@ -19,19 +19,56 @@ proc sizing::benches::template {name} {
     return [string trimright $text \n]
 }
 
+# A net of a design as a bench names it below the instance Xcore: an
+# inner net of a part of the block's netlist lies below the part's instance
+proc sizing::benches::net {design net} {
+    if {[dict exists $design nets $net]} {
+        return xcore.[dict get $design nets $net]
+    }
+    return xcore.$net
+}
+
+# The instances of a device below the bench's instance of the design,
+# Xcore by default: one for each unit of a capacitor of the block's
+# netlist, whose devices lie below their part's instance
+proc sizing::benches::instances {device {top xcore}} {
+    set name x[string tolower [dict get $device name]]
+    if {![dict exists $device part]} {
+        return [list $top.$name]
+    }
+    set path $top.[dict get $device part].$name
+    if {[dict exists $device flat]} {
+        set path $top.x[dict get $device part]_$name
+    }
+    if {[dict get $device kind] ne "mim"} {
+        return [list $path]
+    }
+    set result {}
+    for {set i 1} {$i <= [dict get $device units]} {incr i} {
+        lappend result $path$i
+    }
+    return $result
+}
+
+# The instance of a design's transistor below the bench's instance of the design
+proc sizing::benches::transistor {design name {top xcore}} {
+    foreach device [dict get $design devices] {
+        if {[dict get $device name] eq $name && [dict get $device kind] eq "mos"} {
+            return [lindex [instances $device $top] 0]
+        }
+    }
+    error "sizing: no transistor $name in the design"
+}
+
 # Lines that print AOUT, N2 and N1 after an operating point, for the check
 # that every bench found the same one, the current of each transistor of
 # the DC feedback, and the saturation margin in mV of each transistor that
 # serves as neither a resistor nor a capacitor
 proc sizing::benches::state {design} {
-    set lines {
-        {let aout_dc = v(aout)}
-        {let n2_state = v(xcore.n2)}
-        {let n1_state = v(xcore.n1)}
-        {print aout_dc n2_state n1_state}
-    }
+    set lines [list {let aout_dc = v(aout)} "let n2_state = v([net $design n2])" \
+        "let n1_state = v([net $design n1])" {print aout_dc n2_state n1_state}]
     dict for {name type} [sizing::core::transistors $design] {
-        set device "@n.xcore.x[string tolower $name].n$type"
+        set device "@n.[transistor $design $name].n$type"
         if {[sizing::core::feedback_device $design $name]} {
             lappend lines "let id_[string tolower $name] = abs(${device}\[ids\])"
             lappend lines "print id_[string tolower $name]"
@@ -56,12 +93,13 @@ proc sizing::benches::own_noise {design} {
     set devices [expr {[dict exists $design devices] ? [dict get $design devices] : {}}]
     foreach device $devices {
         if {![string match {feedback:*} [dict get $device role]]} continue
-        set instance "xcore.x[string tolower [dict get $device name]]"
-        switch -- [dict get $device kind] {
-            mos {lappend vectors "onoise_n.$instance.n[dict get $device type]"}
-            res {lappend vectors "onoise_n.$instance.nr1"}
-            mim {lappend vectors "onoise_r.$instance.r1"}
-            default {error "sizing: no noise vector for a device of kind [dict get $device kind]"}
+        foreach instance [instances $device] {
+            switch -- [dict get $device kind] {
+                mos {lappend vectors "onoise_n.$instance.n[dict get $device type]"}
+                res {lappend vectors "onoise_n.$instance.nr1"}
+                mim {lappend vectors "onoise_r.$instance.r1"}
+                default {error "sizing: no noise vector for a device of kind [dict get $device kind]"}
+            }
         }
     }
     if {[llength $vectors] == 0} {
@@ -154,6 +192,13 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
     if {$kind eq "op" && $feedback} {
         set kind rest
     }
+    # The loop bench's copy of the block's netlist is flat, so its nets and devices take their flat names
+    if {$kind eq "loop" && [dict exists $design netlist]} {
+        set design [sizing::netlist::flat $design]
+        if {[dict exists $settings nodeset]} {
+            dict set settings nodeset [sizing::netlist::flat_nodeset $design [dict get $settings nodeset]]
+        }
+    }
     # The feedback runs at pA, so the solver's conductance to ground must be far below 1 pS
     set header [sizing::corners::header $corner]
     if {$feedback} {
@@ -186,9 +231,14 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
     if {$kind in {sweep startup release ramp}} {
         set last {}
         set names [expr {[dict exists $settings names] ? [dict get $settings names] : ""}]
+        set inner {}
+        if {[dict exists $design nets]} {
+            set inner [lmap path [dict values [dict get $design nets]] {string cat xcore. $path}]
+        }
         foreach line [split $names \n] {
             # Skip the models' internal nodes, such as a resistor's thermal node
-            if {[regexp {^\+ v\(([^.()]+|xcore\.[^.()]+)\)=} $line -> node]} {
+            if {[regexp {^\+ v\(([^()]+)\)=} $line -> node]
+                    && ([regexp {^([^.]+|xcore\.[^.]+)$} $node] || $node in $inner)} {
                 lappend last "print v($node)\[length(v($node))-1\]"
             }
         }
@@ -214,10 +264,11 @@ proc sizing::benches::deck {kind design corner {settings {}}} {
     set holds {}
     if {$kind eq "cf" && [dict exists $design holds]} {
         foreach node [dict get $design holds] {
-            if {![regexp "v\\(xcore\\.$node\\)=(\\S+)" [dict get $settings nodeset] -> value]} {
-                error "sizing: the operating point printed no xcore.$node to hold"
+            set path [net $design $node]
+            if {![regexp "v\\([string map {. \\.} $path]\\)=(\\S+)" [dict get $settings nodeset] -> value]} {
+                error "sizing: the operating point printed no $path to hold"
             }
-            lappend holds "Vhold_$node xcore.$node 0 $value"
+            lappend holds "Vhold_$node $path 0 $value"
         }
     }
     lappend replacements @HOLDS@ [join $holds \n]

@@ -50,9 +50,43 @@ proc sizing::core::drawn {name type d g s b w l ng role} {
         w $w l $l ng $ng role $role]
 }
 
-# One cap_cmim of a design
-proc sizing::core::mim {name plus minus capacitance role} {
-    return [dict create name $name kind mim plus $plus minus $minus c $capacitance role $role]
+# One capacitor of a design, drawn as a number of equal cap_cmim units,
+# each square or of a given length in um
+proc sizing::core::mim {name plus minus capacitance role {units 1} {length {}}} {
+    if {![string is integer -strict $units] || $units < 1} {
+        error "sizing: $name needs a whole number of units, not $units"
+    }
+    set device [dict create name $name kind mim plus $plus minus $minus c $capacitance role $role units $units]
+    if {$length ne ""} {
+        dict set device length $length
+    }
+    return $device
+}
+
+# Width and length in um of one unit of a capacitor: a square, or the
+# width for a given length, from the capacitance of one unit. The sides
+# are rounded to 0.01 um, two steps of the 0.005 um grid, which gives the
+# units of the cap_array cases; CG's 22.3074 um would round to 22.305 um
+# on the grid alone.
+proc sizing::core::mim_unit {capacitance units {length {}}} {
+    variable mim_area
+    variable mim_edge
+    if {![string is integer -strict $units] || $units < 1} {
+        error "sizing: a capacitor needs a whole number of units, not $units"
+    }
+    set each [expr {double($capacitance) / $units}]
+    if {$length eq ""} {
+        set w [mim_side $each]
+        set l $w
+    } else {
+        # C = area * w l + edge * 2 (w + l), with w and l in um
+        set l $length
+        set w [expr {($each - $mim_edge * 2.0 * $l) / ($mim_area * $l + 2.0 * $mim_edge)}]
+        if {$l <= 0 || $w <= 0} {
+            error "sizing: no unit of length $length um gives [expr {$each * 1e15}] fF"
+        }
+    }
+    return [lmap side [list $w $l] {expr {round($side * 100.0) / 100.0}}]
 }
 
 # One rhigh or rppd resistor of a design, width and length in um
@@ -319,7 +353,7 @@ proc sizing::core::regulated {folder corners choices} {
         [mos M5 sg13_lv_pmos n1 vhf VDD VDD [expr {$load_units * $w5}] 2 $load_units "load source"] \
         [mos M6 sg13_lv_nmos g3 n2 VSS VSS $w6 $booster_length 1 "booster"] \
         [mos M7 sg13_lv_pmos g3 vhf VDD VDD $w7 4 1 "booster load"] \
-        [mim CF AIN AOUT $feedback "feedback capacitor"] \
+        [mim CF AIN AOUT $feedback "feedback capacitor" 4] \
         [mim CC AOUT VSS [dict get $choices compensation] "compensation capacitor"]]
     lappend devices {*}[bias [dict create w $reference l 2] [dict create w $w5 l 2] \
         [dict get $choices vcp_width] 10e-12 10]
@@ -364,7 +398,7 @@ proc sizing::core::long_cascode {folder corners choices} {
         [mos M5 sg13_lv_pmos n1 vhf VDD VDD [expr {5 * $w5}] 2 5 "load source"] \
         [mos MN1 sg13_lv_pmos vcn vhf VDD VDD $w5 2 1 "VCN leg source"] \
         [mos MN2 sg13_lv_nmos vcn vcn VSS VSS [width $unit $diode_density] 5 1 "VCN diode"] \
-        [mim CF AIN AOUT $feedback "feedback capacitor"] \
+        [mim CF AIN AOUT $feedback "feedback capacitor" 4] \
         [mim CC AOUT VSS [dict get $choices compensation] "compensation capacitor"]]
     lappend devices {*}[bias [dict create w $reference l 2] [dict create w $w5 l 2] \
         [dict get $choices vcp_width] 10e-12 10]
@@ -386,9 +420,11 @@ proc sizing::core::write_sizes {design path generator} {
         } elseif {[dict get $device kind] eq "res"} {
             lappend lines [format ".param %s_w=%gu %s_l=%gu" $key [dict get $device w] $key [dict get $device l]]
         } else {
-            set side [format %.3f [mim_side [dict get $device c]]]
-            lappend lines [format ".param %s_c=%gf %s_w=%su %s_l=%su" \
-                $key [expr {[dict get $device c] * 1e15}] $key $side $key $side]
+            set units [expr {[dict exists $device units] ? [dict get $device units] : 1}]
+            set length [expr {[dict exists $device length] ? [dict get $device length] : ""}]
+            lassign [mim_unit [dict get $device c] $units $length] w l
+            lappend lines [format ".param %s_c=%gf %s_units=%d %s_w=%.3fu %s_l=%.3fu" \
+                $key [expr {[dict get $device c] * 1e15}] $key $units $key $w $key $l]
         }
     }
     set currents [dict get $design currents]

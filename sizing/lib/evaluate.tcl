@@ -25,9 +25,13 @@ proc sizing::evaluate::job_name {design corner kind {load {}}} {
     return $name
 }
 
-# Read the operating point: AOUT, AIN, N2, N1 and the node set for the benches
-proc sizing::evaluate::read_op {job output} {
-    set figures [sizing::benches::figures $output {aout_dc ain_dc xcore.n2 xcore.n1}]
+# Read the operating point: AOUT, AIN, N2 and N1, printed under the names
+# of their nodes, and the node set for the benches
+proc sizing::evaluate::read_op {nodes job output} {
+    lassign $nodes n2 n1
+    set printed [sizing::benches::figures $output [list aout_dc ain_dc $n2 $n1]]
+    set figures [dict create aout_dc [dict get $printed aout_dc] ain_dc [dict get $printed ain_dc] \
+        n2 [dict get $printed $n2] n1 [dict get $printed $n1]]
     dict set figures nodeset [sizing::benches::nodeset $output]
     dict set figures currents {}
     foreach line [split $output \n] {
@@ -39,6 +43,11 @@ proc sizing::evaluate::read_op {job output} {
         }
     }
     return $figures
+}
+
+# The nodes of N2 and N1 of a design, as the operating point prints them
+proc sizing::evaluate::state_nodes {design} {
+    return [list [sizing::benches::net $design n2] [sizing::benches::net $design n1]]
 }
 
 # Read a bench's figures, with AOUT, N2 and N1 for the check of its operating point
@@ -87,7 +96,7 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
         lappend jobs [dict create name $name quiet 1 corner [dict get $corner name] \
             deck [sizing::benches::deck op $design $corner [seeded $seeds [dict get $corner name] $leak]] \
             folder [file join $folder $name] \
-            finish sizing::evaluate::read_op]
+            finish [list sizing::evaluate::read_op [state_nodes $design]]]
     }
     lassign [sizing::runner::run_all $jobs $workers $spiceinit] failures ops
     if {[llength $failures] > 0} {
@@ -105,7 +114,7 @@ proc sizing::evaluate::run {design corners folder workers spiceinit {kinds {loop
         if {![dict exists $design feedback]} {
             set aout [dict get $design rest]
         }
-        dict set states [dict get $corner name] [list [dict get $op xcore.n2] [dict get $op xcore.n1] $aout]
+        dict set states [dict get $corner name] [list [dict get $op n2] [dict get $op n1] $aout]
         set settings [dict create nodeset [dict get $op nodeset] ain [dict get $op ain_dc] aout $aout leak $leak]
         dict set results [dict get $corner name] aout $aout
         dict set results [dict get $corner name] nodeset [dict get $op nodeset]

@@ -183,8 +183,8 @@ proc sizing::feedback::servo {{reference {}}} {
         [sizing::core::mos DB $p fb_db fb_db VDD VDD 1.2 100 8 "feedback: reference branch diode"] \
         [sizing::core::mos UG $p fb_g fb_db VDD VDD 1.35 100 9 "feedback: 9/8 of the reference branch into G, held at -1 nA"] \
         [sizing::core::mos UH $p fb_h fb_da VDD VDD 1.2 100 8 "feedback: 8/7 of the AOUT branch into H, held at +1 nA"] \
-        [sizing::core::mim CG fb_g VDD 12e-12 "feedback: integrator G"] \
-        [sizing::core::mim CH fb_h VDD 6e-12 "feedback: integrator H"]
+        [sizing::core::mim CG fb_g VDD 12e-12 "feedback: integrator G" 16] \
+        [sizing::core::mim CH fb_h VDD 6e-12 "feedback: integrator H" 6 20]
 
     # Start-up: while the timer's capacitor charges, a switch in the error
     # follower's drain is open, so that the follower's whole current flows
@@ -320,7 +320,7 @@ proc sizing::feedback::evaluate {candidate_design corners leaks folder workers s
             # analysis-only servo, because from nothing it found railed points
             set corner_seeds {}
             if {$leak == 0 && [dict exists $core_seeds $name]} {
-                dict set corner_seeds $name [core_nodes [dict get $core_seeds $name]]
+                dict set corner_seeds $name [core_nodes [dict get $core_seeds $name] $candidate_design]
             }
             if {$leak != 0} {
                 if {![dict exists $seeds $name]} {
@@ -382,12 +382,13 @@ proc sizing::feedback::evaluate {candidate_design corners leaks folder workers s
     return $results
 }
 
-# The lines of a node set that name the core's own nodes
-proc sizing::feedback::core_nodes {nodeset} {
+# The lines of a node set that name the core's own nodes, each as the
+# design names it
+proc sizing::feedback::core_nodes {nodeset {design {}}} {
     set lines {.nodeset}
     foreach line [split $nodeset \n] {
-        if {[regexp {^\+ v\(xcore\.[a-z0-9]+\)=} $line]} {
-            lappend lines $line
+        if {[regexp {^\+ v\(xcore\.([a-z0-9]+)\)=(.*)$} $line -> node value]} {
+            lappend lines "+ v([sizing::benches::net $design $node])=$value"
         }
     }
     return [join $lines \n]
@@ -400,7 +401,8 @@ proc sizing::feedback::second_guess {design corner seed folder spiceinit} {
     foreach pass {first second} {
         set job [dict create name ${prefix}_$pass quiet 1 corner [dict get $corner name] \
             deck [sizing::benches::deck op $design $corner [dict create nodeset $seed]] \
-            folder [file join $folder ${prefix}_$pass] finish sizing::evaluate::read_op]
+            folder [file join $folder ${prefix}_$pass] \
+            finish [list sizing::evaluate::read_op [sizing::evaluate::state_nodes $design]]]
         lassign [sizing::runner::run_all [list $job] 1 $spiceinit] failures outputs
         if {[llength $failures] > 0} {
             error "sizing: the $pass operating point of $prefix failed: [lindex $failures 0]"

@@ -27,15 +27,16 @@ proc sizing::window::settings {design corner leak nodeset} {
     variable above
     variable floor
     variable headroom
-    if {![regexp "v\\(xcore\\.$node\\)=(\\S+)" $nodeset -> vrest] || ![string is double -strict $vrest]} {
-        error "sizing: the operating point printed no xcore.$node for the window bench"
+    set path [sizing::benches::net $design $node]
+    if {![regexp "v\\([string map {. \\.} $path]\\)=(\\S+)" $nodeset -> vrest] || ![string is double -strict $vrest]} {
+        error "sizing: the operating point printed no $path for the window bench"
     }
     set saves [list v(aout)]
     set lets {}
     set names [list window_aout]
     dict for {name type} [sizing::core::transistors $design] {
         if {![sizing::core::held $design $name $leak]} continue
-        set device "@n.xcore.x[string tolower $name].n$type"
+        set device "@n.[sizing::benches::transistor $design $name].n$type"
         lappend saves "${device}\[vds\]" "${device}\[vdss\]"
         set lower [string tolower $name]
         lappend lets "let wm_$lower = (${device}\[vds\] - ${device}\[vdss\]) * 1e3"
@@ -49,7 +50,7 @@ proc sizing::window::settings {design corner leak nodeset} {
     lappend points "  print [join $names { }]" {  let wi = wi + 1} end
     set low [expr {max($floor, $vrest - $below)}]
     set high [expr {min([dict get $corner vdd] - $headroom, $vrest + $above)}]
-    return [dict create vrest_node $node vrest $vrest low [format %.4f $low] high [format %.4f $high] \
+    return [dict create vrest_node [string range $path 6 end] vrest $vrest low [format %.4f $low] high [format %.4f $high] \
         step $step saves "save [join $saves { }]" points [join $points \n]]
 }
 

@@ -2,4 +2,4 @@
 .param m1_w=40u m1_l=0.5u m1_ng=4
 .param m2_w=1.5u m2_l=2u m2_ng=1
 .param rf_w=0.5u rf_l=50u
-.param cf_w=10u cf_l=10u
+.param cf_c=303.2f cf_units=2 cf_w=10.000u cf_l=10.000u
