@@ -63,7 +63,17 @@ The cell of `cap_array` has the ports PLUS, the top plates on TopMetal1, and MIN
 
 ## Preamplifier
 
-`blocks/csa/csa.spice` is the preamplifier's netlist, written by hand: the subcircuit `csa`, made of sg13_lv_nmos, sg13_lv_pmos, rhigh, rppd and cap_cmim devices of the kit and no ideal element. It holds the regulated folded cascode with its booster, the bias network with the RC filters of VL and VH, and the servo DC feedback, with a comment that names each device's role. Every size is a parameter of `blocks/csa/sizes.spice`, which `make sizing-doc` writes; ngspice looks for that file in its working folder first and then beside the netlist, so run it from a folder that holds no other `sizes.spice`.
+`blocks/csa/csa.spice` is the preamplifier's netlist, written by hand, made of sg13_lv_nmos, sg13_lv_pmos, rhigh, rppd and cap_cmim devices of the kit and no ideal element. It is split as the layout will be. The subcircuit `csa_core` holds the regulated folded cascode with its booster, Cf and CC, `csa_bias` the bias network with the RC filters of VL and VH, and `csa_servo` the servo DC feedback with its integrators and start-up timer. The top subcircuit `csa` joins the three with the ports below, and N2, G3, FB_G, FB_H, FB_VGF and FB_VREST are nets of `csa`, so benches can probe them as `xcsa.n2` and so on. A comment names each device's role. Every capacitor is written as the equal cap_cmim units that `cap_array` draws, `XCF1` to `XCF4` for Cf and so on, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
+
+| Capacitor | Units | One unit (um) |
+|---|---|---|
+| CF | 4 | 5.72 by 5.72 |
+| CC | 1 | 5.72 by 5.72 |
+| CG | 16 | 22.31 by 22.31 |
+| CH | 6 | 33.19 by 20 |
+| CSU | 1 | 25.77 by 25.77 |
+
+Every size is a parameter of `blocks/csa/sizes.spice`, which `make sizing-doc` writes, with each capacitor's whole capacitance, its count of units and one unit's width and length; ngspice looks for that file in its working folder first and then beside the netlist, so run it from a folder that holds no other `sizes.spice`.
 
 | Port | Direction | Hookup |
 |---|---|---|
@@ -80,7 +90,7 @@ The instance line is `Xcsa AIN AOUT VDD VREF VSS IBIAS csa` after `.include bloc
 make csa-example    # runs benches/csa/csa_tt.sp in build/csa_example/
 ```
 
-At c118425 it printed an AOUT rest point of 0.6044 V, a supply current of 112.38 uA, an output step of 19.93 mV and a rise time of 36.27 ns.
+At c118425 it printed an AOUT rest point of 0.6044 V, a supply current of 112.38 uA, an output step of 19.93 mV and a rise time of 36.27 ns. At 6f3b6f6, which writes the capacitors as their units, ngspice's gmin and source stepping failed on the deck's operating point, and the transient operating point that ngspice falls back on left AOUT at 0.2892 V and the supply current at 20.73 uA, a point with the bias off; the step and rise time printed 19.94 mV and 36.27 ns. The kit's cap_cmim model puts a 55 mOhm resistor in series with each unit's top plate, so each unit hangs one more node on FB_G, FB_H or AIN, which carry picoamperes, and the same netlist with the units' plates swapped, or with each capacitor as one device of the units' capacitance, finds the working point. `tests/misses` lists the tests that this fails.
 
 The kit's resistor model prints `WARNING: V(i2,c) voltage is greater than specified by vmax`, in that run four times, each for XRFL3 of the VL filter. The same warning with `V(i1,c)` names the resistor's other end. The model warns when the voltage between a resistor end and its body exceeds `vmax`, which the kit's model card leaves at the model's default of 9.9e9 V. No node of the solution comes near that: in the same run the VL chain lies between 0.3208 and 0.3215 V and the rest resistor between 0.385 and 0.602 V. The warning therefore comes from a trial point of the solver's iterations before it converges, and it does not affect the figures.
 
@@ -127,7 +137,7 @@ The whole sizing study runs outside CI, on every core of the machine (set `SIZIN
 | Path | Contents |
 |---|---|
 | `cells/` | one primitive procedure per file, `cells/lib/` shared drawing helpers, `cells/build.tcl` which draws every case, and `cells/check_ring.py`, the closed-ring check of the guard rings, a check that lives beside the procedures it checks |
-| `blocks/csa/` | the preamplifier: `csa.spice`, its hand-written netlist, and `sizes.spice`, the sizes that the sizing study writes |
+| `blocks/csa/` | the preamplifier: `csa.spice`, its hand-written netlist of three parts under the top subcircuit, and `sizes.spice`, the sizes that the sizing study writes |
 | `sizing/` | the sizing study, the reproduction at tt, their libraries, the device sweep deck and the benches |
 | `benches/csa/` | the preamplifier's signoff benches, their long forms and the example deck (see `benches/csa/README.md`) |
 | `benches/primitives/` | characterisation benches of the primitives |

@@ -18,10 +18,10 @@ The sizing study sizes the preamplifier from tables of the kit's devices. `make 
 | `lib/targets.tcl`, `lib/study.tcl` | the targets of the plan's sizing table, and the searches, choice, faults and reasons of the core's study with the report's sections of the sized core, the allowed noise on VREF and the fault predictions |
 | `lib/starts.tcl` | the operating point of the chosen design from four starts (ngspice's defaults, AOUT and N2 at VDD, the end of a 10 us and of a 10 ms supply ramp) at every corner, crossing and leakage and over 30 mismatch samples at tt, each judged against the rest point that the start-up reaches, with the way that ngspice found it, and the report's section of them |
 | `lib/leakage.tcl` | a copy of each feedback transistor alone with its gate on its source and VDD across it, at ss_cold and ff_hot (`benches/leakage.sp`), and the report's table of the feedback's currents against that leakage |
-| `lib/netlist.tcl` | reads the block's netlist `blocks/csa/csa.spice` and its sizes as the chosen design, refusing any line that is not a kit device of the block's form, the deck lines that include it, and the copy of its subcircuit that the loop bench makes at run time with the input FET's gate on a probe port |
+| `lib/netlist.tcl` | reads the block's netlist `blocks/csa/csa.spice` and its sizes as the chosen design, each device with its part and each capacitor's units as one device, refusing any line that is not a kit device of the block's form, the deck lines that include it, and the flat copy of its subcircuit that the loop bench makes at run time with the input FET's gate on a probe port |
 | `lib/reproduce.tcl` | the tolerances of the figures at tt, their comparison with the committed report, and the chosen design that a sizes file records |
 | `lib/corners.tcl`, `lib/runner.tcl`, `lib/sweep.tcl`, `lib/benches.tcl`, `lib/report.tcl` | corners and crossings, the parallel runner and the scripts' error handling, the sweeps and the report's section of the device tables, the bench decks, and the report's tables, header and commit check |
 
 Set `SIZING_WORKERS` to run on fewer workers than the machine has cores. A missing or garbled table or simulation output stops the script with a message that names the file.
 
-The core's two alternatives are compared with AOUT's rest point held by an analysis-only servo (`benches/servo.inc`), so that their figures do not depend on a feedback. The DC feedback study then replaces the servo by each candidate, drawn by the study's own procedures, and the chosen candidate's sizes go into the sizes file with the core's. From there the chosen design is the block's netlist `blocks/csa/csa.spice`: its runs at every corner and crossing, and its targets, include that file and read the sizes file (for `make sizing`, the one in `build/sizing/`, included after the netlist so that its values stand). The loop bench alone makes a copy of the netlist's subcircuit at run time, named `csa_probed`, with the input FET's gate on a port of its own for the probe. The rival cores and candidates keep the subcircuit `csa_core` that `lib/core.tcl` types. The study does not meet every demand yet, which `signoff/pending` records.
+The core's two alternatives are compared with AOUT's rest point held by an analysis-only servo (`benches/servo.inc`), so that their figures do not depend on a feedback. The DC feedback study then replaces the servo by each candidate, drawn by the study's own procedures, and the chosen candidate's sizes go into the sizes file with the core's. From there the chosen design is the block's netlist `blocks/csa/csa.spice`: its runs at every corner and crossing, and its targets, include that file and read the sizes file (for `make sizing`, the one in `build/sizing/`, included after the netlist so that its values stand). Its benches name each device, capacitor unit and inner net below its part's instance (`@n.xcore.xservo.xcg1`, `v(xcore.xcore.n1)`), and the nets of the top subcircuit directly (`v(xcore.n2)`). The loop bench alone makes a copy of the netlist's subcircuit at run time, named `csa_probed`, flattened by `benches/csa/spice.tcl` and with the input FET's gate on a port of its own for the probe, so its lines name the parts' devices and inner nets by their flat names (`xcore.xxcore_xm1`, `v(xcore.xcore_n1)`). The rival cores and candidates keep the subcircuit `csa_core` that `lib/core.tcl` types, each capacitor one square device; no deck defines it beside the block's netlist, whose core part has the same name. The study does not meet every demand yet, which `signoff/pending` records.
