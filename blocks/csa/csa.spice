@@ -151,30 +151,34 @@ XDB fb_db fb_db VDD VDD sg13_lv_pmos w={db_w} l={db_l} ng={db_ng}
 XUG FB_G fb_db VDD VDD sg13_lv_pmos w={ug_w} l={ug_l} ng={ug_ng}
 * feedback: 8/7 of the AOUT branch into H, the sink's half, held at +1 nA
 XUH FB_H fb_da VDD VDD sg13_lv_pmos w={uh_w} l={uh_l} ng={uh_ng}
+* The integrators' top plates go to VDD and their Metal5 plates to FB_G and
+* FB_H. The kit's cap_cmim has 55 mOhm in series with its top plate, and its
+* units on a node that carries picoamps leave ngspice without an operating
+* point at some corners.
 * feedback: integrator G, to VDD
-XCG1 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG2 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG3 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG4 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG5 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG6 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG7 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG8 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG9 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG10 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG11 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG12 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG13 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG14 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG15 FB_G VDD cap_cmim w={cg_w} l={cg_l}
-XCG16 FB_G VDD cap_cmim w={cg_w} l={cg_l}
+XCG1 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG2 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG3 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG4 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG5 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG6 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG7 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG8 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG9 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG10 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG11 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG12 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG13 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG14 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG15 VDD FB_G cap_cmim w={cg_w} l={cg_l}
+XCG16 VDD FB_G cap_cmim w={cg_w} l={cg_l}
 * feedback: integrator H, to VDD
-XCH1 FB_H VDD cap_cmim w={ch_w} l={ch_l}
-XCH2 FB_H VDD cap_cmim w={ch_w} l={ch_l}
-XCH3 FB_H VDD cap_cmim w={ch_w} l={ch_l}
-XCH4 FB_H VDD cap_cmim w={ch_w} l={ch_l}
-XCH5 FB_H VDD cap_cmim w={ch_w} l={ch_l}
-XCH6 FB_H VDD cap_cmim w={ch_w} l={ch_l}
+XCH1 VDD FB_H cap_cmim w={ch_w} l={ch_l}
+XCH2 VDD FB_H cap_cmim w={ch_w} l={ch_l}
+XCH3 VDD FB_H cap_cmim w={ch_w} l={ch_l}
+XCH4 VDD FB_H cap_cmim w={ch_w} l={ch_l}
+XCH5 VDD FB_H cap_cmim w={ch_w} l={ch_l}
+XCH6 VDD FB_H cap_cmim w={ch_w} l={ch_l}
 * feedback: start-up timer current into CSU, at rest as a resistor to VDD
 XSUP fb_su fb_vpb VDD VDD sg13_lv_pmos w={sup_w} l={sup_l} ng={sup_ng}
 * feedback: start-up timer capacitor

@@ -183,8 +183,8 @@ proc sizing::feedback::servo {{reference {}}} {
         [sizing::core::mos DB $p fb_db fb_db VDD VDD 1.2 100 8 "feedback: reference branch diode"] \
         [sizing::core::mos UG $p fb_g fb_db VDD VDD 1.35 100 9 "feedback: 9/8 of the reference branch into G, held at -1 nA"] \
         [sizing::core::mos UH $p fb_h fb_da VDD VDD 1.2 100 8 "feedback: 8/7 of the AOUT branch into H, held at +1 nA"] \
-        [sizing::core::mim CG fb_g VDD 12e-12 "feedback: integrator G" 16] \
-        [sizing::core::mim CH fb_h VDD 6e-12 "feedback: integrator H" 6 20]
+        [sizing::core::mim CG VDD fb_g 12e-12 "feedback: integrator G" 16] \
+        [sizing::core::mim CH VDD fb_h 6e-12 "feedback: integrator H" 6 20]
 
     # Start-up: while the timer's capacitor charges, a switch in the error
     # follower's drain is open, so that the follower's whole current flows

@@ -73,6 +73,8 @@ The cell of `cap_array` has the ports PLUS, the top plates on TopMetal1, and MIN
 | CH | 6 | 33.19 by 20 |
 | CSU | 1 | 25.77 by 25.77 |
 
+CG and CH have their top plates (TopMetal1) on VDD and their Metal5 plates on FB_G and FB_H, the other way round from the plan, which puts the Metal5 plates on VDD. The kit's cap_cmim has a fixed 55 mOhm in series with its top plate, and sixteen units of it on FB_G, a node whose own conductance is about 1e-13 S, leave ngspice's operating point without a solution at some corners: at 6f3b6f6, with the top plates on FB_G and FB_H, 4 of the pulse bench's 21 plain operating points at the seven corners and three leakages fell back to ngspice's transient operating point with the bias off, and with the plates turned round none did.
+
 Every size is a parameter of `blocks/csa/sizes.spice`, which `make sizing-doc` writes, with each capacitor's whole capacitance, its count of units and one unit's width and length; ngspice looks for that file in its working folder first and then beside the netlist, so run it from a folder that holds no other `sizes.spice`.
 
 | Port | Direction | Hookup |
@@ -90,7 +92,7 @@ The instance line is `Xcsa AIN AOUT VDD VREF VSS IBIAS csa` after `.include bloc
 make csa-example    # runs benches/csa/csa_tt.sp in build/csa_example/
 ```
 
-At c118425 it printed an AOUT rest point of 0.6044 V, a supply current of 112.38 uA, an output step of 19.93 mV and a rise time of 36.27 ns. At 6f3b6f6, which writes the capacitors as their units, ngspice's gmin and source stepping failed on the deck's operating point, and the transient operating point that ngspice falls back on left AOUT at 0.2892 V and the supply current at 20.73 uA, a point with the bias off; the step and rise time printed 19.94 mV and 36.27 ns. The kit's cap_cmim model puts a 55 mOhm resistor in series with each unit's top plate, so each unit hangs one more node on FB_G, FB_H or AIN, which carry picoamperes, and the same netlist with the units' plates swapped, or with each capacitor as one device of the units' capacitance, finds the working point. `tests/misses` lists the tests that this fails.
+At c118425 it printed an AOUT rest point of 0.6044 V, a supply current of 112.38 uA, an output step of 19.93 mV and a rise time of 36.27 ns.
 
 The kit's resistor model prints `WARNING: V(i2,c) voltage is greater than specified by vmax`, in that run four times, each for XRFL3 of the VL filter. The same warning with `V(i1,c)` names the resistor's other end. The model warns when the voltage between a resistor end and its body exceeds `vmax`, which the kit's model card leaves at the model's default of 9.9e9 V. No node of the solution comes near that: in the same run the VL chain lies between 0.3208 and 0.3215 V and the rest resistor between 0.385 and 0.602 V. The warning therefore comes from a trial point of the solver's iterations before it converges, and it does not affect the figures.
 
