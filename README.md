@@ -63,7 +63,19 @@ The cell of `cap_array` has the ports PLUS, the top plates on TopMetal1, and MIN
 
 ## Preamplifier
 
-`blocks/csa/csa.spice` is the preamplifier's netlist, written by hand: the subcircuit `csa`, made of sg13_lv_nmos, sg13_lv_pmos, rhigh, rppd and cap_cmim devices of the kit and no ideal element. It holds the regulated folded cascode with its booster, the bias network with the RC filters of VL and VH, and the servo DC feedback, with a comment that names each device's role. Every size is a parameter of `blocks/csa/sizes.spice`, which `make sizing-doc` writes; ngspice looks for that file in its working folder first and then beside the netlist, so run it from a folder that holds no other `sizes.spice`.
+`blocks/csa/csa.spice` is the preamplifier's netlist, written by hand, made of sg13_lv_nmos, sg13_lv_pmos, rhigh, rppd and cap_cmim devices of the kit and no ideal element. It is split as the layout will be. The subcircuit `csa_core` holds the regulated folded cascode with its booster, Cf and CC, `csa_bias` the bias network with the RC filters of VL and VH, and `csa_servo` the servo DC feedback with its integrators and start-up timer. The top subcircuit `csa` joins the three with the ports below, and N2, G3, FB_G, FB_H, FB_VGF and FB_VREST are nets of `csa`, so benches can probe them as `xcsa.n2` and so on. A comment names each device's role. Every capacitor is written as the equal cap_cmim units that `cap_array` draws, `XCF1` to `XCF4` for Cf and so on, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
+
+| Capacitor | Units | One unit (um) |
+|---|---|---|
+| CF | 4 | 5.72 by 5.72 |
+| CC | 1 | 5.72 by 5.72 |
+| CG | 16 | 22.31 by 22.31 |
+| CH | 6 | 33.19 by 20 |
+| CSU | 1 | 25.77 by 25.77 |
+
+CG and CH have their top plates (TopMetal1) on VDD and their Metal5 plates on FB_G and FB_H, the other way round from the plan, which puts the Metal5 plates on VDD. The kit's cap_cmim has a fixed 55 mOhm in series with its top plate, and sixteen units of it on FB_G, a node whose own conductance is about 1e-13 S, leave ngspice's operating point without a solution at some corners: at 6f3b6f6, with the top plates on FB_G and FB_H, 4 of the pulse bench's 21 plain operating points at the seven corners and three leakages fell back to ngspice's transient operating point with the bias off, and with the plates turned round none did.
+
+Every size is a parameter of `blocks/csa/sizes.spice`, which `make sizing-doc` writes, with each capacitor's whole capacitance, its count of units and one unit's width and length; ngspice looks for that file in its working folder first and then beside the netlist, so run it from a folder that holds no other `sizes.spice`.
 
 | Port | Direction | Hookup |
 |---|---|---|
@@ -127,7 +139,7 @@ The whole sizing study runs outside CI, on every core of the machine (set `SIZIN
 | Path | Contents |
 |---|---|
 | `cells/` | one primitive procedure per file, `cells/lib/` shared drawing helpers, `cells/build.tcl` which draws every case, and `cells/check_ring.py`, the closed-ring check of the guard rings, a check that lives beside the procedures it checks |
-| `blocks/csa/` | the preamplifier: `csa.spice`, its hand-written netlist, and `sizes.spice`, the sizes that the sizing study writes |
+| `blocks/csa/` | the preamplifier: `csa.spice`, its hand-written netlist of three parts under the top subcircuit, and `sizes.spice`, the sizes that the sizing study writes |
 | `sizing/` | the sizing study, the reproduction at tt, their libraries, the device sweep deck and the benches |
 | `benches/csa/` | the preamplifier's signoff benches, their long forms and the example deck (see `benches/csa/README.md`) |
 | `benches/primitives/` | characterisation benches of the primitives |
