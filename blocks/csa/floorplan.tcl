@@ -808,6 +808,22 @@ proc floorplan::check_screen {plan vl_devices} {
     }
 }
 
+# A list joined with commas and a last "and"
+proc floorplan::join_and {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+# A difference of two boxes in words
+proc floorplan::difference {worst} {
+    if {$worst < 0.0005} {
+        return "nothing, to the nanometre"
+    }
+    return [format "at most %.3f um" $worst]
+}
+
 # A number with thousands grouped
 proc floorplan::grouped {value {digits 0}} {
     set text [format %.${digits}f $value]
@@ -1012,7 +1028,7 @@ proc floorplan::write_report {path context} {
 
     # Placement
     lappend out "## Placement" ""
-    lappend out "The digital block lies beyond the north edge. The core is placed at the west end, with M1 in its n-well and Cf in its dummy ring inside a closed p+ substrate-tap ring of [format %g $ring_width] um (\`ring_substrate\`) at the north edge, and a Metal3 wall drawn by \`route_shielded\` along the ring's north side. The core's other devices are placed south of the ring. The bias legs, the VL and VH filter resistors and FLC lie in shelves along the south edge. The servo lies east of the core. Its devices with a terminal on the VL chain's nets ([join [lmap n $vl_nets {string toupper $n}] {, }]), namely [join $screened {, }], lie in a shelf on its south side beside the bias, and the wires of VL and VLF run in the channel south of that shelf. The servo's other devices and FHC lie in shelves north of it, and the integrators CG and CH and the start-up capacitor CSU lie over them, since cap_cmim is drawn between Metal5 and TopMetal1. No integrator lies over FLC, the VL chain, a device on its nets or the channel of its wires, and the script stops if one does."
+    lappend out "The digital block lies beyond the north edge. The core is placed at the west end, with M1 in its n-well and Cf in its dummy ring inside a closed p+ substrate-tap ring of [format %g $ring_width] um (\`ring_substrate\`) at the north edge, and a Metal3 wall drawn by \`route_shielded\` along the ring's north side. The core's other devices are placed south of the ring. The bias legs, the VL and VH filter resistors and FLC lie in shelves along the south edge. The servo lies east of the core. Its devices with a terminal on the VL chain's nets ([join [lmap n $vl_nets {string toupper $n}] {, }]), namely [join_and $screened], lie in a shelf on its south side beside the bias, and the wires of VL and VLF run in the channel south of that shelf. The servo's other devices and FHC lie in shelves north of it, and the integrators CG and CH and the start-up capacitor CSU lie over them, since cap_cmim is drawn between Metal5 and TopMetal1. No integrator lies over FLC, the VL chain, a device on its nets or the channel of its wires, and the script stops if one does."
     lappend out ""
     lappend out [format "Each region is packed in shelves, tallest box first, with %g um between boxes and between shelves, which is above the 1.8 um of NW.b1 between n-wells of different nets. A routing channel of %g um (ten Metal2 tracks at the 0.41 um pitch of Mn.a and Mn.b) lies between the bias and the parts north of it and between the core and the servo. Within a part the wiring runs on Metal3 and Metal4 over the cells, whose own Metal1 and Metal2 carry their buses, gate bars and ties. A device wider than its region is folded into the fewest rows of equal fingers, each row with its own end dummies and tie row, as parallel instances of \`mos_fingers\` would draw it. The block's width is the one of least area among every whole micrometre from the core's width to %d um, here %.0f um." \
         $spacing $channel $floorplan::width_limit [dict get $plan w]]
@@ -1083,7 +1099,7 @@ proc floorplan::write_report {path context} {
         $ring_width [dict get $ring w] [dict get $ring h] [grouped [expr {[dict get $ring w] * [dict get $ring h]}]] \
         [grouped [expr {[dict get $ring w] * [dict get $ring h]}]]]
     lappend out ""
-    lappend out "The size of a transistor is fingers x finger width / length in um, that of a resistor width / length in um. CG and CH leave out their dummy ring (\`ring 0\`): their units' matching sets no figure of the servo, whose integrators set only the slow loop's time constants, and without the ring they stay inside the servo's region as the servo shrinks (CG's array with the ring would be 22,880 um2 alone). CC and CSU are single units without a ring for the same reason. Cf keeps its ring, because it sets the gain."
+    lappend out "The size of a transistor is fingers x finger width / length in um, that of a resistor width / length in um. CG and CH leave out their dummy ring (\`ring 0\`): their units' matching sets no figure of the servo, whose integrators set only the slow loop's time constants, and without the ring they stay inside the servo's region as the servo shrinks (CG's array drawn with the ring is [box_text [dict create w [lindex $cg_ring 0] h [lindex $cg_ring 1]]] um, [grouped [expr {[lindex $cg_ring 0] * [lindex $cg_ring 1]}]] um2 alone). CC and CSU are single units without a ring for the same reason. Cf keeps its ring, because it sets the gain."
     lappend out ""
 
     # Extrapolation
@@ -1095,8 +1111,9 @@ proc floorplan::write_report {path context} {
     foreach check $checks {
         set worst [expr {max($worst, [dict get $check error])}]
     }
-    lappend out [format "The rule was checked for each of the %d distinct shapes among them: the box drawn at %g um and the one extrapolated to %g um from %g um and %g um differ by at most %.3f um, within Magic's 5 nm grid. The width of every one of the %d drawn transistor cells matches its gate count times the gate pitch (the %g um strip and the gate) plus one strip, and the n-well's 0.62 um on a pMOS, within %.3f um, and the folding of a device into rows uses that pitch." \
-        [llength $checks] $l_check $l_check $l_short $l_max $worst [lindex $pitch 0] [expr {$::rows::strip / 1000.0}] [lindex $pitch 1]]
+    lappend out [format "The rule was checked for each of the %d distinct shapes among them: the box drawn at %g um and the one extrapolated to %g um from %g um and %g um differ by %s. The width of every one of the %d drawn transistor cells matches its gate count times the gate pitch (the %g um strip and the gate) plus one strip, and the n-well's 0.62 um on a pMOS, %s, and the folding of a device into rows uses that pitch." \
+        [llength $checks] $l_check $l_check $l_short $l_max [difference $worst] [lindex $pitch 0] [expr {$::rows::strip / 1000.0}] \
+        [expr {[lindex $pitch 1] < 0.0005 ? "to the nanometre" : [format "within %.3f um" [lindex $pitch 1]]}]]
     lappend out ""
 
     # Resistors
@@ -1213,6 +1230,9 @@ proc floorplan::main {{netlist ""} {sizes ""}} {
         error "a drawn cell's width is off its gate pitch by [lindex $pitch 1] um"
     }
 
+    # Draw CG with its dummy ring for comparison
+    set cg_ring [draw_capacitor CG_ring [dict replace [dict get $floorplan::capacitors CG] ring 1] $outdir]
+
     # Build the ring block and the regions
     set by_name [dict create]
     foreach item $items {
@@ -1267,7 +1287,7 @@ proc floorplan::main {{netlist ""} {sizes ""}} {
     set context [dict create plan $plan items $items run $run vl_nets $vl_nets screened $screened \
         extrapolated $extrapolated checks $checks pitch $pitch over_area $over_area whatif $whatif \
         transistors $transistors fingers $fingers leaders $leaders leader_fingers $leader_fingers \
-        ring $ring ring_box [dict get $boxes ring] wall_box [dict get $boxes wall]]
+        ring $ring ring_box [dict get $boxes ring] wall_box [dict get $boxes wall] cg_ring $cg_ring]
     write_report [file join $root blocks csa floorplan.md] $context
     write_svg [file join $root blocks csa floorplan.svg] $plan
     puts [format "floorplan: %.1f um x %.1f um = %s um2 against %s um2; what-if %s um2" \
