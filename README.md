@@ -86,6 +86,27 @@ The kit's resistor model prints `WARNING: V(i2,c) voltage is greater than specif
 
 The deck runs at tt, 27 C and 1.2 V with the typical resistor and capacitor libraries (`res_typ`, `cap_typ`). signoff's seven corners also use the typical resistors and capacitors, and only the crossings of the sizing study set them the other way. To run the deck at another corner, copy it and change the section of each `.lib` line (`mos_ss` or `mos_ff`, `res_bcs` or `res_wcs`, `cap_bcs` or `cap_wcs`), the `.temp` line and the supplies. The figures at other corners, and the block's known misses, are in `doc/sizing.md`.
 
+## Floorplan
+
+The floorplan budgets the preamplifier's area from the primitives' drawn cells before its parts are drawn. `blocks/csa/floorplan.tcl` reads the devices and their sizes from `blocks/csa/csa.spice` and `blocks/csa/sizes.spice`, draws every transistor with `mos_fingers` and every capacitor with `cap_array` into `build/floorplan/cells`, budgets the resistor strips from the kit's rules, and places the parts in shelves. The core lies at the west end, the bias along the south edge and the servo to the east, with the integrators over the servo's devices, and the digital block is taken to lie beyond the north edge. The script writes the report `blocks/csa/floorplan.md`, which gives every device's footprint, and the picture below. Run it from the repository's root:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc blocks/csa/floorplan.tcl
+```
+
+![Floorplan](blocks/csa/floorplan.svg)
+
+At 25d83b6 the command above gave a bounding box of 781 um by 194.6 um, 151,979 um2, more than seven times the specification's stretch row of 0.02 mm2. The regions take these shares of it:
+
+| Region | Share |
+|---|---|
+| core, at the west end | 8.5 % |
+| bias, along the south edge | 6.4 % |
+| servo, to the east, with the VH filter's capacitor FHC under the integrators | 82.6 % |
+| routing channels between the parts | 2.5 % |
+
+The servo's long devices of 0.15 um fingers set the area, and XF and XF2 alone take 36,321 um2 of rows. With each of them at 20 fingers of 1.5 um instead of 200 fingers of 0.15 um, at the same W/L, the same placement gives 96,577 um2. The integrators lie over the servo's devices and add no area. The figure is an estimate that is not measured on a drawn cell, and `signoff/pending` lists the miss as `stretch:area`.
+
 ## Tools
 
 The flow needs the following tools on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
