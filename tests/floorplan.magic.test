@@ -286,6 +286,18 @@ test floorplan-9.4 {a capacitor of the units list missing from the netlist stops
         [string match "*no capacitor CC*" $message]
 } -result {1 1}
 
+test floorplan-9.5 {capacitors written as repeated units gather into their arrays} -body {
+    set devices {}
+    foreach {name count w l} {CF 4 5.72 5.72 CC 1 5.72 5.72 CG 16 22.31 22.31 CH 6 33.19 20 CSU 1 25.77 25.77} {
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend devices [dict create name $name$i model cap_cmim w $w l $l role "" nodes {a b}]
+        }
+    }
+    lmap group [floorplan::capacitor_groups $devices] {
+        list [dict get $group name] [format %.1f [dict get $group netlist_mim]]
+    }
+} -result {{CF 130.9} {CC 32.7} {CG 7963.8} {CH 3982.8} {CSU 664.1}}
+
 # VL chain and the screen
 test floorplan-10.1 {a netlist without the VL chain stops} -body {
     list [catch {floorplan::vl_nets {{name M model sg13_lv_nmos nodes {vl vl vss vss}}}} message] [string match "*VL chain*" $message]

@@ -275,7 +275,9 @@ proc floorplan::capacitor_groups {devices} {
     foreach device $devices {
         if {[dict get $device model] ne "cap_cmim"} continue
         set key [capacitor_of [dict get $device name]]
-        dict incr area $key 0
+        if {![dict exists $area $key]} {
+            dict set area $key 0.0
+        }
         dict set area $key [expr {[dict get $area $key] + [dict get $device w] * [dict get $device l]}]
         dict set parts $key [part_of $device]
     }
