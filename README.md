@@ -96,7 +96,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.
 
 ![Floorplan](blocks/csa/floorplan.svg)
 
-At 25d83b6 the command above gave a bounding box of 781 um by 194.6 um, 151,979 um2, more than seven times the specification's stretch row of 0.02 mm2. The regions take these shares of it:
+At 2ef71c2 the command above gave a bounding box of 781 um by 194.6 um, 151,979 um2, more than seven times the specification's stretch row of 0.02 mm2. The regions take these shares of it:
 
 | Region | Share |
 |---|---|

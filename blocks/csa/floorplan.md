@@ -1,6 +1,6 @@
 # Floorplan of the preamplifier
 
-This report and `floorplan.svg` are written by `blocks/csa/floorplan.tcl`, run as `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc blocks/csa/floorplan.tcl` from the repository's root at 25d83b6. Do not edit them by hand; run the script again.
+This report and `floorplan.svg` are written by `blocks/csa/floorplan.tcl`, run as `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc blocks/csa/floorplan.tcl` from the repository's root at 2ef71c2. Do not edit them by hand; run the script again.
 
 The block's bounding box is 781.0 um by 194.6 um, 151,979 um2, against the specification's stretch row of 20,000 um2 (0.02 mm2), so it misses the row by a factor of 7.60. Every transistor is drawn with `mos_fingers`, every capacitor with `cap_array` at its units, and the input's ring and wall with `ring_substrate` and `route_shielded`, and each box is read from the drawn cell. Transistors longer than the 20 um that `mos_fingers` takes are extrapolated, and the resistor strips are budgeted from the kit's rules, because `resistor_strip` is not drawn yet.
 
