@@ -9,7 +9,7 @@ TCLSH := tclsh
 
 CELL_SOURCES := $(wildcard cells/*.tcl cells/lib/*.tcl tests/cases/*.cases)
 SWEEP_SOURCES := sizing/sweep_devices.tcl sizing/device_sweep.sp sizing/lib/corners.tcl sizing/lib/runner.tcl sizing/lib/sweep.tcl
-SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/lib/*.tcl sizing/benches/* sizing/feedback/*) benches/csa/loop.tcl benches/csa/spice.tcl
+SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/lib/*.tcl sizing/benches/* sizing/feedback/*) benches/csa/loop.tcl benches/csa/lookup.tcl benches/csa/spice.tcl
 
 .PHONY: all layout signoff sizing sizing-doc reproduce csa-example csa-long datasheet test unit clean
 

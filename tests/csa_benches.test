@@ -50,11 +50,6 @@ proc run_deck {name deck} {
     puts $handle $output
     close $handle
     foreach line [split $output \n] {
-        # Skip the pulse bench's headroom errors only: its lines ask for the
-        # real block's transistors, which an ideal core does not have
-        if {[regexp {^Error: (no such device or model name n\.xdut\.|RHS "\(@n\.xdut\.)} $line]} {
-            continue
-        }
         if {[regexp -nocase {^\s*error} $line]} {
             error "ngspice reported an error in $run_folder: [string trim $line]"
         }
@@ -171,38 +166,6 @@ test csa_benches-5.1 {a run that prints no efficiency fails to give one} -body {
 test csa_benches-5.2 {a run that prints a truncated efficiency fails to give one} -body {
     bench_figure [file join $cases bench_garbled_figure.sp] gain_100.sp efficiency
 } -returnCodes error -match glob -result {*garbled figure efficiency*}
-
-test csa_benches-6.1 {the pulse bench holds the headroom lines that benches/csa/headroom.tcl writes from the netlist's roles} -body {
-    source [file join $root benches csa headroom.tcl]
-    set handle [open [file join $benches pulse.sp]]
-    set text [read $handle]
-    close $handle
-    regexp {\* headroom begin\n(.*)\n\* headroom end} $text -> block
-    expr {$block eq [join [headroom_lines [file join $root blocks csa csa.spice]] \n]}
-} -result 1
-
-test csa_benches-6.2 {the headroom holds each held transistor always or at its leakage's sign, and none that serves as a resistor or capacitor} -body {
-    set lines [headroom_lines [file join $root blocks csa csa.spice]]
-    set plus [lsearch -exact $lines "if leak_now > 0"]
-    set minus [lsearch -exact $lines "if leak_now < 0"]
-    set held [lmap line $lines {expr {[regexp {set least = X(\S+)} $line -> name] ? $name : [continue]}}]
-    list [lrange $held end-2 end] [expr {$plus > 0 && $minus > $plus}] \
-        [lsearch -all -inline $held F*] [lsearch -exact $held FLC] [lsearch -exact $held SUS] [lsearch -exact $held M1]
-} -result {{UH DK UG} 1 {FB0 FBP FBN1 FBN FS FR} -1 -1 0}
-
-test csa_benches-6.3 {a transistor that the pulse bench cannot find gives -1e6 mV of headroom, so the row fails} -body {
-    bench_figure [file join $benches pulse.sp] gain_100.sp headroom
-} -result -1000000.0
-
-test csa_benches-6.4 {a bench without its markers gets no headroom lines} -body {
-    set path [file join $folder no_markers.sp]
-    file mkdir $folder
-    set handle [open $path w]
-    puts $handle "* bench\n.end"
-    close $handle
-    catch {write_headroom $path [file join $root blocks csa csa.spice]} message
-    regsub -all {/\S*/} $message {}
-} -result {headroom: no_markers.sp has no headroom markers}
 
 test csa_benches-7.1 {the long form replaces every count of the short form and the include's depth} -body {
     source [file join $root benches csa long.tcl]

@@ -8,6 +8,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib spice.tcl]
 source [file join $root benches csa loop.tcl]
+source [file join $root benches csa headroom.tcl]
 set folder [file join $root build tests csa_guard]
 set benches [file join $root benches csa]
 set decks {pulse noise psrr settle leakage step vref}
@@ -45,30 +46,20 @@ proc block_copy {name floating} {
     return $case
 }
 
-# Run signoff's pulse bench at tt with no leakage on a copy of the block,
-# from a copy of signoff/csa.toml; returns the exit status and the output
-proc signoff_pulse {name floating} {
+# Run one of signoff's benches at tt with no leakage on a copy of the
+# block, the cell's schematic pointed at it; returns the exit status and
+# the output
+proc signoff_bench {bench name floating} {
     global root
     set case [block_copy $name $floating]
-    set handle [open [file join $root signoff csa.toml]]
-    set text [read $handle]
-    close $handle
     set schematic [string range [file join $case csa.spice] [string length $root/] end]
-    set count [regsub -line {^schematic = "blocks/csa/csa.spice"$} $text "schematic = \"$schematic\"" text]
-    if {$count != 1} {
-        error "guard: signoff/csa.toml has no schematic blocks/csa/csa.spice"
-    }
-    set config [file join $case csa_guard_$name.toml]
-    set handle [open $config w]
-    puts $handle "name = \"csa_guard_$name\"\n$text"
-    close $handle
     if {[auto_execok signoff] eq ""} {
         error "signoff is not on the PATH"
     }
     set here [pwd]
     cd $root
-    set status [catch {exec signoff sim $config pulse --corner tt --schematic --samples 0 \
-        --at leak=0 -j 1 --out [file join $case signoff] 2>@1} output options]
+    set status [catch {exec signoff sim signoff/csa.toml $bench --corner tt --schematic --samples 0 \
+        --at leak=0 -j 1 -D schematic=$schematic --out [file join $case signoff_$bench] 2>@1} output options]
     cd $here
     set code 0
     if {$status} {
@@ -80,11 +71,11 @@ proc signoff_pulse {name floating} {
     return [list $code $output]
 }
 
-# The line of the pulse run in signoff's output
-proc pulse_line {output} {
-    set lines [lsearch -all -inline -regexp [split $output \n] {^pulse tt }]
+# The line of a bench's run in signoff's output
+proc run_line {output bench} {
+    set lines [lsearch -all -inline -regexp [split $output \n] "^$bench tt "]
     if {[llength $lines] != 1} {
-        error "guard: signoff printed [llength $lines] lines of the pulse run"
+        error "guard: signoff printed [llength $lines] lines of the $bench run"
     }
     return [lindex $lines 0]
 }
@@ -126,18 +117,29 @@ proc contents {path} {
 }
 
 test csa_guard-1.1 {signoff voids the pulse run at tt on the block with a floating 1 fF node in csa and no shunt} -body {
-    lassign [signoff_pulse floating 1] code output
-    set line [pulse_line $output]
+    lassign [signoff_bench pulse floating 1] code output
+    set line [run_line $output pulse]
     puts "  $line"
     list $code [string match {*operating point refused, * uA into VREF*} $line] [string match *efficiency=* $line]
 } -result {1 1 0}
 
 test csa_guard-1.2 {the same run on the unchanged block passes the guard and meets its rows} -body {
-    lassign [signoff_pulse plain 0] code output
-    set line [pulse_line $output]
+    lassign [signoff_bench pulse plain 0] code output
+    set line [run_line $output pulse]
     puts "  $line"
     list $code [string match *refused* $output] [regexp {efficiency=99\.\d+} $line]
 } -result {0 0 1}
+
+test csa_guard-1.3 {signoff voids the headroom bench's run at tt on the block with a floating 1 fF node in csa, and the run on the unchanged block gives its headroom} -body {
+    lassign [signoff_bench headroom floating_headroom 1] code output
+    set line [run_line $output headroom]
+    puts "  $line"
+    lassign [signoff_bench headroom plain_headroom 0] plain_code plain_output
+    set plain [run_line $plain_output headroom]
+    puts "  $plain"
+    list $code [string match {*operating point refused, * uA into VREF*} $line] [string match *headroom=* $line] \
+        $plain_code [string match *headroom=* $plain]
+} -result {1 1 0 0 1}
 
 test csa_guard-2.1 {every bench refuses 31.9 uA into VREF, just under the 32 uA bound} -body {
     set refused {}
@@ -162,7 +164,7 @@ test csa_guard-2.2 {the loop bench refuses 31.9 uA into VREF} -body {
     set ::env(SIGNOFF_DIR) $run
     set ::env(SIGNOFF_NETLIST) [file join $run cells.spice]
     set ::env(SIGNOFF_HEADER) [file join $run header.spice]
-    list [catch {exec tclsh [file join $benches loop.tcl] short 2>@1} message] \
+    list [catch {exec tclsh [file join $benches loop.tcl] short none 2>@1} message] \
         [string match {*operating point refused, 31.9 uA into VREF*} $message]
 } -result {1 1}
 
@@ -179,14 +181,15 @@ test csa_guard-2.4 {a bench with no source Vref cannot read the current, so it i
         [catch {spice::figure [contents [file join $run run.log]] enc}]
 } -result {1 1 1 1}
 
-test csa_guard-3.1 {the seven decks and the loop bench's deck hold the same guard right after their op} -body {
+test csa_guard-3.1 {the seven decks and the loop and headroom benches' decks hold the same guard right after their op} -body {
     set reference [guard_lines [contents [file join $benches pulse.sp]]]
     set same {}
     foreach name $decks {
         lappend same [expr {[guard_lines [contents [file join $benches $name.sp]]] eq $reference}]
     }
     lappend same [expr {[guard_lines [loop::deck header.spice probed.spice 20]] eq $reference}]
+    lappend same [expr {[guard_lines [headroom::deck header.spice cells.spice 0 {}]] eq $reference}]
     list $same [lsearch -inline $reference {if *}]
-} -result {{1 1 1 1 1 1 1 1} {if not (vref_current >= 32)}}
+} -result {{1 1 1 1 1 1 1 1 1} {if not (vref_current >= 32)}}
 
 cleanupTests

@@ -39,6 +39,10 @@ Rxp_xb_R1 xp_xb_mid 0 1k
 Cxp_C1 xp_out_a AOUT 1p
 XM2 AOUT IBIAS VSS VSS sg13_lv_nmos w=1u l=1u ng=1}
 
+test csa_spice-1.6 {each flattened device keeps its instance path below the top, as ngspice names it} -body {
+    lmap device [spice::flatten [contents [file join $cases nested.spice]] csa] {dict get $device path}
+} -result {{Xp Xa XM1} {Xp Xa R1} {Xp Xb XM1} {Xp Xb R1} {Xp C1} XM2}
+
 test csa_spice-1.3 {ports that an instance joins to one net are that net inside, and an inner net stays apart} -body {
     join [lines [spice::flatten [contents [file join $cases joined.spice]] csa]] \n
 } -result {Xxd_XD IBIAS IBIAS IBIAS IBIAS sg13_lv_nmos w=1u l=1u ng=1

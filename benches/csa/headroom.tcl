@@ -1,71 +1,200 @@
-# Headroom lines of the pulse bench
+# Headroom bench: VDS - VDSsat of the held transistors at the rest
 
 namespace eval headroom {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable schematic [file join $root blocks csa csa.spice]
+    # A transistor with its gate on one of these is a dummy
+    variable supplies {VDD VSS VREF}
 }
 foreach library {reference corners runner sweep tables core benches evaluate report targets feedback netlist} {
     source [file join $headroom::root sizing lib $library.tcl]
 }
+source [file join $headroom::root benches csa lookup.tcl]
 
-# Lines that give the least VDS - VDSsat in mV of the transistors that the
-# study holds to the margin at the bench's leakage, and the one that has it.
-# A transistor that ngspice cannot find leaves its margin at -1e6 mV, so
-# that the row fails rather than skipping it.
-proc headroom_lines {netlist} {
-    set design [dict create devices [dict get [sizing::netlist::parse $netlist] devices]]
-    set groups {always {} plus {} minus {}}
+# The schematic's transistors that the sizing study holds to the margin
+# at a leakage into AIN in A, as schematic devices of the lookup
+proc headroom::held {schematic leak} {
+    set design [dict create devices [dict get [sizing::netlist::parse $schematic] devices]]
+    set specs [lookup::schematic $schematic]
+    set held {}
     foreach device [dict get $design devices] {
         if {[dict get $device kind] ne "mos"} continue
-        set rule [sizing::core::margin_rule $design [dict get $device name]]
-        if {$rule in {resistor capacitor}} continue
-        if {$rule ne "always"} {
-            set rule [expr {$rule > 0 ? "plus" : "minus"}]
-        }
-        dict lappend groups $rule $device
-    }
-    if {[llength [dict get $groups always]] == 0} {
-        error "headroom: $netlist has no transistor held at every leakage"
-    }
-    set lines [list "let headroom = 1e6" "set least = none"]
-    foreach {rule condition} {always "" plus "leak_now > 0" minus "leak_now < 0"} {
-        set body {}
-        foreach device [dict get $groups $rule] {
-            set at "@n.[lindex [sizing::benches::instances $device xdut] 0].n[dict get $device type]"
-            lappend body "let margin = -1e6" "let margin = ($at\[vds\] - $at\[vdss\]) * 1e3" \
-                "if margin < headroom" "  let headroom = margin" "  set least = X[dict get $device name]" "end"
-        }
-        if {[llength $body] == 0} continue
-        if {$condition eq ""} {
-            lappend lines {*}$body
-        } else {
-            lappend lines "if $condition" {*}[lmap line $body {string cat "  " $line}] "end"
+        if {[sizing::core::held $design [dict get $device name] $leak]} {
+            lappend held [lookup::named $specs X[dict get $device name]]
         }
     }
-    lappend lines "echo least headroom at \$least"
-    return $lines
+    if {[llength $held] == 0} {
+        error "headroom: $schematic has no transistor held to the margin"
+    }
+    return $held
 }
 
-# Write the lines between the markers of a bench
-proc write_headroom {bench netlist} {
-    set handle [open $bench]
+# The fingers of each held transistor in a netlist's text, as a list of
+# pairs of the schematic name and one MOS line of the lookup. Every held
+# transistor that is not found stops, with all their messages.
+proc headroom::fingers {devices held} {
+    set messages {}
+    set pairs {}
+    foreach spec $held {
+        if {[catch {lookup::find $devices $spec} found]} {
+            lappend messages [regsub {^lookup: } $found {}]
+            continue
+        }
+        foreach device [dict get $found fingers] {
+            lappend pairs [list [dict get $spec name] $device]
+        }
+    }
+    if {[llength $messages] > 0} {
+        error "headroom: [join $messages "\nheadroom: "]"
+    }
+    return $pairs
+}
+
+# The operating-point deck, which prints margin_N in mV for the Nth pair
+proc headroom::deck {header netlist leak pairs} {
+    set lines [list \
+        "* Headroom bench: VDS - VDSsat of the held transistors at the rest" \
+        ".include $header" \
+        ".include $netlist" \
+        "* The DC feedback runs at pA, so the solver's conductance to ground must be far below 1 pS" \
+        ".option gmin=1e-14" \
+        "Vdd vdd 0 dc {vdd}" \
+        "Vref vref 0 dc {vdd}" \
+        "Ibias vdd ibias dc 6.4u" \
+        "Xdut ain aout vdd vref 0 ibias csa" \
+        "Cd ain vref {cd}" \
+        "Cl aout 0 {cl}" \
+        "Ileak 0 ain dc [format %.6g $leak]" \
+        ".control" \
+        "op" \
+        "* Stop unless this is the working point. Over the seven corners and 30" \
+        "* samples it draws 64.5 uA (tt, sample 25) to 70.4 uA into VREF, where a" \
+        "* bias-off state or the snapshot of a failed Newton solve draws a few uA at" \
+        "* most (signoff run signoff/csa.toml at c118425). The bound is half the least" \
+        "let vref_current = 0" \
+        "let vref_current = -i(vref) * 1e6" \
+        "if not (vref_current >= 32)" \
+        {  echo "Error: operating point refused, $&vref_current uA into VREF, under the working point's bound of 32 uA"} \
+        "  quit 1" \
+        "end"]
+    set index 0
+    foreach pair $pairs {
+        set device [lindex $pair 1]
+        set at "@n.[string tolower [join [concat xdut [dict get $device path]] .]].n[dict get $device model]"
+        lappend lines "let margin_$index = (${at}\[vds\] - ${at}\[vdss\]) * 1e3" "print margin_$index"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The margins that ngspice printed, one for each pair in order
+proc headroom::margins {log count} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^margin_(\d+) = (\S+)$} $line -> index value]} {
+            if {[dict exists $values $index]} {
+                error "headroom: ngspice printed margin_$index twice"
+            }
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "headroom: ngspice printed margin_$index = $value"
+            }
+            dict set values $index $value
+        }
+    }
+    set margins {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $values $index]} {
+            error "headroom: ngspice printed no margin_$index"
+        }
+        lappend margins [dict get $values $index]
+    }
+    return $margins
+}
+
+# The least of a list of pairs of a transistor and a margin in mV, as the
+# pair; the first of equal margins
+proc headroom::least {margins} {
+    set least {}
+    foreach pair $margins {
+        lassign $pair name value
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "headroom: the margin of $name is $value"
+        }
+        if {$least eq "" || $value < [lindex $least 1]} {
+            set least $pair
+        }
+    }
+    if {$least eq ""} {
+        error "headroom: no margin to compare"
+    }
+    return $least
+}
+
+# Run the bench in SIGNOFF_DIR on SIGNOFF_NETLIST, print each finger's
+# margin and the least over the held transistors
+proc headroom::main {} {
+    variable schematic
+    variable supplies
+    foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
+        if {![info exists ::env($name)]} {
+            error "headroom: $name is not set"
+        }
+    }
+    set word [expr {[info exists ::env(SIGNOFF_LEAK)] ? $::env(SIGNOFF_LEAK) : 0}]
+    if {[catch {lookup::number $word} leak]} {
+        error "headroom: SIGNOFF_LEAK is $word, not a current"
+    }
+
+    # Find the held transistors' fingers
+    set handle [open $::env(SIGNOFF_NETLIST)]
     set text [read $handle]
     close $handle
-    set begin "* headroom begin\n"
-    set end "* headroom end\n"
-    set first [string first $begin $text]
-    set last [string first $end $text]
-    if {$first < 0 || $last < $first} {
-        error "headroom: $bench has no headroom markers"
+    if {[catch {lookup::devices $text} devices]} {
+        error "headroom: [regsub {^lookup: } $devices {}]"
     }
-    set lines [join [headroom_lines $netlist] \n]
-    set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]$lines\n[string range $text $last end]"
-    set handle [open $bench w]
-    puts -nonewline $handle $text
+    set held [held $schematic $leak]
+    set pairs [fingers [dict get $devices mos] $held]
+    set sorted [lookup::classify [dict get $devices mos] [lookup::schematic $schematic] $supplies]
+    puts "found [llength $pairs] fingers of [llength $held] held transistors at $word A of leakage,\
+        beside [llength [dict get $sorted dummies]] dummies"
+    foreach line [dict get $sorted unmatched] {
+        puts "matches no transistor of the schematic: $line"
+    }
+
+    # Run the operating point
+    set folder $::env(SIGNOFF_DIR)
+    set handle [open [file join $folder headroom.sp] w]
+    puts $handle [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $leak $pairs]
     close $handle
+    set ::env(OMP_NUM_THREADS) 1
+    cd $folder
+    set failed [catch {exec ngspice -b headroom.sp > headroom.log 2>@1} message]
+    set handle [open headroom.log]
+    set log [read $handle]
+    close $handle
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        error "headroom: ngspice reported: $line"
+    }
+    if {$failed} {
+        error "headroom: ngspice failed: $message"
+    }
+
+    # Report each finger and the least
+    set margins {}
+    foreach pair $pairs value [margins $log [llength $pairs]] {
+        lassign $pair name device
+        puts [format "margin of %s finger %s: %s mV" $name [join [dict get $device path] .] $value]
+        lappend margins [list $name $value]
+    }
+    lassign [least $margins] name value
+    puts "least headroom at $name"
+    puts "headroom = $value"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set bench [file join $headroom::root benches csa pulse.sp]
-    write_headroom $bench [file join $headroom::root blocks csa csa.spice]
-    puts "wrote the headroom lines of $bench"
+    if {[catch {headroom::main} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

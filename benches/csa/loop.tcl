@@ -4,14 +4,18 @@ namespace eval loop {
     # Points per decade of each form
     variable points {short 20 long 50}
     variable models {sg13_lv_nmos sg13_lv_pmos}
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] lookup.tcl]
 
 # A copy of the netlist's subcircuit csa, flattened, as csa_probed in
-# its place, with a port G1 after the others and every input of AIN moved
-# to it: the gate of each kit MOS, and the controlling input of each E or
-# G source. Returns the text and the count of inputs moved.
-proc loop::probed {text} {
+# its place, with a port G1 after the others and every input on a piece
+# of AIN moved to it: the gate of each kit MOS, and the controlling input
+# of each E or G source. The moved gates must be exactly the fingers of
+# input, a schematic device of the lookup, or none where input is "none"
+# (an ideal core). Params are values that the text's own .param lines do
+# not give. Returns the text and the count of inputs moved.
+proc loop::probed {text input {params {}}} {
     variable models
     if {[catch {spice::flatten $text csa} devices]} {
         error "loop: [regsub {^spice: } $devices {}]"
@@ -25,12 +29,12 @@ proc loop::probed {text} {
         set nodes [dict get $device nodes]
         set letter [string tolower [string index [dict get $device name] 0]]
         if {$letter eq "x" && [string tolower [dict get $device model]] in $models
-                && [string equal -nocase [lindex $nodes 1] AIN]} {
+                && [lookup::net [lindex $nodes 1]] eq "ain"} {
             lset nodes 1 G1
             incr moved
-        } elseif {$letter in {e g} && [lsearch -nocase -exact [lrange $nodes 2 3] AIN] >= 0} {
+        } elseif {$letter in {e g} && "ain" in [lmap node [lrange $nodes 2 3] {lookup::net $node}]} {
             foreach index {2 3} {
-                if {[string equal -nocase [lindex $nodes $index] AIN]} {
+                if {[lookup::net [lindex $nodes $index]] eq "ain"} {
                     lset nodes $index G1
                 }
             }
@@ -41,6 +45,7 @@ proc loop::probed {text} {
     if {$moved == 0} {
         error "loop: no input device of the subcircuit csa has its gate on AIN"
     }
+    gates $text $input $params
 
     # Put the copy where the subcircuit csa stands
     set result {}
@@ -62,6 +67,31 @@ proc loop::probed {text} {
         lappend result $line
     }
     return [list [join $result \n] $moved]
+}
+
+# Check that the MOS with their gates on AIN are exactly the fingers of
+# the input device, or that there is none where input is "none"
+proc loop::gates {text input params} {
+    if {[catch {lookup::devices $text $params} found]} {
+        error "loop: [regsub {^lookup: } $found {}]"
+    }
+    set gates [lmap device [dict get $found mos] {
+        expr {[lindex [dict get $device nets] 1] eq "ain" ? $device : [continue]}
+    }]
+    if {$input eq "none"} {
+        if {[llength $gates] > 0} {
+            error "loop: [llength $gates] transistors have their gate on AIN, where the core has none: [dict get [lindex $gates 0] line]"
+        }
+        return
+    }
+    if {[catch {lookup::find $gates $input} result]} {
+        error "loop: [regsub {^lookup: } $result {}]"
+    }
+    foreach device $gates {
+        if {$device ni [dict get $result fingers]} {
+            error "loop: [dict get $device name] has its gate on AIN and is no finger of [lookup::describe $input]: [dict get $device line]"
+        }
+    }
 }
 
 # The least phase margin in degrees over every frequency where the loop
@@ -169,9 +199,12 @@ proc loop::rows {path} {
     return $rows
 }
 
-# Run the bench in SIGNOFF_DIR on SIGNOFF_NETLIST and print the margin
-proc loop::main {form} {
+# Run the bench in SIGNOFF_DIR on SIGNOFF_NETLIST and print the margin.
+# Input names the schematic's input FET, whose fingers the probe moves,
+# or is "none" for an ideal core.
+proc loop::main {form {input XM1}} {
     variable points
+    variable root
     if {![dict exists $points $form]} {
         error "loop: no form $form"
     }
@@ -183,7 +216,10 @@ proc loop::main {form} {
     set handle [open $::env(SIGNOFF_NETLIST)]
     set text [read $handle]
     close $handle
-    lassign [probed $text] copy moved
+    if {$input ne "none"} {
+        set input [lookup::named [lookup::schematic [file join $root blocks csa csa.spice]] $input]
+    }
+    lassign [probed $text $input] copy moved
     puts "moved $moved inputs of AIN to the probe"
     set folder $::env(SIGNOFF_DIR)
     set handle [open [file join $folder probed.spice] w]
@@ -210,7 +246,7 @@ proc loop::main {form} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {loop::main [expr {$argc > 0 ? [lindex $argv 0] : "short"}]} message]} {
+    if {[catch {loop::main {*}[expr {$argc > 0 ? $argv : "short"}]} message]} {
         puts stderr $message
         exit 1
     }

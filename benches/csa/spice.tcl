@@ -74,7 +74,9 @@ proc spice::subcircuits {text} {
     return $result
 }
 
-# The subcircuit top of a text flattened, as a list of dicts with name, model, nodes and params in the text's order
+# The subcircuit top of a text flattened, as a list of dicts with name,
+# model, nodes and params in the text's order, and the instance path of
+# each device below top as a list (xcore XM1)
 proc spice::flatten {text top} {
     set subcircuits [subcircuits $text]
     set top [string tolower $top]
@@ -85,12 +87,12 @@ proc spice::flatten {text top} {
     foreach port [dict get $subcircuits $top ports] {
         dict set map [string tolower $port] $port
     }
-    return [expand $subcircuits $top $map "" [list $top]]
+    return [expand $subcircuits $top $map "" [list $top] {}]
 }
 
 # The devices of one subcircuit, its ports mapped to outer nets and its
 # inner nets and devices named below the instance path prefix
-proc spice::expand {subcircuits name map prefix path} {
+proc spice::expand {subcircuits name map prefix path instances} {
     variable kit
     variable elements
     set devices {}
@@ -113,7 +115,8 @@ proc spice::expand {subcircuits name map prefix path} {
                 error "spice: $instance of the subcircuit $name has fewer than $count nodes and a value"
             }
             set nodes [lmap node [lrange $words 1 $count] {net $node $map $prefix}]
-            lappend devices [dict create name $flat model "" nodes $nodes params [lrange $words [expr {$count + 1}] end]]
+            lappend devices [dict create name $flat model "" nodes $nodes params [lrange $words [expr {$count + 1}] end] \
+                path [concat $instances [list $instance]]]
             continue
         }
 
@@ -145,9 +148,11 @@ proc spice::expand {subcircuits name map prefix path} {
                 dict set inner [string tolower $port] $node
             }
             set below [expr {$prefix eq "" ? "" : "${prefix}_"}][string tolower $instance]
-            lappend devices {*}[expand $subcircuits $lower $inner $below [concat $path [list $lower]]]
+            lappend devices {*}[expand $subcircuits $lower $inner $below [concat $path [list $lower]] \
+                [concat $instances [list $instance]]]
         } elseif {$lower in $kit} {
-            lappend devices [dict create name $flat model $model nodes $nodes params $params]
+            lappend devices [dict create name $flat model $model nodes $nodes params $params \
+                path [concat $instances [list $instance]]]
         } else {
             error "spice: $instance of the subcircuit $name calls $model, which is neither a subcircuit of the netlist nor a device of the kit"
         }

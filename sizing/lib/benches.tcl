@@ -151,7 +151,7 @@ proc sizing::benches::core {kind design} {
     if {[dict exists $design netlist]} {
         set lines [sizing::netlist::includes $design]
         if {$kind eq "loop"} {
-            append lines \n [sizing::netlist::probed [dict get $design netlist]]
+            append lines \n [sizing::netlist::probed [dict get $design netlist] [dict get $design sizes]]
         }
         return $lines
     }

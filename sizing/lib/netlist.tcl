@@ -422,16 +422,28 @@ proc sizing::netlist::includes {design} {
 # every MOS on AIN moved to G1, so that a probe can sit between AIN and the
 # input FET's gate. Nothing else changes but the names that flattening
 # gives the parts' devices and inner nets. The rewiring is the signoff loop
-# bench's, benches/csa/loop.tcl (sourced at the top); the copy holds the
-# subcircuit alone, since the bench's deck includes the netlist too.
-proc sizing::netlist::probed {path} {
+# bench's, benches/csa/loop.tcl (sourced at the top), and the moved gates
+# must be the fingers of the netlist's own XM1 at the values of sizes (the
+# included file's by default); the copy holds the subcircuit alone, since
+# the bench's deck includes the netlist too.
+proc sizing::netlist::probed {path {sizes {}}} {
     if {![file readable $path]} {
         error "sizing: no netlist $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {[catch {loop::probed $text} result]} {
+    set failed [catch {
+        set params [lookup::parameters $text [file dirname $path]]
+        if {$sizes ne ""} {
+            set handle [open $sizes]
+            set params [dict merge $params [lookup::parameters [read $handle]]]
+            close $handle
+        }
+        set input [lookup::named [lookup::schematic_text $text $params] XM1]
+        loop::probed $text $input $params
+    } result]
+    if {$failed} {
         if {[string match "*no input device*" $result] || [string match "*no subcircuit csa*" $result]} {
             error "sizing: $path has no MOS gate on AIN to move to a probe"
         }

@@ -20,7 +20,7 @@ Six primitives are drawn so far: `mos_fingers`, `mirror_cascoded`, `cap_array`, 
 
 The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. A start-up timer in the servo slews its integrators for the first milliseconds after power-up, so the start-up ends within 5 mV of the rest point at every corner and crossing. The design with the servo in place misses the study's saturation margin and its own ENC target of 300 e (the specification's 400 e is met at every corner and crossing), and the servo misses its rest margin, its margin at 1 nA and its own noise. The report gives each miss with its worst figure, and `signoff/pending` lists them.
 
-`signoff/csa.toml` judges the preamplifier's netlist on the schematic with the pulse, noise, psrr, settle, loop, leakage, step and vref benches of `benches/csa/` (see `benches/csa/README.md`), at the seven corners and over 30 mismatch samples, against the locked rows and the project's own rows for leakage of either sign, the rest headroom and the slow loop's undershoot. Until the layout exists no row can be met, so signoff's verdict on it is SIGNOFF OPEN at best. `doc/datasheet.md` gives the ports and the figures of one such run. The preamplifier's layout, the other primitives and the other views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
+`signoff/csa.toml` judges the preamplifier's netlist on the schematic with the pulse, noise, psrr, settle, loop, leakage, step, vref and headroom benches of `benches/csa/` (see `benches/csa/README.md`), at the seven corners and over 30 mismatch samples, against the locked rows and the project's own rows for leakage of either sign, the rest headroom and the slow loop's undershoot. Until the layout exists no row can be met, so signoff's verdict on it is SIGNOFF OPEN at best. `doc/datasheet.md` gives the ports and the figures of one such run. The preamplifier's layout, the other primitives and the other views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
 ## Primitives
 
@@ -147,7 +147,7 @@ make csa-long     # signoff on the preamplifier with the long forms of its bench
 make datasheet    # signoff on the preamplifier, then doc/datasheet.md from its spec table
 ```
 
-`make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml` and `signoff run signoff/csa.toml`. Everything that is generated goes under `build/`, which is never committed.
+`make layout` draws the cells into `build/cells/`, and `make signoff` runs `signoff run signoff/primitives.toml` and `signoff run signoff/csa.toml`. Everything that is generated goes under `build/`, which is never committed. To judge another netlist of `csa` in the schematic's place, give its path as `-D schematic=PATH` to `signoff run` or `signoff sim`. The headroom and loop benches find their transistors in that netlist by their nets and size, so they also run on a netlist split into single fingers with its nets in wire pieces (see `benches/csa/README.md`).
 
 The whole sizing study runs outside CI, on every core of the machine (set `SIZING_WORKERS` for fewer). Its time is given in `doc/ci-time.md`, beside the time of CI. `make sizing-doc` writes the committed report and sizes file, and it refuses to start from a checkout with uncommitted changes, so the report always names a commit from which the same command writes it again. `make sizing` writes the same report and sizes file into `build/sizing/` from any checkout, for a look at a change before it is committed. Both sweep the devices into `build/sizing/tables/` first.
 
