@@ -23,13 +23,32 @@ The loop bench flattens the netlist with `spice.tcl`, which reads the subcircuit
 
 signoff renumbers the devices of an extracted netlist, Magic writes one device a gate finger, and with wire resistance every net is split into pieces named `NET__*`, of which only one keeps the bare name. A bench that reads or rewires a device therefore finds it with `lookup.tcl`, which is built on `spice.tcl`. It flattens the subcircuit `csa`, maps each node to its net (the name before `__`, in lower case, so that `AIN__3` is `ain` and a part's inner net keeps its `xcore_n1` form), and drops each resistor or capacitor between two pieces of one net. For a transistor of the schematic it gathers every kit MOS of the same model with the same gate and bulk nets, the same drain and source nets in either order and a length within 1 %, and sums their widths and fingers (one line a finger, or its `ng` times its `m`). `lookup::find` fails with a message that names the transistor unless the summed width is within 1 % of the schematic's and the count of fingers equals the schematic's `ng` exactly. `lookup::all` does so for every transistor of the schematic and also returns the dummies (a MOS with its gate on its bulk or on a supply) and every MOS line that matches no transistor of the schematic.
 
-The headroom bench takes the held transistors and their margin rule from the schematic `blocks/csa/csa.spice` with the sizing study's `sizing::core::margin_rule`, at the leakage of `$SIGNOFF_LEAK` (0 where the row gives none). It finds each one's fingers in `$SIGNOFF_NETLIST` and stops before any simulation if one is not found. It then writes `headroom.sp`, an operating point with the pulse bench's hookup and the guard below, prints each finger's margin (`margin of XM1 finger X12: ... mV`) and every MOS line that matches no transistor, and ends with `least headroom at` the transistor with the least margin over its fingers and `headroom = ` that margin. On the schematic the figure is the one that the pulse bench's generated lines gave (79.234 mV, XFR's, at tt), and the bench voids its run where the lookup or the operating point fails.
+The headroom bench takes the held transistors and their margin rule from the schematic `blocks/csa/csa.spice` with the sizing study's `sizing::core::margin_rule`, at the leakage of `$SIGNOFF_LEAK` (0 where the row gives none). It finds each one's fingers in `$SIGNOFF_NETLIST` and stops before any simulation if one is not found. It then writes `headroom.sp`, an operating point with the pulse bench's hookup and the guard below, prints each finger's margin (`margin of XM1 finger X12: ... mV`) and every MOS line that matches no transistor, and ends with `least headroom at` the transistor with the least margin over its fingers and `headroom = ` that margin. The bench voids its run where the lookup or the operating point fails.
+
+On the schematic the bench gives the pulse bench's former figure. In `signoff run signoff/csa.toml` at 81be88f it names the same least transistor as the pulse bench's generated lines at a7c3212 (`signoff sim signoff/csa.toml pulse --schematic`) in all 111 runs of the four rows. Without leakage the margins agree to every printed digit, and with 1 nA of either sign all but two of the 74 agree within 0.002 mV. The two are at ss_hot: 0.097 mV with -1 nA (XDB, 32.653 against 32.556 mV) and 0.011 mV with +1 nA (XDA). That is within what ngspice's tolerance gives at that point, since with `abstol=1e-14` in place of 1e-12 A both decks move by about 0.24 mV, to 32.791 and 32.800 mV (ngspice on copies of the two runs' decks). The bench's 111 runs took 83 s in that run, 0.75 s each on average.
 
 The loop bench moves the gate of every MOS on a piece of AIN to the probe and checks with the lookup that the moved gates are exactly the fingers of the schematic's XM1, 30 fingers of 300 um at 0.5 um. A missing finger, or the gate of another device on AIN, stops it before any simulation. `tclsh benches/csa/loop.tcl short none` runs it on an ideal core, where no MOS may have its gate on AIN.
 
 `tests/cases/lookup/csa_fingers.spice` is the block written as Magic extracts it with wire resistance, by `tclsh tests/cases/lookup/split_fingers.tcl` from `csa.spice` and `sizes.spice`: every MOS as its single fingers of w/ng numbered X0 to X671 in a shuffled order, drain and source swapped on every second finger, every capacitor unit and resistor kept, and each device terminal on a piece `NET__k` of its own, joined to the net's bare name by a resistor of 0.5 to 20 Ohm, with 0.05 to 1 fF from some pieces to VSS. `csa_fingers_m1_short.spice` is the same with one finger of M1 left out. To run signoff's benches on another netlist of `csa`, give its path in place of the schematic's, for example `signoff sim signoff/csa.toml pulse --corner tt --schematic --samples 0 -D schematic=tests/cases/lookup/csa_fingers.spice`.
 
-Every bench takes ngspice's own operating point with `op` before its analyses. Where Newton's method fails, ngspice tries dynamic gmin stepping, true gmin stepping and source stepping, and then takes the end of a short transient from zero as the operating point, with no more than a note in the log (`Transient op finished successfully`). That end is no equilibrium. With a floating 1 fF node inside `csa` the matrix is singular and every step fails. The snapshot then draws 0.9 to 3.7 uA into VREF while the VL filter is still charging, as the guard below prints in each of the eight benches at tt on such a copy (0.84 uA in the headroom bench, `tests/csa_guard.test`). A bench run from it reports no error, and the pulse bench at tt prints an efficiency of 225 % and a supply current of 23.5 uA (`signoff sim` of the pulse bench at tt on such a copy at 2028050). Each bench therefore reads the current into VREF, which is M1's, right after its `op`. Under 32 uA it prints `Error: operating point refused` with the current and the bound, and quits ngspice with exit status 1, so it prints no figure and signoff voids the run. The bound is half the least current of the schematic over the seven corners and 30 samples, 64.5 uA at tt in sample 25 (65.9 uA at ff_hot over the corners alone), in `signoff run signoff/csa.toml` at c118425. A bias-off state draws 0.01 to 0.07 uA (the design review's DR30). The transients of the pulse, settle, step and leakage benches solve their own operating point of the same circuit after the guarded `op`. `tests/csa_guard.test` runs signoff's pulse and headroom benches at tt on a copy of the block with the floating node, which must be void, and on the block itself, and every bench but the headroom bench on an ideal core that draws 31.9 uA into VREF, which must be refused, and the noise bench on one that draws 32.1 uA. The headroom bench cannot run on an ideal core, which has no transistor for the lookup to find. The other ideal cores draw 65 uA into VREF, so that they pass the guard.
+The finger-split netlist simulates. At tt it gives these figures beside the schematic's (`signoff sim signoff/csa.toml pulse headroom loop --corner tt --schematic --samples 0 -j 3`, with and without `-D schematic=tests/cases/lookup/csa_fingers.spice`, at 81be88f on three cores), with no leakage:
+
+| Figure | Schematic | Finger-split |
+|---|---|---|
+| efficiency (%) | 99.758 | 99.731 |
+| rise time (ns) | 36.269 | 38.315 |
+| supply current (uA) | 112.38 | 112.41 |
+| Cf (fF) | 200.16 | 200.22 |
+| headroom (mV) | 79.234, XFR | 79.339, XFR |
+| phase margin at CD 0, CL 0 (deg) | 67.308 | 68.690 |
+| phase margin at CD 5 pF, CL 0.5 pF (deg) | 87.689 | 87.227 |
+| time of one pulse run (s) | 2.2 to 3.0 | 39 to 53 |
+| time of one headroom run (s) | 0.7 to 0.8 | 7.9 to 10.6 |
+| time of one loop run (s) | 1.1 to 1.2 | 22 to 31 |
+
+Every operating point passed the guard. In the pulse run without leakage, ngspice's dynamic and true gmin stepping failed on the finger-split netlist, both for the first operating point and for the transient's, and source stepping found the working point. No run fell back to the transient operating point.
+
+Every bench takes ngspice's own operating point with `op` before its analyses. Where Newton's method fails, ngspice tries dynamic gmin stepping, true gmin stepping and source stepping, and then takes the end of a short transient from zero as the operating point, with no more than a note in the log (`Transient op finished successfully`). That end is no equilibrium. With a floating 1 fF node inside `csa` the matrix is singular and every step fails. The snapshot then draws 0.9 to 3.7 uA into VREF while the VL filter is still charging, as the guard below prints in each of the eight benches at tt on such a copy (0.84 uA in the headroom bench, `tests/csa_guard.test` at 81be88f). A bench run from it reports no error, and the pulse bench at tt prints an efficiency of 225 % and a supply current of 23.5 uA (`signoff sim` of the pulse bench at tt on such a copy at 2028050). Each bench therefore reads the current into VREF, which is M1's, right after its `op`. Under 32 uA it prints `Error: operating point refused` with the current and the bound, and quits ngspice with exit status 1, so it prints no figure and signoff voids the run. The bound is half the least current of the schematic over the seven corners and 30 samples, 64.5 uA at tt in sample 25 (65.9 uA at ff_hot over the corners alone), in `signoff run signoff/csa.toml` at c118425. A bias-off state draws 0.01 to 0.07 uA (the design review's DR30). The transients of the pulse, settle, step and leakage benches solve their own operating point of the same circuit after the guarded `op`. `tests/csa_guard.test` runs signoff's pulse and headroom benches at tt on a copy of the block with the floating node, which must be void, and on the block itself, and every bench but the headroom bench on an ideal core that draws 31.9 uA into VREF, which must be refused, and the noise bench on one that draws 32.1 uA. The headroom bench cannot run on an ideal core, which has no transistor for the lookup to find. The other ideal cores draw 65 uA into VREF, so that they pass the guard.
 
 `.option rshunt` is not used. It places a resistor from every node to ground, and with rshunt=1e15 the copy with the floating node converges by dynamic gmin stepping to the working point (99.761 % and 112.37 uA in `signoff sim` of the pulse bench at tt at 2028050). The servo runs at pA, so the 1 fS at every node moves the settle bench's tail. On the schematic at tt the undershoot at zero leakage moved from 0.116 % to 0.204 % of the step and its time from 0.356 to 0.145 of the span, the time of the extreme at 1 nA of either sign by up to 0.003 of the span, and every other figure by 0.4 % at most (`signoff sim` of the eight benches at tt at 2028050 with `[spice] options = "rshunt=1e15"`, against `signoff run signoff/csa.toml` at c118425). The shunt would also give any floating node of an extracted netlist a value, an open wire among them, and let the run pass. Without it, ngspice names the node in its log (`singular matrix: check node xdut.nfloat`) and the guard voids the run.
 
