@@ -9,8 +9,9 @@ the change. A second review of the plan then worked five further cases, which
 are DR14 to DR18. The plan with those five then had a review of its own, and
 that review of the revision gave DR19 to DR23. The sizing study's first full
 run of the chosen design, with the servo feedback in place, gave DR24 to DR27,
-and a review of the plan as those four changed it gave DR28 to DR32. This page
-gives every finding with the state of its test in the project.
+and a review of the plan as those four changed it gave DR28 to DR32. The plan
+then gained a layout in three parts, and a review of it gave DR33 to DR38.
+This page gives every finding with the state of its test in the project.
 
 The failing cases of DR1 to DR13 come from the design review's small ngspice
 decks of the planned sizes on the schematic, before any layout. Those of DR14
@@ -20,7 +21,8 @@ simulated, and from hand calculations otherwise. Those of DR24 to DR27 come
 from the sizing report of that first run and from probe runs of its decks,
 changed one element at a time. Those of DR28 to DR32 come from hand
 calculations, and from ngspice runs where a hand calculation could not settle
-a case.
+a case. Those of DR33 to DR38 come from the review's small ngspice decks
+of the chosen netlist and from reading the kit's rules against it.
 
 The project holds its CI, the mos_fingers, mirror_cascoded, cap_array,
 ring_substrate, ring_nwell and route_shielded primitives, the sizing study,
@@ -73,7 +75,7 @@ Findings of the reviews
      - AOUT rested at VREF - VSG1, and VSG1 is 0.37 V at tt 27 C (0.27 V at ff 85 C, 0.45 V at ss -20 C). M4 and M5 need 0.61 to 0.85 V, so both sat in triode, with a gain of 30 to 480 and an efficiency of 54 % to 95 %.
      - The DC feedback holds AOUT near 0.6 V whatever VSG1 is. M4 and M5 run in weak or moderate inversion, and the sizing script asserts VDS of at least VDSsat + 50 mV.
      - A sizing script test of the headroom assertion at ss_cold and ff_hot, and the post-layout efficiency row. The sizing report holds the saturation target at every corner and crossing, ``tests/sizing_core.test`` holds it just inside and just past its limit, and the row comes with the preamplifier layout.
-     - With the servo in place the least margin in the sizing report written at 194aa5b is -59.96 mV at ff_hot_low, DB's with AOUT at 0.547 V, so the target of VDSsat + 50 mV is unmet (``sizing:target:saturation`` in ``signoff/pending``). DB is one of the servo's picoamp devices FBP, FBN, FR, DA, DB and DK, which the window bench leaves out at tt_hot, ss_hot and the ff 85 C corners (DR28, DR29). M4 and M5 keep the margin at the rest at every corner, crossing and leakage, where the rest point lies inside AOUT's window. With +1 nA the least margin is -69 mV at ff_hot_low, DA's (DR9). The core under the analysis-only servo keeps every amplifying or bias transistor at least 60.02 mV above VDSsat at every corner and crossing, least MR2's at ff_hot_low. On the schematic the pulse bench's rest headroom row gives -59.681 mV at ff_hot in the datasheet's signoff run at 1384e5e (``csa:spec:rest_headroom/schematic``). The efficiency rows are met there, at least 99.708 % at ss_hot. The post-layout efficiency row needs the preamplifier layout, which is not drawn (``unbuilt:csa:layout``).
+     - With the servo in place the least margin in the sizing report written at 194aa5b is -59.96 mV at ff_hot_low, DB's with AOUT at 0.547 V, so the target of VDSsat + 50 mV is unmet (``sizing:target:saturation`` in ``signoff/pending``). DB is one of the servo's picoamp devices FBP, FBN, FR, DA, DB and DK, which the window bench leaves out at tt_hot, ss_hot and the ff 85 C corners (DR28, DR29). M4 and M5 keep the margin at the rest at every corner, crossing and leakage, where the rest point lies inside AOUT's window. With +1 nA the least margin is -69 mV at ff_hot_low, DA's (DR9). The core under the analysis-only servo keeps every amplifying or bias transistor at least 60.02 mV above VDSsat at every corner and crossing, least MR2's at ff_hot_low. On the schematic the rest headroom row (the pulse bench's in that run, its own headroom bench's since the device lookup) gives -59.681 mV at ff_hot in the datasheet's signoff run at 1384e5e (``csa:spec:rest_headroom/schematic``). The efficiency rows are met there, at least 99.708 % at ss_hot. The post-layout efficiency row needs the preamplifier layout, which is not drawn (``unbuilt:csa:layout``).
    * - DR2
      - The open-loop gain is near 1000 rather than 7000.
      - serious
@@ -290,7 +292,49 @@ Findings of the reviews
      - The core's 6,000 um2, the servo's 11,984 um2 of cap_cmim and 4,682 um2 of MOS filter capacitors make 22,700 um2 side by side. This is over the 20,000 um2 stretch row before the dummy ring of each array.
      - The integrators lie over the MOS capacitors and the bias, because cap_cmim is between Metal5 and TopMetal1. cap_array can leave out its ring, and a floorplan from the primitives' drawn boxes is held to the row before the layout is drawn.
      - The area stretch row and that floorplan estimate. The area row comes with the preamplifier layout.
-     - cap_array is drawn and leaves out its ring with ``ring 0``. Its cases in ``signoff/primitives.toml`` draw CG's sixteen 22.31 um units in a ring and CH's six units without one. No layout of the preamplifier exists, so the area stretch row is not measured (``stretch:area`` in ``signoff/pending``). The floorplan estimate from the primitives' drawn boxes is not written, and no row of ``signoff/pending`` lists it.
+     - cap_array is drawn and leaves out its ring with ``ring 0``. Its cases in ``signoff/primitives.toml`` draw CG's sixteen 22.31 um units in a ring and CH's six units without one. No layout of the preamplifier exists, so the area stretch row is not measured (``stretch:area`` in ``signoff/pending``). The floorplan ``blocks/csa/floorplan.tcl`` draws every device with the primitives and gives 151,979 um2 in ``blocks/csa/floorplan.md`` (its run at 2ef71c2), with CG and CH without their rings over the servo's devices and FHC; ``stretch:area`` gives that figure (DR34).
+   * - DR33
+     - After extraction with wire resistance, a lookup by net name finds no device.
+     - serious
+     - With ``parasitics = "rc"`` every net is split into pieces named ``NET__*`` and Magic writes one device a finger, so a lookup keyed on the schematic's nets and M1's 300 um finds nothing, and a probe on the bare net AIN rewires only some of M1's fingers.
+     - A lookup maps each node to its net, gathers the fingers of one device by their nets and compares their summed width and their count with the schematic's. A bench that rewires or reads a device fails unless it finds exactly the schematic's width and finger count.
+     - ``tests/csa_lookup.test`` on the schematic, on the finger-split netlist ``tests/cases/lookup/csa_fingers.spice`` with its nets in pieces, on that netlist with one finger of M1 left out (must fail) and on two rc extractions of the primitives in ``tests/fixtures/``.
+     - Built. ``benches/csa/lookup.tcl`` finds every transistor that the rest headroom holds, and the loop bench's probe checks that the gates it moves are exactly XM1's 30 fingers of 300 um. The rest headroom rows take their figure from a command bench of their own, ``benches/csa/headroom.tcl``, which finds each held transistor in the netlist under test; on the schematic it gives the pulse bench's former figures at every corner, leakage and sample of a run at the same commit. On the finger-split netlist at tt the headroom is 79.34 mV against 79.23 mV and the phase margin at CD 0 and CL 0 68.69 against 67.31 deg (``signoff sim`` at 81be88f). No extraction of the preamplifier exists yet (``unbuilt:csa:layout``), so the lookup's naming of a part's inner nets (``xcore_n1``) is taken from signoff's description and not yet seen on a real extraction.
+   * - DR34
+     - The area budget leaves out the servo's narrow devices, the resistors and the bias.
+     - serious
+     - At the kit's pitch the devices that DR32 left out add about 20,100 um2, XF and XF2 alone about 8,400 um2, so the block is at least 26,000 um2 against the 20,000 um2 stretch row.
+     - The floorplan budgets every device from its drawn footprint, every strip and the drawn capacitor arrays, and the expected miss is listed with its figure. The servo's many-finger devices are resized by the sizing study before the servo is drawn where its targets allow.
+     - The floorplan's figure, then signoff's area row on the drawn cell.
+     - Floorplan built. ``blocks/csa/floorplan.tcl`` draws every transistor with ``mos_fingers`` (extrapolating the 15 devices longer than its 20 um), every capacitor with ``cap_array`` and budgets the resistor strips from the kit's rules: the block is 781.0 by 194.6 um, 151,979 um2, in ``blocks/csa/floorplan.md`` (its run at 2ef71c2), the servo's region 82.6 % of it. The boxes alone take 75,061 um2; each 0.15 um finger row of XF and XF2 is drawn 2.71 um high with its buses and tie row, so those two take 36,321 um2 of rows where the finding counted 8,400 um2. ``stretch:area`` in ``signoff/pending`` gives the figure. The sizing study has not resized the servo's many-finger devices yet.
+   * - DR35
+     - Extraction multiplies every simulation's cost about ten times.
+     - serious
+     - A whole ``signoff run`` on the netlist split into single fingers took 318 core-minutes at c118425, 15 times the schematic's, past the 90 core-minute budget before wire resistance and the faults; the leakage bench took 45 % of it.
+     - Fewer, wider fingers where the study allows, and benches that simulate less for the same figures, each checked against its long form. The target is 60 core-minutes for the finger-split run.
+     - Each layout issue's ``make test`` time on two CPUs, and the CI budget row of the plan.
+     - Measured, not yet cut. Each bench's run at tt at 0bdc36d, timed on the schematic and on the finger-split netlist ``tests/cases/lookup/csa_fingers.spice`` (every net in wire pieces as well), gives a factor of 19.5 over the whole run: 24.0 core-minutes on the schematic and 468 projected on the finger-split netlist, in ``doc/ci-time.md``. The leakage bench sets 47 % of it, the settle bench 15 %, the loop bench 13 % and the pulse bench 9 %. The wire pieces add to the 318 core-minutes that the fingers alone cost at c118425. The servo's fingers and the benches' own cost are the next work (the sizing study's resizing, and benches that simulate less), and the first drawn part measures what an extraction's wire resistance adds.
+   * - DR36
+     - An integrator plate on VDD over the VL filter's capacitor breaks the rejection row.
+     - serious
+     - Metal5 over FLC couples about 30 fF from VDD into VLF, and the project's rejection bench at tt gave 43.4 dB as drawn, 32.6 dB with 6 fF and 17.9 dB with 30 fF from VDD to VLF, against the 30 dB row.
+     - No VDD plate lies over FLC, the VL chain or a wire of VL or VLF unless a Metal4 screen on VSS lies between. The integrators go over FHC and devices referenced to VDD.
+     - The mixed-level rejection run of the bias part and of the servo, then the extracted rejection rows.
+     - In the floorplan. ``blocks/csa/floorplan.tcl`` places FB0 and RK, the servo's devices on the VL chain's nets, in a shelf beside the bias with the VL and VLF wiring south of it, and CG, CH and CSU over the servo's other devices and FHC; the script stops if an integrator lies over FLC, the VL chain, a device on its nets or the channel of its wires. The integrators' top plates are on VDD and their Metal5 plates on FB_G and FB_H (DR38), so the plate nearest the devices below is a servo node, not VDD. No part is drawn yet, so no mixed-level rejection run exists.
+   * - DR37
+     - A failed Newton solve hands every bench a bias-off snapshot.
+     - serious
+     - With a floating 1 fF node in ``csa`` Newton, gmin and source stepping fail and ngspice falls back to its transient operating point, whose end is no equilibrium; the pulse bench at tt read 225 % and 23.5 uA, both rows met.
+     - Every bench voids its run where the operating point is not the working one, and the extracted runs repeat DR30's agreement of operating points.
+     - A test that a bench fails on a netlist with a floating node and no shunt, and the agreement run on each mixed-level and extracted netlist.
+     - Built. Every bench of ``signoff/csa.toml`` (the seven decks and the loop and headroom command benches) ends its run with an error unless the current into VREF at its operating point is at least 32 uA, half of the schematic's least of 64.54 uA over the seven corners and 30 samples in the run at c118425; the refused current and the bound are printed. ``tests/csa_guard.test`` runs the pulse and headroom benches through ``signoff sim`` on the block with a floating 1 fF node and no shunt (refused at 3.70 and 0.84 uA) and on the unchanged block (passed), and the decks on ideal cores just either side of the bound. ``.option rshunt`` is not used: it lets the floating node converge, but it gives any open node of an extracted netlist a value, and at tt it moved the settle bench's undershoot with no leakage from 0.116 % to 0.204 %. The guard checks the operating point before the transient, not the transient's own first point. The agreement of operating points on a mixed-level or extracted netlist comes with the layout.
+   * - DR38
+     - The netlist's integrator is one MIM device larger than the kit allows.
+     - serious
+     - ``csa.spice`` wrote CG as one cap_cmim of 7,990 um2 against MIM.g's 5,625 um2, and LVS would compare sixteen drawn units against one device.
+     - ``csa.spice`` writes every capacitor as the units that ``cap_array`` draws, as repeated instances with no m=, and the split netlist's figures are compared with the flat one's.
+     - netgen of the flat netlist against the split one, the tt reproduction, and LVS of each part.
+     - Built. ``blocks/csa/csa.spice`` holds ``csa_core``, ``csa_bias`` and ``csa_servo`` under ``csa``, with Cf as 4 units of 5.72 um, CC 1 of 5.72 um, CG 16 of 22.31 um, CH 6 of 33.19 by 20 um and CSU 1 of 25.77 um. netgen 1.5.321 with the kit's setup, series and parallel merging off and a w and l tolerance of 1e-6, matched the flat netlist at 2028050 and the split one at 0bdc36d, each flattened with its capacitors taken out, uniquely: 66 devices and 47 nets each, and every device's name, model, w, l and fingers equal. The capacitors, compared by hand from the kit's 1.5 fF/um2 and 0.04 fF/um: Cf 200.007 against 199.971 fF, CG 11,999.9 against 12,002.8 fF, CH 5,999.95 against 5,999.73 fF, CSU 1,000.03 against 1,000.26 fF. With the units, the integrators' top plates (the kit model's fixed 55 mOhm in series) on FB_G and FB_H left 4 of the pulse bench's 21 plain operating points (seven corners, three leakages) on ngspice's transient fallback at 6f3b6f6, against none before, so CG and CH now have their top plates on VDD and their Metal5 plates on FB_G and FB_H, with which none fell back. ``make reproduce`` then repeats the committed report at tt within its tolerances (the undershoot at +1 nA moved from 1.75 % to 1.63 %), and a whole ``signoff run signoff/csa.toml`` at a608b58 gave every figure within a tenth of its margin of the run at c118425 except the settle bench's extreme at ss_hot with +1 nA (0.536 to 0.997 of the span, over its 0.9 limit, listed as ``csa:spec:undershoot_late/schematic``) and three figures of single mismatch samples, whose draws moved because every unit takes its own (the worst over the samples moved by less than a tenth of each margin). No part is drawn yet, so no LVS of a part exists.
 
 Second review of the plan
 -------------------------

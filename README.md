@@ -20,7 +20,7 @@ Six primitives are drawn so far: `mos_fingers`, `mirror_cascoded`, `cap_array`, 
 
 The sizing study sizes the preamplifier on the schematic, and its report is `doc/sizing.md`. It reproduces the numbers of the reference, sweeps sg13_lv_nmos and sg13_lv_pmos at ten lengths and the seven corners into tables, and sizes the core from them. It compares two cores at the seven corners and six crossings and chooses the regulated cascode. It then compares three DC feedback candidates with that core and chooses a signal feedback with a separate slow servo, which it runs at every corner and crossing with no leakage and with 1 nA into and out of AIN. The sizes of the core and the servo are written to `blocks/csa/sizes.spice`, which the block's hand-written netlist `blocks/csa/csa.spice` reads, and the study's runs of the chosen design include that netlist. A start-up timer in the servo slews its integrators for the first milliseconds after power-up, so the start-up ends within 5 mV of the rest point at every corner and crossing. The design with the servo in place misses the study's saturation margin and its own ENC target of 300 e (the specification's 400 e is met at every corner and crossing), and the servo misses its rest margin, its margin at 1 nA and its own noise. The report gives each miss with its worst figure, and `signoff/pending` lists them.
 
-`signoff/csa.toml` judges the preamplifier's netlist on the schematic with the pulse, noise, psrr, settle, loop, leakage, step, vref and headroom benches of `benches/csa/` (see `benches/csa/README.md`), at the seven corners and over 30 mismatch samples, against the locked rows and the project's own rows for leakage of either sign, the rest headroom and the slow loop's undershoot. Until the layout exists no row can be met, so signoff's verdict on it is SIGNOFF OPEN at best. `doc/datasheet.md` gives the ports and the figures of one such run. The preamplifier's layout, the other primitives and the other views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
+`signoff/csa.toml` judges the preamplifier's netlist on the schematic with the pulse, noise, psrr, settle, loop, leakage, step, vref and headroom benches of `benches/csa/` (see `benches/csa/README.md`), at the seven corners and over 30 mismatch samples, against the locked rows and the project's own rows for leakage of either sign, the rest headroom and the slow loop's undershoot. The netlist is written in the three parts that the layout will follow, every bench refuses an operating point that is not the working one (`benches/csa/README.md`), and the headroom rows and the loop bench find their transistors by their nets and size, so that the benches can judge an extracted netlist. Until the layout exists no row can be met, so signoff's verdict on it is SIGNOFF OPEN at best. `doc/datasheet.md` gives the ports and the figures of one such run. The preamplifier's layout, the other primitives and the other views are not built yet. Every open item is listed in `signoff/pending`, which `make test` prints.
 
 ## Primitives
 
@@ -118,6 +118,8 @@ At 2ef71c2 the command above gave a bounding box of 781 um by 194.6 um, 151,979 
 | routing channels between the parts | 2.5 % |
 
 The servo's long devices of 0.15 um fingers set the area, and XF and XF2 alone take 36,321 um2 of rows. With each of them at 20 fingers of 1.5 um instead of 200 fingers of 0.15 um, at the same W/L, the same placement gives 96,577 um2. The integrators lie over the servo's devices and add no area. The figure is an estimate that is not measured on a drawn cell, and `signoff/pending` lists the miss as `stretch:area`.
+
+Every finger of the layout becomes a device of the extracted netlist, and every net a set of wire pieces. Each bench's run at tt on `tests/cases/lookup/csa_fingers.spice`, the netlist split that way by `tests/cases/lookup/split_fingers.tcl`, took 14 to 30 times its run on the schematic at 0bdc36d, and a whole `signoff run signoff/csa.toml` on it is projected at 468 core-minutes against 24 on the schematic, more than five times CI's budget of 90 (`doc/ci-time.md`, which gives each bench's share). The leakage bench sets nearly half of it.
 
 ## Tools
 

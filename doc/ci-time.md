@@ -24,6 +24,7 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | 86f43bc | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1107.4 s | 2058.2 s + 43.9 s | 35.04 |
 | 8cd8707 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1138.4 s | 2106.2 s + 44.8 s | 35.85 |
 | c118425 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1158.9 s | 2157.9 s + 45.1 s | 36.72 |
+| 86d305f | `taskset -c 6,7 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1006.5 s | 1866.8 s + 41.6 s | 31.81 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -58,6 +59,27 @@ At 24c9d86 the suite runs the same signoff configurations and benches as at 47e2
 At 15ae435 the settle bench's short form follows the step over 30 ms with 12000 points, where it followed it over 10 ms with 4000, and the suite is otherwise that of 24c9d86 (`434 passed, 1 failed`). Nothing else ran on the machine. Its CPU time is 72.8 s above that of 24c9d86, about what the settle bench's 21 longer runs add, so the sharing at 24c9d86 did not raise that run's CPU time much, and the rise of both runs over 47e2736's 1237.6 s for the same work before the settle change is not explained by it; its cause was not studied.
 
 At 86f43bc the suite also runs the settle bench on the block at ss_hot with +1 nA at the bench's step and at a quarter of it (`tests/csa_settle.test`), whose two cases that disagree stay in as listed misses (`437 passed, 3 failed`). At 8cd8707 the runner reads each listed miss's reason as written, with one runner case more (`438 passed, 3 failed`). At c118425 the primitives share their test helpers and reference writer, and no cell, bench or test was added or dropped (`438 passed, 3 failed`). Nothing else ran on the machine during these three runs, and each ended with SIGNOFF OPEN for both configurations, every failing item pending.
+
+At 86d305f the suite is that of c118425 with the datasheet's generator giving the VREF rows for either hookup, the example deck's figures in their units and a default folder for a user's cells (`444 passed, 3 failed`: 442 unit tests and two configurations, the three failures the listed misses; SIGNOFF OPEN for both configurations). Helpers' simulations ran on cores 0 to 5 for the whole run, so its wall time is not comparable with the earlier rows.
+
+## The benches on a netlist split into fingers
+
+Each bench's run at tt, as `signoff sim signoff/csa.toml BENCH --corner tt --samples 0` wrote it at 0bdc36d, was run again with `ngspice -b` in a copy of its run folder pinned to one CPU, on the schematic and with the block's netlist replaced by `tests/cases/lookup/csa_fingers.spice`, the netlist that `tests/cases/lookup/split_fingers.tcl` writes from `blocks/csa/csa.spice` with every transistor split into its single fingers and every net into wire pieces joined by resistors of 0.5 to 20 Ohm (672 devices and 2620 wire resistors). The command benches (loop, headroom) wrote their deck from each netlist with their own Tcl, and only their ngspice run is timed. The times are whole-process CPU seconds, the median of three runs on the schematic and one run on the finger-split netlist, averaged over the bench's conditions at tt (leakage, load, hookup). Two processes shared the CPU during the schematic's pulse, headroom and loop runs, which leaves their CPU time but not their wall time comparable. The projection multiplies each bench's time a run by its count of runs in a whole `signoff run signoff/csa.toml` (seven corners and 30 samples, each row's `at`), and takes the other corners and the samples to cost what tt costs.
+
+| Bench | Runs | Schematic, s a run | Finger-split, s a run | Factor | Schematic, core-minutes | Finger-split, core-minutes | Share of the finger-split run |
+|---|---|---|---|---|---|---|---|
+| pulse | 51 | 2.34 | 51.0 | 21.8 | 1.99 | 43.3 | 9 % |
+| headroom | 111 | 0.58 | 8.0 | 13.9 | 1.07 | 14.8 | 3 % |
+| noise | 37 | 1.07 | 19.5 | 18.2 | 0.66 | 12.0 | 3 % |
+| psrr | 37 | 1.08 | 24.4 | 22.7 | 0.66 | 15.1 | 3 % |
+| settle | 21 | 8.80 | 195.8 | 22.3 | 3.08 | 68.5 | 15 % |
+| leakage | 14 | 52.17 | 942.6 | 18.1 | 12.17 | 219.9 | 47 % |
+| step | 7 | 11.92 | 208.7 | 17.5 | 1.39 | 24.3 | 5 % |
+| vref | 14 | 1.40 | 41.9 | 30.0 | 0.33 | 9.8 | 2 % |
+| loop | 148 | 1.07 | 24.5 | 22.9 | 2.64 | 60.4 | 13 % |
+| all | 440 | | | 19.5 | 24.0 | 468.2 | 100 % |
+
+The projected 24.0 core-minutes of the schematic agree with the 27.6 that the spec group took in the CI run at 86d305f (828 s on two CPUs). On the finger-split netlist the whole run is projected at 468 core-minutes, 19.5 times the schematic's and more than five times the 90 core-minute budget, before the faults. The earlier measurement of 318 core-minutes at c118425 (DR35) split the fingers but not the nets, and the wire pieces here add to the cost. The leakage bench sets nearly half of it (a 100 us transient at 5 ns steps, 14 runs), then the settle bench (a 30 ms transient, 21 runs), the loop bench (148 runs of two AC analyses) and the pulse bench. The levers that keep every corner, sample and row are the ones of DR35: the leakage's shot noise through the block's own transfer function in place of the noisy transient, spans and steps of the settle, step and pulse transients set as counts from the measured settling, one transient a corner for the rows that share it, fewer points a decade where the figures hold, and fewer, wider fingers in the servo, which cut every bench alike (XF and XF2 hold 400 of the 632 fingers).
 
 ## The sizing study outside CI
 
