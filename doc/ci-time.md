@@ -25,6 +25,7 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | 8cd8707 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1138.4 s | 2106.2 s + 44.8 s | 35.85 |
 | c118425 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1158.9 s | 2157.9 s + 45.1 s | 36.72 |
 | 86d305f | `taskset -c 6,7 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1006.5 s | 1866.8 s + 41.6 s | 31.81 |
+| 85793a3 | `taskset -c 6,7 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 992.2 s | 1802.9 s + 49.8 s | 30.88 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -61,6 +62,8 @@ At 15ae435 the settle bench's short form follows the step over 30 ms with 12000 
 At 86f43bc the suite also runs the settle bench on the block at ss_hot with +1 nA at the bench's step and at a quarter of it (`tests/csa_settle.test`), whose two cases that disagree stay in as listed misses (`437 passed, 3 failed`). At 8cd8707 the runner reads each listed miss's reason as written, with one runner case more (`438 passed, 3 failed`). At c118425 the primitives share their test helpers and reference writer, and no cell, bench or test was added or dropped (`438 passed, 3 failed`). Nothing else ran on the machine during these three runs, and each ended with SIGNOFF OPEN for both configurations, every failing item pending.
 
 At 86d305f the suite is that of c118425 with the datasheet's generator giving the VREF rows for either hookup, the example deck's figures in their units and a default folder for a user's cells (`444 passed, 3 failed`: 442 unit tests and two configurations, the three failures the listed misses; SIGNOFF OPEN for both configurations). Helpers' simulations ran on cores 0 to 5 for the whole run, so its wall time is not comparable with the earlier rows.
+
+At 85793a3 the preamplifier's netlist is in three parts with its capacitors as units, every bench refuses a non-working operating point, the rest headroom rows have a command bench of their own that finds the transistors by nets and size (111 runs of an operating point, where the pulse bench ran 60 fewer), and the suite adds the floorplan, spice, lookup, guard and headroom tests (`543 passed, 3 failed`: 541 unit tests and two configurations, the three failures the listed misses; SIGNOFF OPEN for both configurations). A sizing study's runs on cores 3 to 5 shared the machine for the whole run.
 
 ## The benches on a netlist split into fingers
 
