@@ -63,7 +63,7 @@ At 86f43bc the suite also runs the settle bench on the block at ss_hot with +1 n
 
 At 86d305f the suite is that of c118425 with the datasheet's generator giving the VREF rows for either hookup, the example deck's figures in their units and a default folder for a user's cells (`444 passed, 3 failed`: 442 unit tests and two configurations, the three failures the listed misses; SIGNOFF OPEN for both configurations). Helpers' simulations ran on cores 0 to 5 for the whole run, so its wall time is not comparable with the earlier rows.
 
-At 85793a3 the preamplifier's netlist is in three parts with its capacitors as units, every bench refuses a non-working operating point, the rest headroom rows have a command bench of their own that finds the transistors by nets and size (111 runs of an operating point, where the pulse bench ran 60 fewer), and the suite adds the floorplan, spice, lookup, guard and headroom tests (`543 passed, 3 failed`: 541 unit tests and two configurations, the three failures the listed misses; SIGNOFF OPEN for both configurations). A sizing study's runs on cores 3 to 5 shared the machine for the whole run.
+At 85793a3 the preamplifier's netlist is in three parts with its capacitors as units, every bench refuses a non-working operating point, the rest headroom rows have a command bench of their own that finds the transistors by nets and size (111 runs of an operating point, while the pulse bench now runs 51 times where it ran 111), and the suite adds the floorplan, spice, lookup, guard and headroom tests (`543 passed, 3 failed`: 541 unit tests and two configurations, the three failures the listed misses; SIGNOFF OPEN for both configurations). A sizing study's runs on cores 3 to 5 shared the machine for the whole run.
 
 ## The benches on a netlist split into fingers
 
