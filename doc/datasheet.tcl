@@ -138,16 +138,16 @@ The preamplifier `csa` in `blocks/csa/csa.spice` is a charge-sensitive amplifier
 
 | Port | Direction | Hookup |
 |---|---|---|
-| AIN | input | the detector, about 5 pF, returned to VREF |
+| AIN | input | the detector, about 5 pF, returned to VREF. AIN has no clamp. A negative charge of the order of a picocoulomb winds up the DC feedback, and the output then takes a large fraction of a second to return to its rest. A charge of several picocoulombs drives the input FET's gate-source voltage past the kit's rating |
 | AOUT | output | up to 0.5 pF of load |
 | VDD | supply | 1.2 V, 1.08 V to 1.32 V |
 | VREF | supply | 1.2 V on its own filtered feed, never joined to VDD. It is the source and n-well of the input FET and the detector's AC return, so its noise reaches the output. White noise on VREF may be at most [format %.3g $vref_noise] nV/rtHz with the detector returned to VREF ($vref_at), and at most [format %.3g $vss_noise] nV/rtHz with it returned to VSS ($vss_at), for 100 e- through a CR-RC of 1 us |
 | VSS | ground | 0 V |
-| IBIAS | input | 6.4 uA into the pin |
+| IBIAS | input | 6.4 uA into the pin from a source of high output resistance to VDD, such as a cascoded mirror. Both rejection rows are measured with an ideal source. A plain pMOS mirror of short length on VDD loses the rejection row at the corners |
 
 ## Figures
 
-Each row holds at the seven corners, or over 30 mismatch samples at tt where it says so. Where gives the corner and conditions of the worst value. The rows of the VREF bench have no limit, and each is given for either hookup of the detector with the bound that a user needs: the least allowed noise on VREF and the largest gain from it.
+Each row holds at the seven corners, or over 30 mismatch samples at tt where it says so. Where gives the corner and conditions of the worst value. The efficiency and rise-time rows are measured with 4 fC into AIN. A positive charge of several tens of fC, which drives AOUT down, compresses the step below the efficiency row. The rows of the VREF bench have no limit, and each is given for either hookup of the detector with the bound that a user needs: the least allowed noise on VREF and the largest gain from it.
 
 " [sizing::report::table {Row Limit Worst Unit Where Status} $table] \n]
 }

@@ -80,4 +80,11 @@ test datasheet-3.3 {a row with no limit in a unit of neither VREF row stops} -bo
     list [catch {datasheet_text table_other_unit.md} message] $message
 } -result {1 {datasheet: a row with no limit has the unit 'nV/Hz', neither nV/rtHz nor fC/V}}
 
+test datasheet-3.4 {the ports table asks for a stiff IBIAS source and warns of AIN's overloads, and the figures give the test charge} -body {
+    set text [datasheet_text table.md]
+    list [string match "*| IBIAS | input | 6.4 uA into the pin from a source of high output resistance to VDD,*|*" $text] \
+        [string match "*| AIN | input |*AIN has no clamp.*past the kit's rating |*" $text] \
+        [string match "*## Figures*measured with 4 fC into AIN. A positive charge of several tens of fC*" $text]
+} -result {1 1 1}
+
 cleanupTests

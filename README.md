@@ -79,12 +79,12 @@ Every size is a parameter of `blocks/csa/sizes.spice`, which `make sizing-doc` w
 
 | Port | Direction | Hookup |
 |---|---|---|
-| AIN | input | the detector (about 5 pF); gate of the input FET and one plate of Cf |
+| AIN | input | the detector (about 5 pF); gate of the input FET and one plate of Cf. The pulse bench measures the datasheet's efficiency and rise-time rows with 4 fC into the pin. A positive charge of several tens of fC, which drives AOUT down, compresses the step below the efficiency row. AIN has no clamp. A negative charge of the order of a picocoulomb winds up the DC feedback, and the output then takes a large fraction of a second to return to its rest. A charge of several picocoulombs drives the input FET's gate-source voltage past the kit's rating |
 | AOUT | output | up to 0.5 pF of load; rests at 0.604 V at tt (`doc/sizing.md`) |
 | VDD | supply | 1.2 V (1.08 V to 1.32 V) for the bias, the cascodes, the load and the DC feedback |
 | VREF | supply | 1.2 V on its own filtered feed, never joined to VDD: source and n-well of the input FET, and under 1 uA for the DC feedback's rest reference, the currents of RP and RS (0.484 uA and 0.256 uA at ss_cold, 0.584 uA and 0.321 uA at ff_hot, in the table of the feedback's currents in `doc/sizing.md`). Return the detector to VREF for AC, since noise on VREF reaches the output about 26 times over with the detector returned to VSS (see the allowed VREF noise in `doc/sizing.md`) |
 | VSS | ground | 0 V |
-| IBIAS | input | 6.4 uA into the pin from the chip's bias generator |
+| IBIAS | input | 6.4 uA into the pin from a source of high output resistance to VDD, such as a cascoded mirror. The psrr bench measures the supply rejection with an ideal source. A plain pMOS mirror of short length on VDD loses the rejection row, because IBIAS, and through the bias network every current of the core, then follows VDD |
 
 The instance line is `Xcsa AIN AOUT VDD VREF VSS IBIAS csa` after `.include blocks/csa/csa.spice`, with the kit's `mos`, `res` and `cap` corner libraries and `.option gmin=1e-14`, because the DC feedback runs at pA. `benches/csa/csa_tt.sp` is an example deck that hooks the block up this way at tt, 27 C and 1.2 V, prints AOUT's rest point and the supply current, and then the output step and its rise time for 4 fC into AIN:
 
