@@ -35,7 +35,8 @@ no fault entry of the preamplifier exist yet. Each status gives the current
 state of its finding. Figures of the study come from the sizing report
 written at 194aa5b, with the chosen servo feedback and its rest reference
 from VREF in place unless a status says otherwise. Figures of the signoff
-benches come from the datasheet's signoff run at 1384e5e on the schematic.
+benches come from the run of ``make datasheet`` at 1384e5e on the schematic,
+before the netlist was split into parts.
 Each item that is still open is named by its row of ``signoff/pending``, and
 the history of each finding is in the commit log.
 
@@ -117,7 +118,7 @@ Findings of the reviews
      - ``.noise`` takes sources as noiseless and ``.tran`` has no device noise. The bench would have left out the 107 e- of shot noise that 1 nA gives at 1 us.
      - Device noise comes from ``.noise`` and shot noise from a fixed-seed trnoise transient through the same CR-RC weighting, added in quadrature.
      - A test that the shot part gives 107 e- for 1 nA on an ideal circuit, ``csa_benches-8.1`` in ``tests/csa_benches.test``.
-     - Built. The leakage bench of ``signoff/csa.toml`` takes the devices' noise from ``.noise`` with the leakage flowing and the leakage's shot noise from a current of 2 q I through an ideal CR-RC of 1 us on AOUT over 100 us (1 ms in its long form), and adds them in quadrature. The current is a trrandom source of Gaussian samples held for 5 ns, which repeats from the run's seed. The datasheet's signoff run at 1384e5e gives at most 399.02 e, at ff_hot with -1 nA, against the stretch row's 500 e. ``csa_benches-8.1`` in ``tests/csa_benches.test`` holds the shot part of 1 nA on an ideal charge amplifier, over the long form's span, to 107 e within 10 %.
+     - Built. The leakage bench of ``signoff/csa.toml`` takes the devices' noise from ``.noise`` with the leakage flowing and the leakage's shot noise from a current of 2 q I through an ideal CR-RC of 1 us on AOUT over 100 us (1 ms in its long form), and adds them in quadrature. The current is a trrandom source of Gaussian samples held for 5 ns, which repeats from the run's seed. The run of ``make datasheet`` at 1384e5e gives at most 399.02 e, at ff_hot with -1 nA, against the stretch row's 500 e. ``csa_benches-8.1`` in ``tests/csa_benches.test`` holds the shot part of 1 nA on an ideal charge amplifier, over the long form's span, to 107 e within 10 %.
    * - DR8
      - The ENC budget omits its largest terms.
      - minor
@@ -145,7 +146,7 @@ Findings of the reviews
      - IBIAS is fed from the VDD source, so adding the IBIAS source's current counts 6.4 uA a second time.
      - The figure is the sum of the VDD and VREF source currents.
      - The supply current cross-check against the summed branch currents, ``csa_benches-1.5`` in ``tests/csa_benches.test``.
-     - Built. The pulse bench of ``signoff/csa.toml`` hangs IBIAS from the VDD source and prints the sum of the VDD and VREF source currents. The datasheet's signoff run at 1384e5e gives at most 114.38 uA at ss_cold at the seven corners and 116.28 uA over 30 samples at tt. ``csa_benches-1.5`` runs the bench on an ideal core with 10 uA from VDD, 100 uA from VREF and the IBIAS pin on a resistor, and holds the figure to the hand sum of 116.4 uA, with IBIAS counted once, within 0.2 %.
+     - Built. The pulse bench of ``signoff/csa.toml`` hangs IBIAS from the VDD source and prints the sum of the VDD and VREF source currents. The run of ``make datasheet`` at 1384e5e gives at most 114.38 uA at ss_cold at the seven corners and 116.28 uA over 30 samples at tt. ``csa_benches-1.5`` runs the bench on an ideal core with 10 uA from VDD, 100 uA from VREF and the IBIAS pin on a resistor, and holds the figure to the hand sum of 116.4 uA, with IBIAS counted once, within 0.2 %.
    * - DR12
      - The Cf measurement has no stated direction.
      - minor
@@ -166,7 +167,7 @@ Findings of the reviews
      - CL sets the dominant pole, so a lighter load raises the crossover. At CD 0 pF, with mu0 about 0.5 and s_m at 1.7 w_c, CL + mu0 C_in falls from 0.6 pF at CL 0.5 pF to 0.2 pF at CL 0.1 pF. The crossover moves to about 2.15 w_c and the margin falls from 60 deg to about 38 deg while every row passes. The review of the revision simulated 53 to 56 deg at CL 0 instead (DR19).
      - The phase margin rows and the sizing target hold at CL 0 (wiring only) as well as at CL 0.5 pF, at CD 0 and 5 pF.
      - The locked phase margin rows of the loop bench and the sizing script's stability target.
-     - With the servo in place, double injection at M1's gate gives at least 60 deg at CD 0 and 5 pF, each at CL 0 and 0.5 pF, in the sizing report written at 194aa5b. The least is 63.91 deg at ss_cold_high. The core without its feedback gives 63.76 deg there (CD 0, CL 0). The loop bench of ``signoff/csa.toml`` copies the subcircuit of the netlist under test with every input finger's gate on a probe port, inserts Tian's probe there and prints the least margin over every unity crossing, at CD 0 and 5 pF, each with CL 0 and 0.5 pF. The datasheet's signoff run at 1384e5e gives at least 66.092 deg at ss_cold (CD 0, CL 0) at the seven corners and 67.051 deg over 30 samples. The benches add no wiring at N2, where the sizing study adds 30 fF. ``csa_loop-3.1`` in ``tests/csa_loop.test`` holds the bench's margin of an ideal two-pole amplifier to that of its poles within 0.5 deg. The locked phase margin rows stay in ``signoff/pending`` as ``csa:spec:phase_margin`` and ``csa:spec:phase_margin_mc`` until they are met after extraction.
+     - With the servo in place, double injection at M1's gate gives at least 60 deg at CD 0 and 5 pF, each at CL 0 and 0.5 pF, in the sizing report written at 194aa5b. The least is 63.91 deg at ss_cold_high. The core without its feedback gives 63.76 deg there (CD 0, CL 0). The loop bench of ``signoff/csa.toml`` copies the subcircuit of the netlist under test with every input finger's gate on a probe port, inserts Tian's probe there and prints the least margin over every unity crossing, at CD 0 and 5 pF, each with CL 0 and 0.5 pF. The run of ``make datasheet`` at 1384e5e gives at least 66.092 deg at ss_cold (CD 0, CL 0) at the seven corners and 67.051 deg over 30 samples. The benches add no wiring at N2, where the sizing study adds 30 fF. ``csa_loop-3.1`` in ``tests/csa_loop.test`` holds the bench's margin of an ideal two-pole amplifier to that of its poles within 0.5 deg. The locked phase margin rows stay in ``signoff/pending`` as ``csa:spec:phase_margin`` and ``csa:spec:phase_margin_mc`` until they are met after extraction.
    * - DR15
      - The DC feedback carries leakage of one sign only.
      - serious
@@ -187,7 +188,7 @@ Findings of the reviews
      - A Krummenacher feedback adds a slow integrating loop, s^2 + s gf/Cf + gf gmL/(Cf C) = 0. With gf 4 nS, Cf 0.2 pF, gmL about 28 nS at 1 nA and C of 1 pF, the damping is 0.42. AOUT undershoots by tens of percent about 100 us after the pulse, while the efficiency and rise time benches see only the first peak.
      - A fifth demand on the DC feedback bounds the undershoot at zero and full leakage, now to 5 % of the step (DR20). The settle bench measures it over several hundred us at every corner.
      - The settle bench and the project's own undershoot row of ``signoff/csa.toml``.
-     - In the DC feedback study of the sizing report written at 194aa5b, the settle bench follows a 4 fC step for 80 ms at every corner and crossing, at zero leakage and at 1 nA of either sign. The largest undershoot is 4.18 % at ff_hot_high with -1 nA, and no extreme lies in the last tenth of the span, so the demand is met. The slow loop's poles are not extracted. The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points in its short form and over 80 ms in its long form. The datasheet's signoff run at 1384e5e gives an undershoot of at most 3.679 %, at ff_hot with -1 nA, at the seven corners and three leakages, against the own row's 5 %. The row stays in ``signoff/pending`` as ``csa:spec:undershoot`` until it is met after extraction, and the time of the extreme is undecided on the schematic (DR20).
+     - In the DC feedback study of the sizing report written at 194aa5b, the settle bench follows a 4 fC step for 80 ms at every corner and crossing, at zero leakage and at 1 nA of either sign. The largest undershoot is 4.18 % at ff_hot_high with -1 nA, and no extreme lies in the last tenth of the span, so the demand is met. The slow loop's poles are not extracted. The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points in its short form and over 80 ms in its long form. The run of ``make datasheet`` at 1384e5e gives an undershoot of at most 3.679 %, at ff_hot with -1 nA, at the seven corners and three leakages, against the own row's 5 %. The row stays in ``signoff/pending`` as ``csa:spec:undershoot`` until it is met after extraction, and the time of the extreme is undecided on the schematic (DR20).
    * - DR18
      - The supply limits are never simulated.
      - serious
@@ -208,7 +209,7 @@ Findings of the reviews
      - With two real poles a and b = r a, the undershoot is r^-((r+1)/(r-1)) and its lowest point comes at 2 ln(r)/(b - a). At Rf Cf of 100 us and r of 20 the true undershoot is 3.65 %. A 300 us span reads 0 %, because the output has not yet crossed the rest level.
      - The settle bench runs for at least 20 Rf Cf and fails when the lowest point lies in the last tenth of its span. The undershoot bound is 5 % with real poles, because 1 % would take r of about 90.
      - A cross-check of the settle measurement on a second-order circuit of known poles, ``csa_benches-4.1`` and ``4.2`` in ``tests/csa_benches.test``, and the project's own undershoot rows of ``signoff/csa.toml``.
-     - The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points, a 2.5 us step, in its short form and over 80 ms in its long form. Its own rows fail a span under 20 Rf Cf (``settle_span``) and an extreme in the last tenth of the span (``undershoot_late``). The datasheet's signoff run at 1384e5e gives a span of at least 240.83 Rf Cf (ss_hot, -1 nA) and puts the extreme at most at 0.536 of the span (ss_hot, +1 nA). That verdict depends on the time step. At a 0.625 us step the same case settles about 0.25 mV above the rest, and the greatest point of that plateau lies at the span's end. ``tests/csa_settle.test`` runs the bench on the block at both steps, and its cases ``csa_settle-1.2`` and ``1.3`` are listed misses (1.80 % at 2.5 us against 1.29 % at 0.625 us). ``undershoot_late`` is therefore met on the schematic only at the bench's own step, and the row after extraction, ``csa:spec:undershoot_late`` in ``signoff/pending``, gives the disagreement; the cause, the solver's or the servo's, is not found. In the DC feedback study of the sizing report written at 194aa5b the span is 80 ms, and the servo meets the demand at every corner, crossing and leakage, with a largest undershoot of 4.18 % at ff_hot_high with -1 nA. The undershoot measurement is held to r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``, and the signoff bench's undershoot and the time of its extreme on an ideal core of poles a = 1/(200 us) and 4 a in ``csa_benches-4.1`` and ``4.2``, within 2 %.
+     - The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points, a 2.5 us step, in its short form and over 80 ms in its long form. Its own rows fail a span under 20 Rf Cf (``settle_span``) and an extreme in the last tenth of the span (``undershoot_late``). The run of ``make datasheet`` at 1384e5e gives a span of at least 240.83 Rf Cf (ss_hot, -1 nA) and puts the extreme at most at 0.536 of the span (ss_hot, +1 nA). That verdict depends on the time step. At a 0.625 us step the same case settles about 0.25 mV above the rest, and the greatest point of that plateau lies at the span's end. ``tests/csa_settle.test`` runs the bench on the block at both steps, and its cases ``csa_settle-1.2`` and ``1.3`` are listed misses (1.80 % at 2.5 us against 1.29 % at 0.625 us). ``undershoot_late`` is therefore met on the schematic only at the bench's own step, and the row after extraction, ``csa:spec:undershoot_late`` in ``signoff/pending``, gives the disagreement; the cause, the solver's or the servo's, is not found. In the DC feedback study of the sizing report written at 194aa5b the span is 80 ms, and the servo meets the demand at every corner, crossing and leakage, with a largest undershoot of 4.18 % at ff_hot_high with -1 nA. The undershoot measurement is held to r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``, and the signoff bench's undershoot and the time of its extreme on an ideal core of poles a = 1/(200 us) and 4 a in ``csa_benches-4.1`` and ``4.2``, within 2 %.
    * - DR21
      - Leakage of either sign reaches no gating row.
      - serious
@@ -345,7 +346,7 @@ because their numbers agree with the plan's own figures. When the cases were
 filed, none of the parts they concern was built. Each case therefore adds a
 rule that the part must meet when it is built, and each is listed in
 ``signoff/pending`` until then. The sizing report gives figures for all five
-cases, and the datasheet's signoff run for cases 1 to 4.
+cases, and the run of ``make datasheet`` at 1384e5e for cases 1 to 4.
 
 Case 1, phase margin at a light load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -439,7 +440,7 @@ Status of the cases
      - With the servo in place, the sizing study holds at least 60 deg at
        CD 0 and 5 pF, each at CL 0 and 0.5 pF (least 63.91 deg, see DR14).
        The loop bench of ``signoff/csa.toml`` gives at least 66.092 deg at
-       ss_cold (CD 0, CL 0) in the datasheet's signoff run at 1384e5e. The
+       ss_cold (CD 0, CL 0) in the run of ``make datasheet`` at 1384e5e. The
        phase margin rows stay in ``signoff/pending`` under
        ``csa:spec:phase_margin`` and ``csa:spec:phase_margin_mc`` until they
        are met after extraction.
@@ -449,8 +450,8 @@ Status of the cases
        corner and crossing. With +1 nA the servo's picoamp diode DA has
        -69 mV of margin at ff_hot_low against 50 mV (see DR15, DR29), listed
        under ``sizing:target:leakage``. The leakage and pulse benches of
-       ``signoff/csa.toml`` run with both signs. In the datasheet's signoff
-       run at 1384e5e the efficiency and rise time with leakage are met, and
+       ``signoff/csa.toml`` run with both signs. In the run of ``make
+       datasheet`` at 1384e5e the efficiency and rise time with leakage are met, and
        the rest headroom with +1 nA is missed at ff_hot (-67.48 mV), listed
        under ``csa:spec:rest_headroom_leakage/schematic``.
    * - 3, noise on VREF
@@ -467,7 +468,7 @@ Status of the cases
        corner and crossing. The servo undershoots by at most 4.18 %, and no
        extreme lies in the last tenth of the span, so the demand is met
        (see DR17 and DR20). The settle bench of ``signoff/csa.toml`` gives at
-       most 3.679 % over its 30 ms span in the datasheet's signoff run at
+       most 3.679 % over its 30 ms span in the run of ``make datasheet`` at
        1384e5e. Whether the extreme lies before the span's last tenth depends
        on the time step, which ``csa:spec:undershoot_late`` in
        ``signoff/pending`` gives.
