@@ -26,6 +26,8 @@ The suite must fit a budget of 90 core-minutes, so that a 2-core machine ends CI
 | c118425 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1158.9 s | 2157.9 s + 45.1 s | 36.72 |
 | 86d305f | `taskset -c 6,7 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 1006.5 s | 1866.8 s + 41.6 s | 31.81 |
 | 85793a3 | `taskset -c 6,7 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 992.2 s | 1802.9 s + 49.8 s | 30.88 |
+| 0880b39 | `taskset -c 0,1 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 987.7 s | 1783.5 s + 50.1 s | 30.56 |
+| 777a22e | `taskset -c 6,7 env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone | 982.9 s | 1791.4 s + 48.2 s | 30.66 |
 
 At f2c3e0e the suite draws the seven mos_fingers cells, runs 63 unit tests, and runs `signoff run signoff/primitives.toml` with DRC, LVS and extraction of seven cells, six rows at seven corners and one fault. The `apt-get` steps of `.ci/run` are not counted here. The whole of `.ci/run`, pinned and timed the same way at b4537ad (three cells fewer), took 14.3 s of wall time.
 
@@ -64,6 +66,8 @@ At 86f43bc the suite also runs the settle bench on the block at ss_hot with +1 n
 At 86d305f the suite is that of c118425 with the datasheet's generator giving the VREF rows for either hookup, the example deck's figures in their units and a default folder for a user's cells (`444 passed, 3 failed`: 442 unit tests and two configurations, the three failures the listed misses; SIGNOFF OPEN for both configurations). Helpers' simulations ran on cores 0 to 5 for the whole run, so its wall time is not comparable with the earlier rows.
 
 At 85793a3 the preamplifier's netlist is in three parts with its capacitors as units, every bench refuses a non-working operating point, the rest headroom rows have a command bench of their own that finds the transistors by nets and size (111 runs of an operating point, while the pulse bench now runs 51 times where it ran 111), and the suite adds the floorplan, spice, lookup, guard and headroom tests (`543 passed, 3 failed`: 541 unit tests and two configurations, the three failures the listed misses; SIGNOFF OPEN for both configurations). A sizing study's runs on cores 3 to 5 shared the machine for the whole run.
+
+At 0880b39 the suite is that of 85793a3 with one more datasheet test (`544 passed, 3 failed`: 542 unit tests and two configurations, the three failures the listed misses; SIGNOFF OPEN for both configurations). A `make datasheet` run on cores 2 to 7 shared the machine for its first 251 s, and the run of 777a22e on cores 6 and 7 for its last 664 s. At 777a22e, which adds the datasheet written at 0880b39 and no test, the suite gave the same counts and verdicts, and the run of 0880b39 on cores 0 and 1 shared the machine for its first 664 s.
 
 ## The benches on a netlist split into fingers
 
