@@ -35,8 +35,7 @@ no fault entry of the preamplifier exist yet. Each status gives the current
 state of its finding. Figures of the study come from the sizing report
 written at 194aa5b, with the chosen servo feedback and its rest reference
 from VREF in place unless a status says otherwise. Figures of the signoff
-benches come from the run of ``make datasheet`` at 1384e5e on the schematic,
-before the netlist was split into parts.
+benches come from the run of ``make datasheet`` at 0880b39 on the schematic.
 Each item that is still open is named by its row of ``signoff/pending``, and
 the history of each finding is in the commit log.
 
@@ -76,28 +75,28 @@ Findings of the reviews
      - AOUT rested at VREF - VSG1, and VSG1 is 0.37 V at tt 27 C (0.27 V at ff 85 C, 0.45 V at ss -20 C). M4 and M5 need 0.61 to 0.85 V, so both sat in triode, with a gain of 30 to 480 and an efficiency of 54 % to 95 %.
      - The DC feedback holds AOUT near 0.6 V whatever VSG1 is. M4 and M5 run in weak or moderate inversion, and the sizing script asserts VDS of at least VDSsat + 50 mV.
      - A sizing script test of the headroom assertion at ss_cold and ff_hot, and the post-layout efficiency row. The sizing report holds the saturation target at every corner and crossing, ``tests/sizing_core.test`` holds it just inside and just past its limit, and the row comes with the preamplifier layout.
-     - With the servo in place the least margin in the sizing report written at 194aa5b is -59.96 mV at ff_hot_low, DB's with AOUT at 0.547 V, so the target of VDSsat + 50 mV is unmet (``sizing:target:saturation`` in ``signoff/pending``). DB is one of the servo's picoamp devices FBP, FBN, FR, DA, DB and DK, which the window bench leaves out at tt_hot, ss_hot and the ff 85 C corners (DR28, DR29). M4 and M5 keep the margin at the rest at every corner, crossing and leakage, where the rest point lies inside AOUT's window. With +1 nA the least margin is -69 mV at ff_hot_low, DA's (DR9). The core under the analysis-only servo keeps every amplifying or bias transistor at least 60.02 mV above VDSsat at every corner and crossing, least MR2's at ff_hot_low. On the schematic the rest headroom row (the pulse bench's in that run, its own headroom bench's since the device lookup) gives -59.681 mV at ff_hot in the datasheet's signoff run at 1384e5e (``csa:spec:rest_headroom/schematic``). The efficiency rows are met there, at least 99.708 % at ss_hot. The post-layout efficiency row needs the preamplifier layout, which is not drawn (``unbuilt:csa:layout``).
+     - With the servo in place the least margin in the sizing report written at 194aa5b is -59.96 mV at ff_hot_low, DB's with AOUT at 0.547 V, so the target of VDSsat + 50 mV is unmet (``sizing:target:saturation`` in ``signoff/pending``). DB is one of the servo's picoamp devices FBP, FBN, FR, DA, DB and DK, which the window bench leaves out at tt_hot, ss_hot and the ff 85 C corners (DR28, DR29). M4 and M5 keep the margin at the rest at every corner, crossing and leakage, where the rest point lies inside AOUT's window. With +1 nA the least margin is -69 mV at ff_hot_low, DA's (DR9). The core under the analysis-only servo keeps every amplifying or bias transistor at least 60.02 mV above VDSsat at every corner and crossing, least MR2's at ff_hot_low. On the schematic the rest headroom row (the pulse bench's in that run, its own headroom bench's since the device lookup) gives -59.623 mV at ff_hot in the run of ``make datasheet`` at 0880b39 (``csa:spec:rest_headroom/schematic``). The efficiency rows are met there, at least 99.709 % at ss_hot. The post-layout efficiency row needs the preamplifier layout, which is not drawn (``unbuilt:csa:layout``).
    * - DR2
      - The open-loop gain is near 1000 rather than 7000.
      - serious
      - The folded side reaches only 0.85 to 1.0 MOhm, so A is 905 to 1100. The efficiency is 97.3 % at ss 85 C, and a 10 us reset decay takes it to 96.3 %.
      - A of at least 5000 at the worst corner, with M1 at L 0.5 um, M3 at L 2 um or more and more VDS for M2 (or a boosted cascode). The ballistic deficit is held to 0.3 %.
      - The sizing script's gain and efficiency budget at every corner, and the locked efficiency rows of ``signoff/csa.toml`` over corners and mismatch.
-     - With the servo in place the least open-loop gain in the sizing report written at 194aa5b is 1.083e4 at ff_hot_low, against the target of 5000. The efficiency includes the feedback, so no deficit is set aside for it, and it is at least 99.59 % at ss_cold_low against 98.5 %. The servo's ballistic deficit is at most 0.153 % (ss_cold_low, +1 nA) against 0.3 %. The long cascode, as a core without its feedback, reaches a gain of only 937.4 at ss_hot. The locked efficiency rows are met on the schematic in the datasheet's signoff run at 1384e5e, at least 99.708 % at ss_hot at the seven corners and 99.75 % over 30 samples. They stay in ``signoff/pending`` as ``csa:spec:efficiency`` and ``csa:spec:efficiency_mc`` until they are met after extraction.
+     - With the servo in place the least open-loop gain in the sizing report written at 194aa5b is 1.083e4 at ff_hot_low, against the target of 5000. The efficiency includes the feedback, so no deficit is set aside for it, and it is at least 99.59 % at ss_cold_low against 98.5 %. The servo's ballistic deficit is at most 0.153 % (ss_cold_low, +1 nA) against 0.3 %. The long cascode, as a core without its feedback, reaches a gain of only 937.4 at ss_hot. The locked efficiency rows are met on the schematic in the run of ``make datasheet`` at 0880b39, at least 99.709 % at ss_hot at the seven corners and 99.747 % over 30 samples. They stay in ``signoff/pending`` as ``csa:spec:efficiency`` and ``csa:spec:efficiency_mc`` until they are met after extraction.
    * - DR3
      - M3 and M4 cannot share one cascode bias.
      - serious
      - M3 needs a gate bias of 0.64 V or more, while M4 needs 0.19 V or less.
      - Separate VCN and VCP legs are taken from IBIAS and counted in the current budget.
      - The sizing script's headroom assertion and the locked supply current rows of the pulse bench.
-     - M3's gate is driven by the booster and M4 has its own VCP leg, so no cascode bias is shared. With the servo in place the supply current with the bias legs is at most 114.8 uA at ss_cold_high in the sizing report written at 194aa5b, against the target of 120 uA. M3 and M4 keep the saturation margin at the rest at every corner, crossing and leakage, and the saturation target is missed by the servo's picoamp devices only (DR1). The locked supply current rows are met on the schematic in the datasheet's signoff run at 1384e5e, at most 114.38 uA at ss_cold at the seven corners and 116.28 uA over 30 samples. They stay in ``signoff/pending`` as ``csa:spec:supply_current`` and ``csa:spec:supply_current_mc`` until they are met after extraction.
+     - M3's gate is driven by the booster and M4 has its own VCP leg, so no cascode bias is shared. With the servo in place the supply current with the bias legs is at most 114.8 uA at ss_cold_high in the sizing report written at 194aa5b, against the target of 120 uA. M3 and M4 keep the saturation margin at the rest at every corner, crossing and leakage, and the saturation target is missed by the servo's picoamp devices only (DR1). The locked supply current rows are met on the schematic in the run of ``make datasheet`` at 0880b39, at most 114.38 uA at ss_cold at the seven corners and 117.16 uA over 30 samples. They stay in ``signoff/pending`` as ``csa:spec:supply_current`` and ``csa:spec:supply_current_mc`` until they are met after extraction.
    * - DR4
      - Supply rejection falls short of 30 dB.
      - serious
      - With M4's gate on VSS, gds5 (1.06 uS at tt, 1.25 uS at ff 85 C) couples VDD into AOUT, whose impedance at CD 5 pF is about 21 kOhm. The rejection is 26.9 dB at tt and 23.9 dB at ff 85 C.
      - VH and VCP are derived from VDD. The sizing script checks the mid-band VDD gain against 36 dB.
      - The sizing script's supply gain at every corner, and the locked supply rejection rows of the psrr bench.
-     - VH, VCP and the booster load are derived from VDD, and the servo's rest reference VREST is a replica of N2 fed from VREF (DR24). With the servo in place the least rejection in the sizing report written at 194aa5b is 40.09 dB at ss_cold_low, above the sizing target of 36 dB and the locked 30 dB. The core under the analysis-only servo gives at least 39.96 dB, at ff_hot_low. The locked supply rejection rows are met on the schematic in the datasheet's signoff run at 1384e5e, at least 41.801 dB at ss_hot at the seven corners and 42.742 dB over 30 samples. They stay in ``signoff/pending`` as ``csa:spec:supply_rejection`` and ``csa:spec:supply_rejection_mc`` until they are met after extraction.
+     - VH, VCP and the booster load are derived from VDD, and the servo's rest reference VREST is a replica of N2 fed from VREF (DR24). With the servo in place the least rejection in the sizing report written at 194aa5b is 40.09 dB at ss_cold_low, above the sizing target of 36 dB and the locked 30 dB. The core under the analysis-only servo gives at least 39.96 dB, at ff_hot_low. The locked supply rejection rows are met on the schematic in the run of ``make datasheet`` at 0880b39, at least 41.802 dB at ss_hot at the seven corners and 42.237 dB over 30 samples. They stay in ``signoff/pending`` as ``csa:spec:supply_rejection`` and ``csa:spec:supply_rejection_mc`` until they are met after extraction.
    * - DR5
      - Device primitives without ties fail the latch-up rules.
      - serious
@@ -118,21 +117,21 @@ Findings of the reviews
      - ``.noise`` takes sources as noiseless and ``.tran`` has no device noise. The bench would have left out the 107 e- of shot noise that 1 nA gives at 1 us.
      - Device noise comes from ``.noise`` and shot noise from a fixed-seed trnoise transient through the same CR-RC weighting, added in quadrature.
      - A test that the shot part gives 107 e- for 1 nA on an ideal circuit, ``csa_benches-8.1`` in ``tests/csa_benches.test``.
-     - Built. The leakage bench of ``signoff/csa.toml`` takes the devices' noise from ``.noise`` with the leakage flowing and the leakage's shot noise from a current of 2 q I through an ideal CR-RC of 1 us on AOUT over 100 us (1 ms in its long form), and adds them in quadrature. The current is a trrandom source of Gaussian samples held for 5 ns, which repeats from the run's seed. The run of ``make datasheet`` at 1384e5e gives at most 399.02 e, at ff_hot with -1 nA, against the stretch row's 500 e. ``csa_benches-8.1`` in ``tests/csa_benches.test`` holds the shot part of 1 nA on an ideal charge amplifier, over the long form's span, to 107 e within 10 %.
+     - Built. The leakage bench of ``signoff/csa.toml`` takes the devices' noise from ``.noise`` with the leakage flowing and the leakage's shot noise from a current of 2 q I through an ideal CR-RC of 1 us on AOUT over 100 us (1 ms in its long form), and adds them in quadrature. The current is a trrandom source of Gaussian samples held for 5 ns, which repeats from the run's seed. The run of ``make datasheet`` at 0880b39 gives at most 399.02 e, at ff_hot with -1 nA, against the stretch row's 500 e. ``csa_benches-8.1`` in ``tests/csa_benches.test`` holds the shot part of 1 nA on an ideal charge amplifier, over the long form's span, to 107 e within 10 %.
    * - DR8
      - The ENC budget omits its largest terms.
      - minor
      - M1's 1/f noise (corner near 0.8 MHz) gives 220 to 255 e-, M2 about 90 e- and M5 about 60 e-. The total of 293 to 338 e- fits 400 e- with little room.
      - M1's gate grows to about 150 um2. The sizing script budgets ENC from ``.noise`` with every device, against 300 e- at the worst corner.
      - The locked ENC rows over corners and mismatch, and the ENC cross-check against a resistor of known value, ``csa_benches-2.1`` in ``tests/csa_benches.test``.
-     - The sizing script takes the ENC from ``.noise`` with every device, and with the servo in place the ENC includes the feedback's own noise. In the sizing report written at 194aa5b it is at most 355 e- at ff_hot_high, within the locked 400 e- but above the 300 e- target (``sizing:target:enc`` in ``signoff/pending``). The feedback alone gives 103.6 e- there, above its own demand of 90 e- (``sizing:target:noise``). The core without its feedback, with 100 e- added in quadrature for it, gives at most 351.5 e- at ff_hot_high. The bias lines VL and VH are RC-filtered. The locked ENC rows are met on the schematic in the datasheet's signoff run at 1384e5e, at most 350.79 e at ff_hot at the seven corners and 294.47 e over 30 samples. They stay in ``signoff/pending`` as ``csa:spec:enc`` and ``csa:spec:enc_mc`` until they are met after extraction. ``csa_benches-2.1`` holds the noise bench's ENC of 100 MOhm at the input of an ideal amplifier to sqrt(4kT/R tau / 8) e / q within 1 %.
+     - The sizing script takes the ENC from ``.noise`` with every device, and with the servo in place the ENC includes the feedback's own noise. In the sizing report written at 194aa5b it is at most 355 e- at ff_hot_high, within the locked 400 e- but above the 300 e- target (``sizing:target:enc`` in ``signoff/pending``). The feedback alone gives 103.6 e- there, above its own demand of 90 e- (``sizing:target:noise``). The core without its feedback, with 100 e- added in quadrature for it, gives at most 351.5 e- at ff_hot_high. The bias lines VL and VH are RC-filtered. The locked ENC rows are met on the schematic in the run of ``make datasheet`` at 0880b39, at most 350.78 e at ff_hot at the seven corners and 295.53 e over 30 samples. They stay in ``signoff/pending`` as ``csa:spec:enc`` and ``csa:spec:enc_mc`` until they are met after extraction. ``csa_benches-2.1`` holds the noise bench's ENC of 100 MOhm at the input of an ideal amplifier to sqrt(4kT/R tau / 8) e / q within 1 %.
    * - DR9
      - The DC reset cannot carry the input's DC current.
      - serious
      - A weak-inversion MOS reset of 50 MOhm or more carries about 0.5 nA at most. M1's gate leaks 0.11 nA at ff 85 C for 40 um2, more for a larger gate, and the stretch row adds 1 nA, so the amplifier drifts to a rail.
      - The DC feedback carries the input's DC current at every corner within its noise and ballistic deficit demands. It is a level-shifted MOS resistor in moderate inversion or a leakage-compensating feedback.
      - The sizing study's record of the DC feedback at every corner, the leakage stretch row of the leakage bench and the pulse bench's operating point at ff_hot.
-     - In the DC feedback study of the sizing report written at 194aa5b, the chosen servo carries M1's gate current and 1 nA into and out of AIN at the seven corners and six crossings. Its source P supplies 278 pA at ff_hot without leakage. With 1 nA of either sign the efficiency stays at 99.58 % or more and the rise time at 43.3 ns or less. The least margin with leakage is -69 mV, DA's at ff_hot_low with +1 nA, below the demand's 50 mV (``sizing:target:leakage`` in ``signoff/pending``). At 1.08 V AOUT's window is 0.595 to 0.648 V at ss_cold_low and 0.482 to 0.637 V at ff_hot_low without leakage, and the rest point lies inside its window at every corner, crossing and leakage (DR28). In the datasheet's signoff run at 1384e5e the leakage stretch row gives at most 399.02 e at ff_hot with -1 nA against 500 e. At ff_hot the pulse bench meets the efficiency (99.696 %) and the rise time (43.079 ns) with +1 nA and misses the rest headroom, -59.681 mV with no leakage and -67.48 mV with +1 nA (``csa:spec:rest_headroom/schematic`` and ``csa:spec:rest_headroom_leakage/schematic``).
+     - In the DC feedback study of the sizing report written at 194aa5b, the chosen servo carries M1's gate current and 1 nA into and out of AIN at the seven corners and six crossings. Its source P supplies 278 pA at ff_hot without leakage. With 1 nA of either sign the efficiency stays at 99.58 % or more and the rise time at 43.3 ns or less. The least margin with leakage is -69 mV, DA's at ff_hot_low with +1 nA, below the demand's 50 mV (``sizing:target:leakage`` in ``signoff/pending``). At 1.08 V AOUT's window is 0.595 to 0.648 V at ss_cold_low and 0.482 to 0.637 V at ff_hot_low without leakage, and the rest point lies inside its window at every corner, crossing and leakage (DR28). In the run of ``make datasheet`` at 0880b39 the leakage stretch row gives at most 399.02 e at ff_hot with -1 nA against 500 e. At ff_hot the pulse bench meets the efficiency (99.695 %) and the rise time (43.082 ns) with +1 nA, and the headroom bench misses the rest headroom, -59.623 mV with no leakage and -67.48 mV with +1 nA (``csa:spec:rest_headroom/schematic`` and ``csa:spec:rest_headroom_leakage/schematic``).
    * - DR10
      - An uncaught fault blocks every release.
      - serious
@@ -146,14 +145,14 @@ Findings of the reviews
      - IBIAS is fed from the VDD source, so adding the IBIAS source's current counts 6.4 uA a second time.
      - The figure is the sum of the VDD and VREF source currents.
      - The supply current cross-check against the summed branch currents, ``csa_benches-1.5`` in ``tests/csa_benches.test``.
-     - Built. The pulse bench of ``signoff/csa.toml`` hangs IBIAS from the VDD source and prints the sum of the VDD and VREF source currents. The run of ``make datasheet`` at 1384e5e gives at most 114.38 uA at ss_cold at the seven corners and 116.28 uA over 30 samples at tt. ``csa_benches-1.5`` runs the bench on an ideal core with 10 uA from VDD, 100 uA from VREF and the IBIAS pin on a resistor, and holds the figure to the hand sum of 116.4 uA, with IBIAS counted once, within 0.2 %.
+     - Built. The pulse bench of ``signoff/csa.toml`` hangs IBIAS from the VDD source and prints the sum of the VDD and VREF source currents. The run of ``make datasheet`` at 0880b39 gives at most 114.38 uA at ss_cold at the seven corners and 117.16 uA over 30 samples at tt. ``csa_benches-1.5`` runs the bench on an ideal core with 10 uA from VDD, 100 uA from VREF and the IBIAS pin on a resistor, and holds the figure to the hand sum of 116.4 uA, with IBIAS counted once, within 0.2 %.
    * - DR12
      - The Cf measurement has no stated direction.
      - minor
      - Driving AIN and reading the AOUT current adds the forward path gm1/s_m, about 0.74 pF, to the 0.2 pF of Cf. The efficiency would be judged against a Q/Cf 4 to 5 times too small.
      - AOUT is driven and AIN is held, and Cf = -Im(I_AIN / V_AOUT) / w on a second instance with its own supplies.
      - The efficiency cross-check on an ideal amplifier with a known Cf, ``csa_benches-1.1`` to ``1.3`` in ``tests/csa_benches.test``.
-     - Built, on the instance under test. AOUT is driven and AIN held through two 1 uF capacitors, open in DC and AC shorts at 1 MHz, which the bench shrinks to 1e-21 F before the transient, and Cf is Im(I)/w of the current into the held AIN. The plan's second instance is not used, because with it in the deck ngspice's Newton, gmin and source stepping fail, and the pseudo-transient fallback leaves the instance under test on the bias-off point (AOUT 0.33 V) at tt. The efficiency against Q/Cf is at least 99.708 %, at ss_hot, in the datasheet's signoff run at 1384e5e. On ideal cores ``csa_benches-1.2`` and ``1.3`` hold the bench's Cf to 200 fF for 0.2 pF and to 250 fF with a known 50 fF added between AIN and AOUT, and ``csa_benches-1.1`` holds the efficiency of a gain of 100 to A Cf / (CD + Cf (1 + A)), the output step over Q/Cf, each within 0.2 %. ``csa_benches-1.1b`` holds it to Cf (1 + A) / (CD + Cf (1 + A)), the share of the charge collected on Cf, and stays in as a listed miss.
+     - Built, on the instance under test. AOUT is driven and AIN held through two 1 uF capacitors, open in DC and AC shorts at 1 MHz, which the bench shrinks to 1e-21 F before the transient, and Cf is Im(I)/w of the current into the held AIN. The plan's second instance is not used, because with it in the deck ngspice's Newton, gmin and source stepping fail, and the pseudo-transient fallback leaves the instance under test on the bias-off point (AOUT 0.33 V) at tt. The efficiency against Q/Cf is at least 99.709 %, at ss_hot, in the run of ``make datasheet`` at 0880b39. On ideal cores ``csa_benches-1.2`` and ``1.3`` hold the bench's Cf to 200 fF for 0.2 pF and to 250 fF with a known 50 fF added between AIN and AOUT, and ``csa_benches-1.1`` holds the efficiency of a gain of 100 to A Cf / (CD + Cf (1 + A)), the output step over Q/Cf, each within 0.2 %. ``csa_benches-1.1b`` holds it to Cf (1 + A) / (CD + Cf (1 + A)), the share of the charge collected on Cf, and stays in as a listed miss.
    * - DR13
      - The plan misread signoff on faulted layouts.
      - minor
@@ -167,28 +166,28 @@ Findings of the reviews
      - CL sets the dominant pole, so a lighter load raises the crossover. At CD 0 pF, with mu0 about 0.5 and s_m at 1.7 w_c, CL + mu0 C_in falls from 0.6 pF at CL 0.5 pF to 0.2 pF at CL 0.1 pF. The crossover moves to about 2.15 w_c and the margin falls from 60 deg to about 38 deg while every row passes. The review of the revision simulated 53 to 56 deg at CL 0 instead (DR19).
      - The phase margin rows and the sizing target hold at CL 0 (wiring only) as well as at CL 0.5 pF, at CD 0 and 5 pF.
      - The locked phase margin rows of the loop bench and the sizing script's stability target.
-     - With the servo in place, double injection at M1's gate gives at least 60 deg at CD 0 and 5 pF, each at CL 0 and 0.5 pF, in the sizing report written at 194aa5b. The least is 63.91 deg at ss_cold_high. The core without its feedback gives 63.76 deg there (CD 0, CL 0). The loop bench of ``signoff/csa.toml`` copies the subcircuit of the netlist under test with every input finger's gate on a probe port, inserts Tian's probe there and prints the least margin over every unity crossing, at CD 0 and 5 pF, each with CL 0 and 0.5 pF. The run of ``make datasheet`` at 1384e5e gives at least 66.092 deg at ss_cold (CD 0, CL 0) at the seven corners and 67.051 deg over 30 samples. The benches add no wiring at N2, where the sizing study adds 30 fF. ``csa_loop-3.1`` in ``tests/csa_loop.test`` holds the bench's margin of an ideal two-pole amplifier to that of its poles within 0.5 deg. The locked phase margin rows stay in ``signoff/pending`` as ``csa:spec:phase_margin`` and ``csa:spec:phase_margin_mc`` until they are met after extraction.
+     - With the servo in place, double injection at M1's gate gives at least 60 deg at CD 0 and 5 pF, each at CL 0 and 0.5 pF, in the sizing report written at 194aa5b. The least is 63.91 deg at ss_cold_high. The core without its feedback gives 63.76 deg there (CD 0, CL 0). The loop bench of ``signoff/csa.toml`` copies the subcircuit of the netlist under test with every input finger's gate on a probe port, inserts Tian's probe there and prints the least margin over every unity crossing, at CD 0 and 5 pF, each with CL 0 and 0.5 pF. The run of ``make datasheet`` at 0880b39 gives at least 66.093 deg at ss_cold (CD 0, CL 0) at the seven corners and 67.054 deg over 30 samples. The benches add no wiring at N2, where the sizing study adds 30 fF. ``csa_loop-3.1`` in ``tests/csa_loop.test`` holds the bench's margin of an ideal two-pole amplifier to that of its poles within 0.5 deg. The locked phase margin rows stay in ``signoff/pending`` as ``csa:spec:phase_margin`` and ``csa:spec:phase_margin_mc`` until they are met after extraction.
    * - DR15
      - The DC feedback carries leakage of one sign only.
      - serious
      - A Krummenacher feedback built for current into AIN can supply only about half its tail current the other way, about 0.3 nA for 4 nS. A detector that draws 1 nA out of AIN then drives AOUT to a rail.
      - The DC feedback carries 1 nA in either direction. The leakage and pulse benches run with both signs and report the worse figure.
      - The sizing study's record of the DC feedback, the locked leakage row at both signs, and the project's own pulse rows at both signs in ``signoff/csa.toml``.
-     - In the DC feedback study of the sizing report written at 194aa5b, the servo sources and sinks at AIN and carries 1 nA of either sign at every corner and crossing. The Krummenacher candidate also carries both signs at its four corners, with 47 mV of margin at ff_hot and +1 nA. The servo's demand is unmet only by its margin, which is -69 mV at ff_hot_low with +1 nA, DA's (DR28), listed as ``sizing:target:leakage``. The leakage bench and the project's own pulse rows of ``signoff/csa.toml`` run with 1 nA into AIN and out of it. In the datasheet's signoff run at 1384e5e the locked leakage row, a stretch row, gives at most 399.02 e at ff_hot with -1 nA against 500 e, and the own rows give an efficiency of at least 99.696 % and a rise time of at most 43.079 ns at the seven corners. The own rows stay in ``signoff/pending`` as ``csa:spec:efficiency_leakage`` and ``csa:spec:rise_time_leakage`` until they are met after extraction.
+     - In the DC feedback study of the sizing report written at 194aa5b, the servo sources and sinks at AIN and carries 1 nA of either sign at every corner and crossing. The Krummenacher candidate also carries both signs at its four corners, with 47 mV of margin at ff_hot and +1 nA. The servo's demand is unmet only by its margin, which is -69 mV at ff_hot_low with +1 nA, DA's (DR28), listed as ``sizing:target:leakage``. The leakage bench and the project's own pulse rows of ``signoff/csa.toml`` run with 1 nA into AIN and out of it. In the run of ``make datasheet`` at 0880b39 the locked leakage row, a stretch row, gives at most 399.02 e at ff_hot with -1 nA against 500 e, and the own rows give an efficiency of at least 99.695 % and a rise time of at most 43.082 ns at the seven corners. The own rows stay in ``signoff/pending`` as ``csa:spec:efficiency_leakage`` and ``csa:spec:rise_time_leakage`` until they are met after extraction.
    * - DR16
      - Noise on VREF reaches the output 26 times.
      - serious
      - M1 holds its gate-source voltage, so AIN follows VREF. With CD returned to VSS the output moves by 1 + CD/Cf, about 26 times. 13 uV of in-band noise across 5 pF is worth 400 e-. The benches held VREF ideal, so nothing showed it.
      - VREF has its own filtered feed and is never joined to VDD, and the detector returns to VREF for AC. A vref bench measures both hookups and gives the allowed noise density for the datasheet, for CD returned to VREF as well. The north shield is tied to VREF, because a shield on VSS is an AC path from VSS into AIN.
      - The vref bench of ``signoff/csa.toml``, the datasheet's port table and the isolation check's net of the shield. The isolation check reads the layout.
-     - For the core without its feedback, the sizing report written at 194aa5b gives the allowed white noise density on VREF for 100 e- at every corner and crossing, 49.7 to 54.1 nV/rtHz with CD returned to VREF and 3.16 to 3.19 nV/rtHz with CD returned to VSS. The vref bench of ``signoff/csa.toml`` prints the gain from VREF to AOUT referred to the input as charge and the allowed density, with the detector returned to VREF and to VSS, as stretch rows. The datasheet's ports table, from the datasheet's signoff run at 1384e5e, gives at most 50.5 nV/rtHz with the detector returned to VREF and 3.15 nV/rtHz with it returned to VSS, both at ss_cold, and says that VREF needs its own filtered feed, is never joined to VDD and is the detector's AC return. ``csa_benches-10.1`` holds the bench's gain on an ideal amplifier to 1 + CD/Cf = 26 with the detector on VSS and to 1 with it on VREF, within 1 %. The isolation check is not written yet (``unbuilt:isolation:check``).
+     - For the core without its feedback, the sizing report written at 194aa5b gives the allowed white noise density on VREF for 100 e- at every corner and crossing, 49.7 to 54.1 nV/rtHz with CD returned to VREF and 3.16 to 3.19 nV/rtHz with CD returned to VSS. The vref bench of ``signoff/csa.toml`` prints the gain from VREF to AOUT referred to the input as charge and the allowed density, with the detector returned to VREF and to VSS, as stretch rows. The datasheet's ports table, from the run of ``make datasheet`` at 0880b39, gives at most 50.5 nV/rtHz with the detector returned to VREF and 3.15 nV/rtHz with it returned to VSS, both at ss_cold, and says that VREF needs its own filtered feed, is never joined to VDD and is the detector's AC return. ``csa_benches-10.1`` holds the bench's gain on an ideal amplifier to 1 + CD/Cf = 26 with the detector on VSS and to 1 with it on VREF, within 1 %. The isolation check is not written yet (``unbuilt:isolation:check``).
    * - DR17
      - The DC feedback's slow loop can ring after each pulse.
      - serious
      - A Krummenacher feedback adds a slow integrating loop, s^2 + s gf/Cf + gf gmL/(Cf C) = 0. With gf 4 nS, Cf 0.2 pF, gmL about 28 nS at 1 nA and C of 1 pF, the damping is 0.42. AOUT undershoots by tens of percent about 100 us after the pulse, while the efficiency and rise time benches see only the first peak.
      - A fifth demand on the DC feedback bounds the undershoot at zero and full leakage, now to 5 % of the step (DR20). The settle bench measures it over several hundred us at every corner.
      - The settle bench and the project's own undershoot row of ``signoff/csa.toml``.
-     - In the DC feedback study of the sizing report written at 194aa5b, the settle bench follows a 4 fC step for 80 ms at every corner and crossing, at zero leakage and at 1 nA of either sign. The largest undershoot is 4.18 % at ff_hot_high with -1 nA, and no extreme lies in the last tenth of the span, so the demand is met. The slow loop's poles are not extracted. The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points in its short form and over 80 ms in its long form. The run of ``make datasheet`` at 1384e5e gives an undershoot of at most 3.679 %, at ff_hot with -1 nA, at the seven corners and three leakages, against the own row's 5 %. The row stays in ``signoff/pending`` as ``csa:spec:undershoot`` until it is met after extraction, and the time of the extreme is undecided on the schematic (DR20).
+     - In the DC feedback study of the sizing report written at 194aa5b, the settle bench follows a 4 fC step for 80 ms at every corner and crossing, at zero leakage and at 1 nA of either sign. The largest undershoot is 4.18 % at ff_hot_high with -1 nA, and no extreme lies in the last tenth of the span, so the demand is met. The slow loop's poles are not extracted. The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points in its short form and over 80 ms in its long form. The run of ``make datasheet`` at 0880b39 gives an undershoot of at most 3.72 %, at ff_hot with -1 nA, at the seven corners and three leakages, against the own row's 5 %. The row stays in ``signoff/pending`` as ``csa:spec:undershoot`` until it is met after extraction, and the time of the extreme is missed on the schematic at the bench's step and depends on the step (DR20).
    * - DR18
      - The supply limits are never simulated.
      - serious
@@ -202,21 +201,21 @@ Findings of the reviews
      - At CD 0 pF the margin was 79 deg at CL 0.5 pF but 53 to 56 deg at CL 0 with 10 to 30 fF at AOUT, at all five corners simulated. M3's source at L 2 um is half of C_N2, so a wider M3 does not help. 80 fF added at AOUT gave 64 deg but a rise time of 57 ns at ss 85 C, and M3 at L 1 um or 0.5 um gave 64 to 71 deg. The rise time of the starting sizes was 43 ns at tt 27 C and 51 ns at ss 85 C, above the 45 ns target.
      - The Stability section of the plan uses the simulated figures. The sizing script budgets the margin at CL 0 with only the device drains at AOUT and compares two ways on every target. One is a shorter M3 with a regulated cascode, and the other the long M3 with more current in M3 and M1 and a compensation capacitance at AOUT. The cascode-length fault's figure is computed for both.
      - The sizing script's stability target at CL 0 and the locked phase margin rows of the loop bench.
-     - The sizing script chose the regulated cascode. Cc at AOUT is 50 fF, the least from a list that gives 60 deg at CD 0 and CL 0 at every corner. With the servo in place the least margin in the sizing report written at 194aa5b is 63.91 deg at ss_cold_high, and the rise time is at most 43.15 ns at ff_hot_low against 45 ns. The core without its feedback gives 63.76 deg (CD 0, CL 0) and 42.16 ns at the same corners. The locked phase margin rows are met on the schematic in the datasheet's signoff run at 1384e5e, at least 66.092 deg at ss_cold (CD 0, CL 0), and stay in ``signoff/pending`` until they are met after extraction (DR14).
+     - The sizing script chose the regulated cascode. Cc at AOUT is 50 fF, the least from a list that gives 60 deg at CD 0 and CL 0 at every corner. With the servo in place the least margin in the sizing report written at 194aa5b is 63.91 deg at ss_cold_high, and the rise time is at most 43.15 ns at ff_hot_low against 45 ns. The core without its feedback gives 63.76 deg (CD 0, CL 0) and 42.16 ns at the same corners. The locked phase margin rows are met on the schematic in the run of ``make datasheet`` at 0880b39, at least 66.093 deg at ss_cold (CD 0, CL 0), and stay in ``signoff/pending`` until they are met after extraction (DR14).
    * - DR20
      - The settle bench ends before the undershoot it judges.
      - serious
      - With two real poles a and b = r a, the undershoot is r^-((r+1)/(r-1)) and its lowest point comes at 2 ln(r)/(b - a). At Rf Cf of 100 us and r of 20 the true undershoot is 3.65 %. A 300 us span reads 0 %, because the output has not yet crossed the rest level.
      - The settle bench runs for at least 20 Rf Cf and fails when the lowest point lies in the last tenth of its span. The undershoot bound is 5 % with real poles, because 1 % would take r of about 90.
      - A cross-check of the settle measurement on a second-order circuit of known poles, ``csa_benches-4.1`` and ``4.2`` in ``tests/csa_benches.test``, and the project's own undershoot rows of ``signoff/csa.toml``.
-     - The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points, a 2.5 us step, in its short form and over 80 ms in its long form. Its own rows fail a span under 20 Rf Cf (``settle_span``) and an extreme in the last tenth of the span (``undershoot_late``). The run of ``make datasheet`` at 1384e5e gives a span of at least 240.83 Rf Cf (ss_hot, -1 nA) and puts the extreme at most at 0.536 of the span (ss_hot, +1 nA). That verdict depends on the time step. At a 0.625 us step the same case settles about 0.25 mV above the rest, and the greatest point of that plateau lies at the span's end. ``tests/csa_settle.test`` runs the bench on the block at both steps, and its cases ``csa_settle-1.2`` and ``1.3`` are listed misses (1.80 % at 2.5 us against 1.29 % at 0.625 us). ``undershoot_late`` is therefore met on the schematic only at the bench's own step, and the row after extraction, ``csa:spec:undershoot_late`` in ``signoff/pending``, gives the disagreement; the cause, the solver's or the servo's, is not found. In the DC feedback study of the sizing report written at 194aa5b the span is 80 ms, and the servo meets the demand at every corner, crossing and leakage, with a largest undershoot of 4.18 % at ff_hot_high with -1 nA. The undershoot measurement is held to r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``, and the signoff bench's undershoot and the time of its extreme on an ideal core of poles a = 1/(200 us) and 4 a in ``csa_benches-4.1`` and ``4.2``, within 2 %.
+     - The settle bench of ``signoff/csa.toml`` follows the step over 30 ms with 12000 points, a 2.5 us step, in its short form and over 80 ms in its long form. Its own rows fail a span under 20 Rf Cf (``settle_span``) and an extreme in the last tenth of the span (``undershoot_late``). The run of ``make datasheet`` at 0880b39 gives a span of at least 242.34 Rf Cf (ss_hot, -1 nA) and puts the extreme at 0.997 of the span at ss_hot with +1 nA, over the 0.9 limit, so ``undershoot_late`` is missed on the schematic at the bench's step (``csa:spec:undershoot_late/schematic`` in ``signoff/pending``). That verdict depends on the time step. At a 0.625 us step the same case has its extreme at 0.481 of the span, and with the single capacitors before the netlist was split into units the two steps gave the other verdicts (0.536 at 2.5 us, the span's end at 0.625 us). ``tests/csa_settle.test`` runs the bench on the block at both steps, and its cases ``csa_settle-1.1`` and ``1.3`` are listed misses (the extreme at 0.9969 of the span, and an undershoot of 1.498 % at 2.5 us against 0.846 % at 0.625 us). The cause, the solver's or the servo's, is not found. In the DC feedback study of the sizing report written at 194aa5b the span is 80 ms, and the servo meets the demand at every corner, crossing and leakage, with a largest undershoot of 4.18 % at ff_hot_high with -1 nA. The undershoot measurement is held to r^-((r+1)/(r-1)) at r of 13 and 30 in ``tests/sizing_settle.test``, and the signoff bench's undershoot and the time of its extreme on an ideal core of poles a = 1/(200 us) and 4 a in ``csa_benches-4.1`` and ``4.2``, within 2 %.
    * - DR21
      - Leakage of either sign reaches no gating row.
      - serious
      - The leakage row is stretch, and the settle figure is a percentage of the step. A one-way feedback at -1 nA rails AOUT high and leaves a step of under a millivolt with no undershoot, so it passes. M1's gate current also flows out of AIN at ff 85 C (0.19 nA simulated). A linear 4 nS feedback at +1 nA moves AOUT to 0.35 V, below the headroom of M3.
      - The project's own rows hold the efficiency, rise time and AOUT's rest point at 1 nA of either sign at the seven corners, and the rest point also over 30 samples. The settle bench prints its step's efficiency, with a row on it.
      - The project's own rows of the fix in ``signoff/csa.toml``.
-     - In the DC feedback study of the sizing report written at 194aa5b, the servo holds the efficiency at 99.58 % or more, the rise time at 43.3 ns or less and AOUT inside its window at 1 nA of either sign. The servo's picoamp devices miss the margin at tt_hot, ss_hot and the ff 85 C corners, least -69 mV, DA's at ff_hot_low with +1 nA (DR28, ``sizing:target:leakage``). The project's own rows of ``signoff/csa.toml`` hold the efficiency, the rise time and the rest headroom at 1 nA of either sign at the seven corners, the headroom also with no leakage and over 30 samples at tt, and the settle bench's step efficiency. The datasheet's signoff run at 1384e5e meets the efficiency (at least 99.696 %), the rise time (at most 43.079 ns), the headroom over the samples (at least 75.091 mV with no leakage and 73.977 mV with leakage) and the step efficiency (at least 99.696 %). It misses the headroom at the hot corners, -59.681 mV at ff_hot with no leakage and -67.48 mV at ff_hot with +1 nA, by the servo's picoamp devices (DR28, DR29). Each row stays in ``signoff/pending`` until it is met after extraction, the two missed ones also as ``csa:spec:rest_headroom/schematic`` and ``csa:spec:rest_headroom_leakage/schematic``.
+     - In the DC feedback study of the sizing report written at 194aa5b, the servo holds the efficiency at 99.58 % or more, the rise time at 43.3 ns or less and AOUT inside its window at 1 nA of either sign. The servo's picoamp devices miss the margin at tt_hot, ss_hot and the ff 85 C corners, least -69 mV, DA's at ff_hot_low with +1 nA (DR28, ``sizing:target:leakage``). The project's own rows of ``signoff/csa.toml`` hold the efficiency, the rise time and the rest headroom at 1 nA of either sign at the seven corners, the headroom also with no leakage and over 30 samples at tt, and the settle bench's step efficiency. The run of ``make datasheet`` at 0880b39 meets the efficiency (at least 99.695 %), the rise time (at most 43.082 ns), the headroom over the samples (at least 76.182 mV with no leakage and 76.178 mV with leakage) and the step efficiency (at least 99.695 %). It misses the headroom at the hot corners, -59.623 mV at ff_hot with no leakage and -67.48 mV at ff_hot with +1 nA, by the servo's picoamp devices (DR28, DR29). Each row stays in ``signoff/pending`` until it is met after extraction, the two missed ones also as ``csa:spec:rest_headroom/schematic`` and ``csa:spec:rest_headroom_leakage/schematic``.
    * - DR22
      - The crossings leave out the benches that load the DC feedback.
      - minor
@@ -237,7 +236,7 @@ Findings of the reviews
      - VREST was 11/19 of VDD from a resistor divider, and the servo's replica put it on the gate of the signal feedback chain, whose current Cf integrates. With the servo in place the rejection was 14.07 dB at tt and 9.29 dB at ff_cold, least at 10 kHz and falling about as 1/f below it, against 34 to 38 dB for the core under the analysis-only servo. With the divider fed from VREF it was 36.65 and 36.37 dB, and with every servo tie on VREF 35.07 and 34.61 dB, which is the core's own floor.
      - VREST never follows VDD. It is set by IBIAS into an element returned to VSS, or taken from VREF at a constant current of at most 1 uA. The core's own rejection is raised to the 36 dB target.
      - The sizing study's rejection target with the feedback in place at every corner and crossing, then the locked supply_rejection rows of the psrr bench.
-     - Built. VREST is taken from VREF by a replica of N2. An nMOS sink mirrored from VL draws about 0.5 uA through a pMOS diode on VREF, and its half-size mirror drives about 0.25 uA from VREF into rppd and an nMOS diode returned to VSS, so VDD does not reach it. The sizing report written at 194aa5b compares it with a replica of N2 fed from VDD at every corner, crossing and leakage, and chooses it because its rest point lies inside its window at 39 of 39 corners and leakages against 0 of 39 (its least rejection is 40.1 dB, the rival's 40.8 dB). With the servo in place the least rejection is 40.09 dB at ss_cold_low and 43.4 dB at tt, above the sizing target of 36 dB. The core under the analysis-only servo gives at least 39.96 dB, at ff_hot_low. The locked supply rejection rows are met on the schematic in the datasheet's signoff run at 1384e5e, at least 41.801 dB at ss_hot, and stay in ``signoff/pending`` until they are met after extraction (DR4).
+     - Built. VREST is taken from VREF by a replica of N2. An nMOS sink mirrored from VL draws about 0.5 uA through a pMOS diode on VREF, and its half-size mirror drives about 0.25 uA from VREF into rppd and an nMOS diode returned to VSS, so VDD does not reach it. The sizing report written at 194aa5b compares it with a replica of N2 fed from VDD at every corner, crossing and leakage, and chooses it because its rest point lies inside its window at 39 of 39 corners and leakages against 0 of 39 (its least rejection is 40.1 dB, the rival's 40.8 dB). With the servo in place the least rejection is 40.09 dB at ss_cold_low and 43.4 dB at tt, above the sizing target of 36 dB. The core under the analysis-only servo gives at least 39.96 dB, at ff_hot_low. The locked supply rejection rows are met on the schematic in the run of ``make datasheet`` at 0880b39, at least 41.802 dB at ss_hot, and stay in ``signoff/pending`` until they are met after extraction (DR4).
    * - DR25
      - The chosen design has no netlist of its own.
      - serious
@@ -265,7 +264,7 @@ Findings of the reviews
      - At ss_cold_low M3 had 51 mV of margin with AOUT at 0.619 V, and at ff_hot_low M4 had 38 mV at 0.641 V, so with 50 mV margins AOUT must lie between about 0.618 and 0.629 V. The servo puts AOUT 1 to 16 mV above VREST, and 1 nA moves it 7 mV down or 3 mV up, so VREST must be at least 0.624 V at ss_cold_low and at most 0.610 V at ff_hot_low. N2 sits at M6's gate-source voltage, 0.451 V at ss -20 C and 0.306 V at ff 85 C. A constant VREST fails, and so does one taken down from VREF by a pMOS diode. With an ideal VREST each corner's own window is wide (117 mV at ss_cold_low, 144 mV at ff_hot_low), while widening the common window cost more than it gave.
      - VREST tracks the core's headroom from corner to corner, and the study prints every corner's window with the rest point inside it. The servo's gate source FS, which narrows the ss_cold_low window to 32 mV, is held to the margin like every source.
      - The saturation target at ss_cold_low and ff_hot_low at zero leakage and at 1 nA of either sign, in the sizing study.
-     - Built in part. VREST follows M6's gate-source voltage through its replica of N2 (DR24), and AOUT rests at 0.643 V at ss_cold_low and 0.547 V at ff_hot_low without leakage. The sizing report written at 194aa5b prints AOUT's window at every corner, crossing and leakage from a window bench that holds VREST by an analysis-only source and sweeps it. The window is 0.595 to 0.648 V at ss_cold_low and 0.482 to 0.637 V at ff_hot_low without leakage, and the rest point lies inside its window at all 39 corners and leakages. The bench leaves out of the window the servo's picoamp devices FBP, FBN, FR, DA, DB and DK at tt_hot, ss_hot and the ff 85 C corners, because they are below the margin at every point of its sweeps or VREST moves their margin by less than 10 mV (DR29). The least of them is -69 mV, DA's at ff_hot_low with +1 nA. Every other held transistor keeps at least 50 mV at every rest point, and where the report names one of them as the least it is 60 mV, FS's at ss_cold_low. FS is held like every source, and the off half of the push-pull output (UG, UH) and the sink diode DK are held at the leakage sign that turns them on. The saturation target with the feedback is unmet, at -59.96 mV at ff_hot_low, and the servo's rest and leakage demands at -60.0 mV and -69 mV (``sizing:target:saturation``, ``sizing:target:rest`` and ``sizing:target:leakage`` in ``signoff/pending``). On the schematic the pulse bench's rest headroom rows give -59.681 mV at ff_hot with no leakage and -67.48 mV with +1 nA in the datasheet's signoff run at 1384e5e (``csa:spec:rest_headroom/schematic`` and ``csa:spec:rest_headroom_leakage/schematic``).
+     - Built in part. VREST follows M6's gate-source voltage through its replica of N2 (DR24), and AOUT rests at 0.643 V at ss_cold_low and 0.547 V at ff_hot_low without leakage. The sizing report written at 194aa5b prints AOUT's window at every corner, crossing and leakage from a window bench that holds VREST by an analysis-only source and sweeps it. The window is 0.595 to 0.648 V at ss_cold_low and 0.482 to 0.637 V at ff_hot_low without leakage, and the rest point lies inside its window at all 39 corners and leakages. The bench leaves out of the window the servo's picoamp devices FBP, FBN, FR, DA, DB and DK at tt_hot, ss_hot and the ff 85 C corners, because they are below the margin at every point of its sweeps or VREST moves their margin by less than 10 mV (DR29). The least of them is -69 mV, DA's at ff_hot_low with +1 nA. Every other held transistor keeps at least 50 mV at every rest point, and where the report names one of them as the least it is 60 mV, FS's at ss_cold_low. FS is held like every source, and the off half of the push-pull output (UG, UH) and the sink diode DK are held at the leakage sign that turns them on. The saturation target with the feedback is unmet, at -59.96 mV at ff_hot_low, and the servo's rest and leakage demands at -60.0 mV and -69 mV (``sizing:target:saturation``, ``sizing:target:rest`` and ``sizing:target:leakage`` in ``signoff/pending``). On the schematic the headroom bench's rest headroom rows give -59.623 mV at ff_hot with no leakage and -67.48 mV with +1 nA in the run of ``make datasheet`` at 0880b39 (``csa:spec:rest_headroom/schematic`` and ``csa:spec:rest_headroom_leakage/schematic``).
    * - DR29
      - Leakage of lv devices swamps a picoamp mirror at ff 85 C.
      - serious
@@ -279,7 +278,7 @@ Findings of the reviews
      - The study takes each rest point from a 500 ms start-up and a release sweep, because Newton found railed points, among them a state at ss_cold_low with the bias off and AOUT near 0.31 V. signoff's benches take ngspice's own operating point. A plain operating point of the chosen design with no nodeset landed on that state at mos_ss and -20 C at both 1.2 V and 1.08 V (AOUT 0.31 to 0.34 V, about 0.01 to 0.07 uA in VREF, so M1 is off). It found the working point at tt, at ff -20 C and at ff 85 C 1.32 V. ss_cold is one of the seven corners of the binding rows.
      - The bias-off state is designed out. The operating points from the defaults, from the end of 10 us and 10 ms supply ramps and from a high nodeset agree within 5 mV at every corner, crossing and leakage and over 30 samples.
      - That comparison in the sizing study, and the signoff benches of ``signoff/csa.toml`` themselves.
-     - Built. The sizing report written at 194aa5b takes the chosen design's operating point from ngspice's defaults, from AOUT and N2 at VDD, and from the last point of 10 us and 10 ms supply ramps, at every corner, crossing and leakage and over 30 mismatch samples at tt, each against the rest point that the start-up reaches. All 156 starts at the corners and crossings agree within 5 mV of AOUT and 5 % of the supply current, and 119 of 120 over the samples. The one that differs is sample 26 from the end of the 10 ms ramp, which ends with the start-up timer half run. Newton, gmin and source stepping fail from that point, and ngspice's pseudo-transient fallback stops at AOUT 0.216 V and 20.6 uA, which is no DC solution (``sizing:target:starts`` in ``signoff/pending``). The benches of ``signoff/csa.toml`` take ngspice's own operating point. The datasheet's signoff run at 1384e5e meets the twelve binding rows on the schematic at the seven corners and over the 30 samples, with a supply current of at most 114.38 uA and a rise time of at most 42.948 ns. The datasheet gives each row's worst value only, so it shows no run's least supply current, and no bench checks that its operating point is the working one.
+     - Built. The sizing report written at 194aa5b takes the chosen design's operating point from ngspice's defaults, from AOUT and N2 at VDD, and from the last point of 10 us and 10 ms supply ramps, at every corner, crossing and leakage and over 30 mismatch samples at tt, each against the rest point that the start-up reaches. All 156 starts at the corners and crossings agree within 5 mV of AOUT and 5 % of the supply current, and 119 of 120 over the samples. The one that differs is sample 26 from the end of the 10 ms ramp, which ends with the start-up timer half run. Newton, gmin and source stepping fail from that point, and ngspice's pseudo-transient fallback stops at AOUT 0.216 V and 20.6 uA, which is no DC solution (``sizing:target:starts`` in ``signoff/pending``). The benches of ``signoff/csa.toml`` take ngspice's own operating point. The run of ``make datasheet`` at 0880b39 meets the twelve binding rows on the schematic at the seven corners and over the 30 samples, with a supply current of at most 114.38 uA and a rise time of at most 42.951 ns. The datasheet gives each row's worst value only, so it shows no run's least supply current. Every bench voids a run whose operating point draws under 32 uA into VREF (DR37).
    * - DR31
      - The cascode-length fault cannot be caught on the regulated cascode.
      - serious
@@ -346,7 +345,7 @@ because their numbers agree with the plan's own figures. When the cases were
 filed, none of the parts they concern was built. Each case therefore adds a
 rule that the part must meet when it is built, and each is listed in
 ``signoff/pending`` until then. The sizing report gives figures for all five
-cases, and the run of ``make datasheet`` at 1384e5e for cases 1 to 4.
+cases, and the run of ``make datasheet`` at 0880b39 for cases 1 to 4.
 
 Case 1, phase margin at a light load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -439,8 +438,8 @@ Status of the cases
      - Holds
      - With the servo in place, the sizing study holds at least 60 deg at
        CD 0 and 5 pF, each at CL 0 and 0.5 pF (least 63.91 deg, see DR14).
-       The loop bench of ``signoff/csa.toml`` gives at least 66.092 deg at
-       ss_cold (CD 0, CL 0) in the run of ``make datasheet`` at 1384e5e. The
+       The loop bench of ``signoff/csa.toml`` gives at least 66.093 deg at
+       ss_cold (CD 0, CL 0) in the run of ``make datasheet`` at 0880b39. The
        phase margin rows stay in ``signoff/pending`` under
        ``csa:spec:phase_margin`` and ``csa:spec:phase_margin_mc`` until they
        are met after extraction.
@@ -450,9 +449,10 @@ Status of the cases
        corner and crossing. With +1 nA the servo's picoamp diode DA has
        -69 mV of margin at ff_hot_low against 50 mV (see DR15, DR29), listed
        under ``sizing:target:leakage``. The leakage and pulse benches of
-       ``signoff/csa.toml`` run with both signs. In the run of ``make
-       datasheet`` at 1384e5e the efficiency and rise time with leakage are met, and
-       the rest headroom with +1 nA is missed at ff_hot (-67.48 mV), listed
+       ``signoff/csa.toml`` run with both signs. In the run of
+       ``make datasheet`` at 0880b39 the efficiency and rise time with
+       leakage are met, and the rest headroom with +1 nA is missed at ff_hot
+       (-67.48 mV), listed
        under ``csa:spec:rest_headroom_leakage/schematic``.
    * - 3, noise on VREF
      - Holds
@@ -468,10 +468,11 @@ Status of the cases
        corner and crossing. The servo undershoots by at most 4.18 %, and no
        extreme lies in the last tenth of the span, so the demand is met
        (see DR17 and DR20). The settle bench of ``signoff/csa.toml`` gives at
-       most 3.679 % over its 30 ms span in the run of ``make datasheet`` at
-       1384e5e. Whether the extreme lies before the span's last tenth depends
-       on the time step, which ``csa:spec:undershoot_late`` in
-       ``signoff/pending`` gives.
+       most 3.72 % over its 30 ms span in the run of ``make datasheet`` at
+       0880b39. Whether the extreme lies before the span's last tenth depends
+       on the time step, and at the bench's step it lies at 0.997 of the
+       span, listed as ``csa:spec:undershoot_late/schematic`` in
+       ``signoff/pending``.
    * - 5, the supply limits
      - Holds
      - The sizing script runs its own decks at the crossings at 1.08 V and
